@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was given to reviewers who had no part in it, together with the requirements.
+Their findings R1 to R9 are those of the architecture's design review, kept here in our own
+words with the test or run that covers each. A second reading of the plan gave the cases S1
+to S3. Where the covering test or run is not built yet, the row says so and names the step
+of the order of work that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A stand-in constant-gm bias ran the cells at 16 to 17 mA at ff and 125 C, leaving the
+       last drain 60 mV above Vdsat, while gm fell 20% at ss and 125 C and S21 dropped to 2.6 dB.
+     - high
+     - Split drain feed with a PMOS source carrying a fraction k of each cell's current. Cells,
+       reference resistor, replica ratio and k are sized against the hot corners and judged by
+       the worst corner.
+     - Not built yet. The schematic ``sparam`` and ``supply`` benches at all seven corners and
+       the drain-headroom check come in steps 3 and 5.
+   * - R2
+     - Diodes sized for exactly 300 fF at tt summed to 246 to 298 fF at ff and -40 C.
+     - high
+     - Diodes are sized at ff and -40 C, and a total is judged by its minimum over the corners.
+     - Not built yet. The sizing test that refuses 299 fF comes in step 2, the ``esdcap``
+       bench at all corners in step 4.
+   * - R3
+     - Inverting r moves the in-band ripple by 0.7 dB at most, so ``spec:flatness`` cannot
+       catch it, and a patch to r never reached the build.
+     - high
+     - Padding is derived at build time. An own check that fc_d / fc_g of the emitted L and C
+       equals r within 2% catches the patch, and the ``spec:flatness`` entry stays as a listed
+       miss with its figures.
+     - Not built yet. The own check and its fault come in step 2, the ``spec:flatness`` entry
+       with the S-parameter bench in step 3.
+   * - R4
+     - Dropping the section-1 diode goes unseen when the capacitance bench measures loose pair
+       cells.
+     - high
+     - The three pairs form one cell, ``esd_ladder``, placed in the core and measured by
+       ``esdcap``, with separate fault entries for ``lvs`` and ``spec:esd_cap_n``.
+     - Not built yet (step 4).
+   * - R5
+     - The ascending split also passes "section 1 carries the largest current", because the
+       kit's diode model has about 0.03 ohm at 1.3 A and the spirals set the split.
+     - medium
+     - The ladder comparison is made on every section's current, and an own check reads the
+       emitted areas for a fall from section 1 to 3.
+     - Not built yet (step 6).
+   * - R6
+     - Modified Wheeler falls below a filament sum at 1 and 1.5 turns, where the half turn
+       makes the coil asymmetric.
+     - medium
+     - The Greenhouse sum over the drawn segments, leads and underpass included, is the design
+       value, and Wheeler checks it within 10%. Here Wheeler is 9.6% low at 1 turn and 16.7%
+       low at 1.5 turns; the latter is listed as ``miss:wheeler_spiral_t1p5``.
+     - ``test_wheeler_checks_greenhouse_for_every_spiral`` at all six spirals, with the
+       hand calculations in ``tests/test_inductance.py``.
+   * - R7
+     - The bias node needs tens of pF (S11 of -6.6 dB with 5 pF at ``vb``), and the drain
+       termination and p-diodes return to an ideal VDD in the benches.
+     - medium
+     - 40 pF at ``vb`` and about 40 pF of VDD decoupling, budgeted with their area, and a
+       bond-wire bench.
+     - Not built yet. ``sparam`` at ss and 125 C on the extracted core in step 4, the bond-wire
+       bench with S1 below.
+   * - R8
+     - The gate capacitance was budgeted at the 60 fF operating-point value; the AC value is
+       98 fF with overlap and 111 fF with the Miller share.
+     - medium
+     - The linear model takes capacitances from an AC extraction of the cell.
+     - Not built yet. The scikit-rf cascade against ngspice ``.sp`` comes in step 2.
+   * - R9
+     - With the split feed alone the lowest S21 stayed at 3.0 to 3.3 dB at the hot corners,
+       because a 0.15 um cell has a gm/gds near 6 when hot; the bias current spread from
+       5.6 to 18.5 mA.
+     - high
+     - Cell length is a sizing variable and the replica follows it. The bias holds the cells'
+       gm over corners, and short PMOS sources use ``pfet_01v8``.
+     - Not built yet. The schematic ``sparam`` and ``supply`` benches at all seven corners,
+       printing gm and gds per cell, in steps 3 and 5.
+   * - S1
+     - The 1 nH bond wire and 40 pF of VDD decoupling resonate at 796 MHz. The study deck
+       ``studies/vdd_bondwire.sp`` (ngspice 45, run on 2026-12-20) gives a peak supply
+       impedance of 50.1 ohm, a reflection of 0.334 at the drain termination and an S21 bump
+       of up to 2.5 dB, while every binding bench uses an ideal supply.
+     - high
+     - Damp the decoupling. In the same deck, 5 ohm in series with 90% of it brings the peak
+       to 8.2 ohm and the bump to 0.64 dB. The bond-wire bench is to hold the gain, flatness
+       and S11 rows at every corner.
+     - The supply study only. The amplifier is not built yet, so the case is listed as
+       ``miss:vdd_bondwire_resonance`` until the bond-wire bench of step 4 holds those rows.
+   * - S2
+     - An HBM bench with VDD held at 0 V returns a positive pulse through that source and
+       passes with a clamp that never conducts; it compares only the section currents.
+     - high
+     - VDD floats from 0 V, both polarities are applied, the peak gate-to-VSS voltage is held
+       to a stated oxide limit at every corner, and a planted fault disables the clamp.
+     - Not built yet (step 6). The rule stands in the ``bench:hbm`` row of the pending list.
+   * - S3
+     - At ss and -40 C a 5.6 mA stand-in current with k = 1/3 sets the drain at 1.01 V, so a
+       0.26 V peak drives it to 1.27 V, above VDD, where the PMOS clips; P1dB is first
+       simulated after layout.
+     - high
+     - The P1dB bench moves to the first sized schematic with real PMOS sources at each
+       corner's bias, and k and the PMOS size are chosen for both upper and lower drain
+       headroom before layout.
+     - Not built yet (step 3). The rule stands in the ``spec:p1db`` row of the pending list;
+       nothing was simulated for this case.

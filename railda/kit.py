@@ -1,0 +1,104 @@
+"""Facts read from the SKY130 kit under PDK_ROOT."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "sky130A"
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class MetalFacts:
+    """Sheet resistance (ohm/sq), via resistance (ohm/cut) and stack heights (um)."""
+
+    sheet_ohm: dict
+    via_ohm: dict
+    bottom_um: dict
+    thickness_um: dict
+
+
+def kit_root(kit=KIT):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit cannot be found")
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise KitError(f"kit {kit!r} is not installed under {root}")
+    return path
+
+
+def magic_tech_file(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "magic" / f"{kit}.tech"
+
+
+def _extract_style_lines(text):
+    """Lines of the first extract style that apply to its typical variant ()."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.strip() == "extract")
+    except StopIteration:
+        raise KitError("the Magic technology file has no extract section") from None
+    block = []
+    typical = True
+    for line in lines[start + 1:]:
+        stripped = line.strip()
+        if stripped == "end" or (stripped.startswith("style") and block):
+            break
+        if stripped.startswith("variants"):
+            names = stripped.split(None, 1)[1] if " " in stripped else ""
+            typical = names.strip() == "*" or "()" in names.replace(" ", "").split(",")
+            continue
+        if typical:
+            block.append(stripped)
+    return block
+
+
+def read_metal_facts(tech_path=None):
+    """Read met4 and met5 resistance and heights from the Magic technology file."""
+    path = Path(tech_path) if tech_path else magic_tech_file()
+    if not path.is_file():
+        raise KitError(f"Magic technology file not found: {path}")
+    text = path.read_text(errors="replace")
+    block = _extract_style_lines(text)
+
+    sheet = {}
+    via = {}
+    heights = {}
+    number = r"([0-9]+(?:\.[0-9]+)?)"
+    for line in block:
+        match = re.match(r"resist\s+\(all(m[45])\)/metal[45]\s+" + number + r"\s*$", line)
+        if match:
+            layer = {"m4": "met4", "m5": "met5"}[match.group(1)]
+            sheet.setdefault(layer, float(match.group(2)) / 1000.0)
+            continue
+        match = re.match(r"contact\s+via4\s+" + number + r"\s*$", line)
+        if match:
+            via.setdefault("via4", float(match.group(1)) / 1000.0)
+            continue
+        match = re.match(r"height\s+all(m[45])\s+" + number + r"\s+" + number + r"\s*$", line)
+        if match:
+            layer = {"m4": "met4", "m5": "met5"}[match.group(1)]
+            heights.setdefault(layer, (float(match.group(2)), float(match.group(3))))
+
+    missing = [name for name, table in (("met4 sheet resistance", sheet.get("met4")),
+                                        ("met5 sheet resistance", sheet.get("met5")),
+                                        ("via4 resistance", via.get("via4")),
+                                        ("met4 height", heights.get("met4")),
+                                        ("met5 height", heights.get("met5")))
+               if table is None]
+    if missing:
+        raise KitError(f"{path}: could not read {', '.join(missing)}")
+    for layer, value in sheet.items():
+        if not 0.001 < value < 1.0:
+            raise KitError(f"{path}: {layer} sheet resistance {value} ohm/sq is out of range")
+    return MetalFacts(
+        sheet_ohm=sheet,
+        via_ohm=via,
+        bottom_um={layer: value[0] for layer, value in heights.items()},
+        thickness_um={layer: value[1] for layer, value in heights.items()},
+    )

@@ -1,0 +1,2 @@
+inner_radius_um: 55
+width_um: [10

@@ -1,0 +1,23 @@
+from pathlib import Path
+
+import pytest
+
+from railda.kit import read_metal_facts
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LIBRARY = ROOT / "designs" / "spirals.yaml"
+
+
+@pytest.fixture(scope="session")
+def facts():
+    return read_metal_facts()
+
+
+def pending_keys():
+    """Keys of signoff/pending, for cases that stand as listed misses."""
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys

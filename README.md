@@ -1,0 +1,68 @@
+# Railda
+
+Railda sizes a three-stage distributed amplifier for SKY130 at a 1.2 V supply, for a receiver
+that needs a broadband 50 ohm input over 0.5 to 3 GHz. The gate line carries distributed ESD
+protection, a diode pair at each of its three nodes, and an on-chip constant-gm bias holds the
+gain cells. Railda picks the spiral turn counts and device sizes, writes the netlists, layouts
+and testbenches, and hands them to the sign-off command.
+
+The first cells built are the spiral library: six square met5 coils from 1 to 3.5 turns, with
+an inner radius of 55 um, a width of 10 um and a spacing of 2 um, each with a met4 underpass
+for its inner end. One segment list feeds the layout, the inductance and the schematic. The
+coil is drawn under a met5 resistor marker, so extraction sees one
+`sky130_fd_pr__res_generic_m5` between the pins `outer` and `inner`. See
+[doc/spirals.rst](doc/spirals.rst) for the coil and its figures.
+
+## Set-up
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make signoff    # installs the package, draws the spiral library and signs it off
+make test       # installs the package and runs the tests
+```
+
+CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every layout and
+netlist from source and runs `signoff run signoff/da.toml` whole.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction, benches and planted faults |
+| Magic 8.3, netgen, KLayout | layout, extraction and the kit's rule decks, called by `signoff` |
+| ngspice 45 | benches and studies |
+| sky130A under `PDK_ROOT` | models, Magic technology file and rule decks |
+| Python 3.11 | the `railda` package: numpy, scipy, optuna, jinja2, scikit-rf, pyyaml, pytest, klayout |
+
+Every package that the specification names is served by PyPI, so none was replaced.
+
+The sign-off command `signoff` is a tool that the project needs; it is installed on the
+machine and is not part of this repository. Its last line is the verdict, and only a last line
+of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, the list of rows, cells, benches and faults not yet built or met, which CI
+prints. The stretch rows of the specification are printed by `signoff` as "not measured"
+until their benches exist, and are not listed in `signoff/pending`, because `signoff` refuses
+a pending row under which nothing fails.
+
+## Commands
+
+| Command | Result |
+|---|---|
+| `railda spirals` | `build/spirals/spiral_tNpM.gds` and `.spice` for each library spiral |
+| `railda spiral-table --run NAME` | the spiral table of `doc/spirals.rst` from `build/signoff/da/report.json` |
+| `make signoff` | draws the spirals and runs `signoff run signoff/da.toml` |
+| `make doc` | renews `doc/spiral_table.rst` after a sign-off run |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `railda/` | the sizing tool |
+| `railda/layout/` | KLayout generators |
+| `railda/templates/` | Jinja2 templates |
+| `designs/` | specifications, among them the spiral library `spirals.yaml` |
+| `signoff/` | `da.toml`, the locked `da.limits.toml` and `pending` |
+| `studies/` | small ngspice decks behind the design review |
+| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, outside files, fault patches |
+| `doc/` | design notes and the design review |
