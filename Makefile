@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG = signoff/da.toml
 
-.PHONY: all install spirals signoff test doc clean
+.PHONY: all install spirals signoff test doc fixtures clean
 
 all: signoff
 
@@ -28,3 +28,7 @@ RUN_NAME ?= the local run of signoff run signoff/da.toml on $(shell date -u +%Y-
 doc: build/.installed
 	$(PYTHON) -m railda.cli spiral-table --report build/signoff/da/report.json \
 	    --run "$(RUN_NAME)" --out doc/spiral_table.rst
+
+fixtures: build/.installed
+	$(PYTHON) -m railda.cli spiral-fixture --report build/signoff/da/report.json \
+	    --out tests/fixtures/spiral_pex.json

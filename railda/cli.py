@@ -27,6 +27,14 @@ def _spiral_table(arguments):
         sys.stdout.write(text)
 
 
+def _spiral_fixture(arguments):
+    from railda import report
+
+    text = report.spiral_capacitance_fixture(arguments.library, arguments.report)
+    with open(arguments.out, "w") as handle:
+        handle.write(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="railda", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -42,6 +50,12 @@ def main(argv=None):
     table.add_argument("--run", required=True, dest="run_name", help="name of the run that made the report")
     table.add_argument("--out")
     table.set_defaults(handler=_spiral_table)
+
+    fixture = commands.add_parser("spiral-fixture", help="copy the spirals' extracted capacitance to a fixture")
+    fixture.add_argument("--library", default="designs/spirals.yaml")
+    fixture.add_argument("--report", default="build/signoff/da/report.json")
+    fixture.add_argument("--out", default="tests/fixtures/spiral_pex.json")
+    fixture.set_defaults(handler=_spiral_fixture)
 
     arguments = parser.parse_args(argv)
     try:

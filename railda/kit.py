@@ -102,3 +102,48 @@ def read_metal_facts(tech_path=None):
         bottom_um={layer: value[0] for layer, value in heights.items()},
         thickness_um={layer: value[1] for layer, value in heights.items()},
     )
+
+
+@dataclass(frozen=True)
+class CapacitanceFacts:
+    """Capacitance to substrate and met5 over met4, in aF/um2 for areas and aF/um for edges."""
+
+    met5_area: float
+    met5_perimeter: float
+    met4_area: float
+    met4_perimeter: float
+    met5_met4_overlap: float
+
+
+def read_capacitance_facts(tech_path=None):
+    """Read the met4 and met5 parasitic capacitances from the Magic technology file."""
+    path = Path(tech_path) if tech_path else magic_tech_file()
+    if not path.is_file():
+        raise KitError(f"Magic technology file not found: {path}")
+    text = path.read_text(errors="replace")
+    block = _extract_style_lines(text)
+
+    patterns = {
+        "met5_area": (r"defaultareacap\s+allm5\s+metal5", "met5 area capacitance"),
+        "met5_perimeter": (r"defaultperimeter\s+allm5\s+metal5", "met5 perimeter capacitance"),
+        "met4_area": (r"defaultareacap\s+allm4\s+metal4", "met4 area capacitance"),
+        "met4_perimeter": (r"defaultperimeter\s+allm4\s+metal4", "met4 perimeter capacitance"),
+        "met5_met4_overlap": (r"defaultoverlap\s+allm5\s+metal5\s+allm4\s+metal4",
+                              "met5 over met4 overlap capacitance"),
+    }
+
+    # first typical line of each kind
+    values = {}
+    for line in block:
+        for key, (pattern, label) in patterns.items():
+            if key in values or not re.match(pattern + r"(\s|$)", line):
+                continue
+            match = re.match(pattern + r"\s+([0-9]+(?:\.[0-9]+)?)\s*$", line)
+            if not match:
+                raise KitError(f"{path}: {label} is not a number in {line!r}")
+            values[key] = float(match.group(1))
+
+    missing = [label for key, (_, label) in patterns.items() if key not in values]
+    if missing:
+        raise KitError(f"{path}: could not read {', '.join(missing)}")
+    return CapacitanceFacts(**values)

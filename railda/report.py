@@ -91,3 +91,10 @@ def spiral_table(library_path, report_path, run_name, tech_path=None):
         "",
     ]
     return "\n".join(lines + notes)
+
+
+def spiral_capacitance_fixture(library_path, report_path):
+    """The extracted capacitance of each library spiral, as the JSON text of a test fixture."""
+    figures = read_figures(report_path)
+    names = [f"{spiral.name}.wiring_fF" for spiral in load_library(library_path)]
+    return json.dumps({name: _figure(figures, name, report_path) for name in names}, indent=2) + "\n"

@@ -102,6 +102,28 @@ def draw_spiral(spiral):
     return layout
 
 
+def metal_outline(spiral):
+    """Drawn met5 and met4 of a spiral: area, perimeter, facing edges and overlap, in um.
+
+    Facing edges are met5 edges that look at other met5 across one spacing or less.
+    """
+    layout = draw_spiral(spiral)
+    cell = layout.top_cell()
+    scale = 1 / layout.dbu
+    met5 = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["met5"]))).merged()
+    met4 = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["met4"]))).merged()
+    reach = int(round(spiral.spacing * scale)) + 1
+    facing = met5.space_check(reach, False, db.Region.Projection, None, None, None)
+    return {
+        "met5_area": met5.area() / scale ** 2,
+        "met5_perimeter": met5.perimeter() / scale,
+        "met5_facing": facing.edges().length() / scale,
+        "met4_area": met4.area() / scale ** 2,
+        "met4_perimeter": met4.perimeter() / scale,
+        "overlap_area": (met5 & met4).area() / scale ** 2,
+    }
+
+
 def write_spiral(spiral, folder):
     """Write SPIRAL.gds and SPIRAL.spice into `folder`; return both paths."""
     folder = Path(folder)
