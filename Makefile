@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG = signoff/da.toml
 
-.PHONY: all install spirals signoff test doc fixtures clean
+.PHONY: all install spirals size resize da check-lines signoff test doc fixtures benchmark clean
 
 all: signoff
 
@@ -14,7 +14,19 @@ install: build/.installed
 spirals: build/.installed
 	$(PYTHON) -m railda.cli spirals --library designs/spirals.yaml --out build/spirals
 
-signoff: spirals
+resize: build/.installed
+	$(PYTHON) -m railda.cli size designs/da.yaml --out build/da.sized.yaml
+
+size: resize
+	cp build/da.sized.yaml designs/da.sized.yaml
+
+da: build/.installed
+	$(PYTHON) -m railda.cli build designs/da.sized.yaml --out build/da
+
+check-lines: build/.installed
+	$(PYTHON) -m railda.cli check-lines build/da/da_ideal.spice --specification designs/da.yaml
+
+signoff: size spirals da
 	signoff run $(SIGNOFF_CONFIG)
 
 test: build/.installed
@@ -28,7 +40,13 @@ RUN_NAME ?= the local run of signoff run signoff/da.toml on $(shell date -u +%Y-
 doc: build/.installed
 	$(PYTHON) -m railda.cli spiral-table --report build/signoff/da/report.json \
 	    --run "$(RUN_NAME)" --out doc/spiral_table.rst
+	$(PYTHON) -m railda.cli line-table --lines build/da/lines.yaml \
+	    --run "railda build designs/da.sized.yaml of $(shell date -u +%Y-%m-%d), at tt and 27 C" \
+	    --out doc/line_table.rst
 
 fixtures: build/.installed
 	$(PYTHON) -m railda.cli spiral-fixture --report build/signoff/da/report.json \
 	    --out tests/fixtures/spiral_pex.json
+
+benchmark: build/.installed
+	$(PYTHON) scripts/benchmark_linear.py designs/da.sized.yaml build/benchmark

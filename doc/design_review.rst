@@ -29,8 +29,9 @@ of the order of work that builds it.
      - Diodes sized for exactly 300 fF at tt summed to 246 to 298 fF at ff and -40 C.
      - high
      - Diodes are sized at ff and -40 C, and a total is judged by its minimum over the corners.
-     - Not built yet. The sizing test that refuses 299 fF comes in step 2, the ``esdcap``
-       bench at all corners in step 4.
+     - ``test_total_of_299_ff_at_the_least_corner_refused``, and ``railda size``, which sizes
+       the diodes at all seven corners (ff and -40 C is the least). The ``esdcap`` bench on the
+       drawn ladder comes in step 4.
    * - R3
      - Inverting r moves the in-band ripple by 0.7 dB at most, so ``spec:flatness`` cannot
        catch it, and a patch to r never reached the build.
@@ -38,8 +39,9 @@ of the order of work that builds it.
      - Padding is derived at build time. An own check that fc_d / fc_g of the emitted L and C
        equals r within 2% catches the patch, and the ``spec:flatness`` entry stays as a listed
        miss with its figures.
-     - Not built yet. The own check and its fault come in step 2, the ``spec:flatness`` entry
-       with the S-parameter bench in step 3.
+     - ``railda check-lines`` on the emitted netlist and the caught fault
+       ``r_inverted_ratio``. The ``spec:flatness`` entry with the S-parameter bench is not built
+       yet (step 3).
    * - R4
      - Dropping the section-1 diode goes unseen when the capacitance bench measures loose pair
        cells.
@@ -76,7 +78,10 @@ of the order of work that builds it.
        98 fF with overlap and 111 fF with the Miller share.
      - medium
      - The linear model takes capacitances from an AC extraction of the cell.
-     - Not built yet. The scikit-rf cascade against ngspice ``.sp`` comes in step 2.
+     - The line synthesis takes the cell's input capacitance from its Y parameters with the
+       drain loaded by 25 ohm (238 fF for the stand-in cell), checked by a second simulation
+       in ``test_cell_input_capacitance_by_second_simulation``; the cascade agrees with
+       ngspice ``.sp`` in ``test_ideal_netlist_matches_cascade``.
    * - R9
      - With the split feed alone the lowest S21 stayed at 3.0 to 3.3 dB at the hot corners,
        because a 0.15 um cell has a gm/gds near 6 when hot; the bias current spread from

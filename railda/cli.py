@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from railda.kit import KitError
+from railda.ngspice import NgspiceError
 from railda.spiral import SpiralError
 
 
@@ -35,6 +36,45 @@ def _spiral_fixture(arguments):
         handle.write(text)
 
 
+def _size(arguments):
+    from railda import design
+
+    design.size(arguments.specification, arguments.out, arguments.work)
+    print(f"wrote {arguments.out}")
+
+
+def _build(arguments):
+    from railda import design
+
+    built = design.build(arguments.sized, arguments.out)
+    print(f"built {arguments.out}")
+    for section in built["gate"] + built["drain"]:
+        print(f"{section.line} section {section.index}: L {section.inductance_nh:.3f} nH, "
+              f"C {section.capacitance_ff:.1f} fF, padding {section.padding_ff:.1f} fF, "
+              f"cutoff {section.cutoff_hz / 1e9:.2f} GHz")
+    for name, value in built["figures"].items():
+        print(f"linear.{name} = {value:.3f}")
+
+
+def _check_lines(arguments):
+    from railda import linecheck
+    from railda.specification import read_specification
+
+    r = read_specification(arguments.specification).r
+    ratios, worst = linecheck.check(arguments.netlist, r)
+    for index, ratio in enumerate(ratios, 1):
+        print(f"section {index}: fc_d / fc_g = {ratio:.4f}")
+    print(f"cutoff ratio within {worst:.2%} of r = {r}")
+
+
+def _line_table(arguments):
+    from railda import report
+
+    text = report.line_table(arguments.lines, arguments.run_name)
+    with open(arguments.out, "w") as handle:
+        handle.write(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="railda", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -57,10 +97,32 @@ def main(argv=None):
     fixture.add_argument("--out", default="tests/fixtures/spiral_pex.json")
     fixture.set_defaults(handler=_spiral_fixture)
 
+    sizing = commands.add_parser("size", help="choose diodes and spirals for a specification")
+    sizing.add_argument("specification")
+    sizing.add_argument("--out", required=True, help="sized design to write")
+    sizing.add_argument("--work", default="build/size", help="folder for ngspice runs")
+    sizing.set_defaults(handler=_size)
+
+    building = commands.add_parser("build", help="padding, pi-models, line table and netlists")
+    building.add_argument("sized")
+    building.add_argument("--out", required=True, help="build folder")
+    building.set_defaults(handler=_build)
+
+    checking = commands.add_parser("check-lines", help="cutoff ratio of an emitted netlist against r")
+    checking.add_argument("netlist")
+    checking.add_argument("--specification", required=True)
+    checking.set_defaults(handler=_check_lines)
+
+    lines = commands.add_parser("line-table", help="write the section table of a built design")
+    lines.add_argument("--lines", default="build/da/lines.yaml")
+    lines.add_argument("--run", required=True, dest="run_name", help="name of the run that made the table")
+    lines.add_argument("--out", default="doc/line_table.rst")
+    lines.set_defaults(handler=_line_table)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.handler(arguments)
-    except (SpiralError, KitError, ValueError, OSError) as error:
+    except (SpiralError, KitError, NgspiceError, ValueError, OSError) as error:
         print(f"railda: {error}", file=sys.stderr)
         return 2
     return 0

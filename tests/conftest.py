@@ -21,3 +21,14 @@ def pending_keys():
         if line.strip() and not line.startswith("#"):
             keys.add(line.split()[0])
     return keys
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """The default sized design built once into a scratch folder."""
+    from railda import design
+
+    folder = tmp_path_factory.mktemp("da")
+    result = design.build(ROOT / "designs" / "da.sized.yaml", folder)
+    result["folder"] = folder
+    return result

@@ -65,3 +65,38 @@ def test_non_number_figure_refused(tmp_path):
 def test_unnamed_run_refused(tmp_path):
     with pytest.raises(ReportError, match="name the sign-off run"):
         spiral_table(LIBRARY, _report(tmp_path, _all_figures()), " ")
+
+
+def test_capacitance_fixture_copies_every_spiral(tmp_path):
+    from railda.report import spiral_capacitance_fixture
+
+    data = json.loads(spiral_capacitance_fixture(LIBRARY, _report(tmp_path, _all_figures())))
+    assert data == {f"{name}.wiring_fF": 80.0 + index for index, name in enumerate(NAMES)}
+
+
+def test_capacitance_fixture_missing_figure_refused(tmp_path):
+    from railda.report import spiral_capacitance_fixture
+
+    figures = _all_figures()
+    del figures["spiral_t3p5.wiring_fF"]
+    with pytest.raises(ReportError, match="spiral_t3p5.wiring_fF"):
+        spiral_capacitance_fixture(LIBRARY, _report(tmp_path, figures))
+
+
+def test_line_table_from_a_build(built):
+    from railda.report import line_table
+
+    text = line_table(built["folder"] / "lines.yaml", "build 3")
+    assert "Figures from build 3." in text
+    assert text.count("\ngate ") == 3 and text.count("\ndrain ") == 3
+
+
+def test_line_table_garbled_refused(tmp_path):
+    from railda.report import line_table
+
+    path = tmp_path / "lines.yaml"
+    path.write_text("z0_ohm: 50\n")
+    with pytest.raises(ReportError, match="not a line table"):
+        line_table(path, "run")
+    with pytest.raises(ReportError, match="not found"):
+        line_table(tmp_path / "absent.yaml", "run")

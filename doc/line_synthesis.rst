@@ -1,0 +1,85 @@
+Line synthesis
+==============
+
+The gate line and the drain line are artificial transmission lines of three sections, each
+built from four library spirals. The first and last spiral of a line are its half sections,
+so each belongs whole to the one inner node beside it, and a spiral between two inner nodes
+is shared half and half. With spirals of L/2, L, L and L/2 every node sees a section
+inductance of L.
+
+Gate line
+---------
+
+Each gate node carries the n and p ESD diodes at their operating bias, the gain cell's AC
+input capacitance and half the oxide capacitance of the spirals on either side. The diode
+capacitance is measured by an ngspice AC run of the kit's ``diode_pw2nd_05v5`` and
+``diode_pd2nw_05v5`` with the gate node at the cell's gate bias and VDD at 1.2 V, so the n
+diode is reverse biased by the gate bias and the p diode by VDD less the gate bias. The cell's
+input capacitance comes from its Y parameters in an AC run at its bias, with the drain loaded
+by half of Z0 as the drain line loads it, so the overlap and Miller share are both in.
+
+A section is matched when L = Z0^2 C. The spirals come from the half-turn grid, so the
+section capacitance is taken as L / Z0^2 and a padding capacitor closes the difference to the
+devices and spirals. Padding can only add, so the spirals are chosen for the least total
+capacitance that still holds every node's devices, which puts the gate cutoffs as high as the
+grid allows.
+
+Drain line
+----------
+
+The cutoff of a matched section is 1 / (pi Z0 C), so the drain line runs at r times the gate
+cutoff when its section capacitance is C_g / r. The drain spirals are then chosen so that
+every section's cutoff ratio, computed from L and C, lies within 1% of r at sizing. The
+emitted netlist is held to 2% by ``railda check-lines``, which reads only the inductors and
+shunt capacitors of the netlist. The planted fault ``r_inverted_ratio`` pads the drain to
+C_g r instead, and that check fails on it.
+
+Padding is derived by ``railda build`` from the decisions in ``designs/da.sized.yaml``, so a
+change to the synthesis reaches the built netlist without sizing again. The PMOS drain
+sources are not in the drain capacitance yet.
+
+ESD diodes
+----------
+
+The kit lowers the diode capacitance at ff and more at -40 C, so every diode is sized to hold
+its section's share at every corner of the specification. A total is judged by its least
+value over the corners. For the default design this is ff at -40 C, where the n diodes sum to
+300.1 fF and the p diodes to 300.1 fF (``designs/da.sized.yaml``). At tt the same diodes give
+about 1.23 and 1.14 times as much, and the synthesis uses the tt values.
+
+Example design
+--------------
+
+The default design (``designs/da.yaml``) has a decreasing split of 300 fF in the ratio 3:2:1
+and the stand-in gain cell of 120 um by 0.25 um at a gate bias of 0.8 V. The cell is sized
+against the corners in the next step.
+
+.. include:: line_table.rst
+
+Linear model
+------------
+
+``railda build`` also writes a scikit-rf model of the whole amplifier: the spiral pi-models,
+the cell's measured Y parameters, the diodes as capacitors, the padding and 50 ohm
+terminations, as a cascade of two-line ABCD sections. The same design with the cell reduced
+to its input capacitance, transconductance, output conductance and output capacitance is
+written as an ideal-L netlist, and ngspice's ``.sp`` of that netlist agrees with the
+cascade within 1e-6 dB and 1e-5 degrees from 0.1 to 6 GHz (``tests/test_design.py``).
+For this stand-in at tt and 27 C the model gives the figures below
+(``build/da/linear_figures.yaml``, from the build named under the table above). They are
+not sign-off figures.
+
+============================== =======
+Figure                         Value
+============================== =======
+Lowest S21, 0.5 to 3 GHz       3.70 dB
+S21 peak to peak               2.61 dB
+Highest S11                    -16.1 dB
+Highest S22                    -12.3 dB
+Group-delay spread             31.4 ps
+============================== =======
+
+``make benchmark`` runs ``scripts/benchmark_linear.py``, which times one ngspice ``.sp`` run
+of the ideal netlist and 200 evaluations of the same model in the same run. On this machine,
+on 2026-12-20, ngspice took 11.9 ms and one evaluation 2.40 ms, a ratio of 5.0. Most of the
+ngspice time is starting the process. A run with the kit's models loaded takes about 9 s.

@@ -1,0 +1,298 @@
+"""Sizing and building of a design: `railda size` and `railda build`."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import yaml
+
+from railda import devices, linear, ngspice, synthesis
+from railda.kit import read_capacitance_facts, read_metal_facts
+from railda.pimodel import pi_model, write_pi_library
+from railda.specification import read_specification
+from railda.spiral import load_library
+
+LIMITS = Path("signoff/da.limits.toml")
+LIBRARY = Path("designs/spirals.yaml")
+
+# Stand-in gain cell until the cells are sized against the corners
+STAND_IN_CELL = devices.Cell(width_um=120.0, length_um=0.25, fingers=24, gate_bias_v=0.8, drain_bias_v=0.9)
+
+# Linear-model and bench grid
+FREQUENCIES_HZ = np.linspace(0.1e9, 6e9, 119)
+UPPER_STRETCH_HZ = 4e9
+
+_templates = jinja2.Environment(
+    loader=jinja2.PackageLoader("railda", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+class DesignError(ValueError):
+    pass
+
+
+def _tt(corners):
+    return next(corner for corner in corners if corner.name == "tt")
+
+
+def spiral_table(spirals, band_centre_hz):
+    metal = read_metal_facts()
+    capacitance = read_capacitance_facts()
+    return {spiral.name: pi_model(spiral, metal, capacitance, band_centre_hz) for spiral in spirals}
+
+
+def measure(cell, diode_sizes, corners, vdd, z0, work, frequencies=FREQUENCIES_HZ, band_centre_hz=1.75e9):
+    """Diode coefficients at every corner given, and the cell's Y at tt, in parallel runs."""
+    work = Path(work)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        diode_job = pool.submit(devices.diode_coefficients, corners, cell.gate_bias_v, vdd, work / "diodes")
+        cell_job = pool.submit(devices.cell_two_port, cell, _tt(corners), frequencies, work / "cell")
+        coefficients = diode_job.result()
+        y = cell_job.result()
+    centre = int(np.argmin(np.abs(frequencies - band_centre_hz)))
+    return {
+        "coefficients": coefficients,
+        "y": y,
+        "input_ff": float(devices.input_capacitance(y, frequencies, z0 / 2)[centre] * 1e15),
+        "output_ff": float(devices.output_capacitance(y, frequencies, z0 / 2)[centre] * 1e15),
+    }
+
+
+def section_parts(specification, diode_sizes, facts):
+    """Intrinsic capacitance of each section at tt, other than spiral oxide."""
+    tt = facts["coefficients"]["tt"]
+    gate, drain = [], []
+    for index in range(specification.stages):
+        n = diode_sizes["n"][index]
+        p = diode_sizes["p"][index]
+        gate.append({
+            "diode_n": tt["n"].capacitance(n["width_um"], n["length_um"]),
+            "diode_p": tt["p"].capacitance(p["width_um"], p["length_um"]),
+            "cell_input": facts["input_ff"],
+        })
+        drain.append({"cell_output": facts["output_ff"]})
+    return gate, drain
+
+
+def size_diodes(specification, coefficients):
+    """Square diodes that hold each section's share of the total at every corner."""
+    sizes = {}
+    least = {}
+    for kind in ("n", "p"):
+        sizes[kind] = []
+        for target in specification.esd_targets_ff():
+            side = devices.size_square_diode(coefficients, kind, target)
+            sizes[kind].append({"width_um": side, "length_um": side})
+        totals = {corner: sum(table[kind].capacitance(size["width_um"], size["length_um"])
+                              for size in sizes[kind])
+                  for corner, table in coefficients.items()}
+        value, corner = devices.check_total(totals, specification.esd_total_ff, f"{kind} diodes")
+        least[kind] = {"capacitance_ff": round(value, 2), "corner": corner}
+    return sizes, least
+
+
+def size(specification_path, out_path, work="build/size"):
+    """Choose diodes and spirals for a specification; write the sized design."""
+    specification = read_specification(specification_path)
+    corners = ngspice.read_corners(LIMITS)
+    cell = STAND_IN_CELL
+    facts = measure(cell, None, corners, specification.vdd, specification.z0_ohm, work,
+                    band_centre_hz=specification.band_centre_hz)
+    diode_sizes, least = size_diodes(specification, facts["coefficients"])
+    table = spiral_table(load_library(LIBRARY), specification.band_centre_hz)
+    gate_parts, drain_parts = section_parts(specification, diode_sizes, facts)
+    gate_spirals, drain_spirals = synthesis.choose_spirals(
+        specification.z0_ohm, specification.r, table, gate_parts, drain_parts)
+
+    sized = {
+        "specification": str(specification_path),
+        "cell": {"width_um": cell.width_um, "length_um": cell.length_um, "fingers": cell.fingers,
+                 "gate_bias_v": cell.gate_bias_v, "drain_bias_v": cell.drain_bias_v},
+        "diodes": diode_sizes,
+        "gate_spirals": gate_spirals,
+        "drain_spirals": drain_spirals,
+        "least_diode_capacitance": least,
+    }
+    header = (f"# Generated by railda size from {specification_path}; do not edit.\n"
+              "# Decisions of the sized design; padding is derived from them by railda build.\n")
+    Path(out_path).write_text(header + yaml.safe_dump(sized, sort_keys=False))
+    return sized
+
+
+SIZED_KEYS = {"specification", "cell", "diodes", "gate_spirals", "drain_spirals", "least_diode_capacitance"}
+
+
+def read_sized(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"sized design not found: {path}")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise DesignError(f"{path}: not valid YAML ({error})") from None
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: expected a mapping")
+    missing = SIZED_KEYS - set(data)
+    if missing:
+        raise DesignError(f"{path}: missing key {', '.join(sorted(missing))}")
+    try:
+        cell = devices.Cell(**data["cell"])
+    except TypeError as error:
+        raise DesignError(f"{path}: cell: {error}") from None
+    return data, cell
+
+
+def build(sized_path, out_folder):
+    """Padding from the sized decisions, then the pi-model library, line table and ideal netlist."""
+    data, cell = read_sized(sized_path)
+    specification = read_specification(data["specification"])
+    out = Path(out_folder)
+    out.mkdir(parents=True, exist_ok=True)
+    spirals = {spiral.name: spiral for spiral in load_library(LIBRARY)}
+    for name in data["gate_spirals"] + data["drain_spirals"]:
+        if name not in spirals:
+            raise DesignError(f"{sized_path}: {name} is not a library spiral")
+    if len(data["gate_spirals"]) != specification.stages + 1:
+        raise DesignError(f"{sized_path}: {specification.stages} stages need "
+                          f"{specification.stages + 1} gate spirals")
+
+    corners = [_tt(ngspice.read_corners(LIMITS))]
+    facts = measure(cell, data["diodes"], corners, specification.vdd, specification.z0_ohm,
+                    out / "runs", band_centre_hz=specification.band_centre_hz)
+    metal = read_metal_facts()
+    capacitance = read_capacitance_facts()
+    table = {model.cell: model for model in write_pi_library(
+        spirals.values(), out / "spirals_pi.spice", metal, capacitance, specification.band_centre_hz)}
+    gate_parts, drain_parts = section_parts(specification, data["diodes"], facts)
+    gate, drain = synthesis.lay_out_lines(specification.z0_ohm, specification.r, data["gate_spirals"],
+                                          data["drain_spirals"], table, gate_parts, drain_parts)
+
+    lumped = lumped_cell_values(facts["y"], FREQUENCIES_HZ, specification.band_centre_hz, facts)
+    write_line_table(out / "lines.yaml", specification, gate, drain, data)
+    write_ideal_netlist(out / "da_ideal.spice", specification, data, table, gate, drain, lumped)
+    network = linear_model(specification, data, table, gate, drain, facts["y"])
+    network.write_touchstone(str(out / "linear"))
+    ideal = ideal_model(specification, data, table, gate, drain, lumped)
+    ideal.write_touchstone(str(out / "ideal"))
+    result = linear.figures(network, [edge * 1e9 for edge in specification.band_ghz], UPPER_STRETCH_HZ)
+    (out / "linear_figures.yaml").write_text(
+        "# Generated by railda build: linear model at tt, 27 C; do not edit.\n"
+        + yaml.safe_dump({key: round(value, 3) for key, value in result.items()}, sort_keys=False))
+    return {"gate": gate, "drain": drain, "figures": result, "network": network, "ideal": ideal,
+            "facts": facts, "lumped": lumped, "table": table}
+
+
+def lumped_cell_values(y, frequencies, band_centre_hz, facts):
+    """Unilateral small-signal values of the cell at the band centre."""
+    centre = int(np.argmin(np.abs(frequencies - band_centre_hz)))
+    return {
+        "input_capacitance": facts["input_ff"] * 1e-15,
+        "transconductance": float(np.real(y[centre, 1, 0])),
+        "output_conductance": float(np.real(y[centre, 1, 1])),
+        "output_capacitance": facts["output_ff"] * 1e-15,
+    }
+
+
+def branches(table, names):
+    return [linear.SpiralBranch(
+        inductance=table[name].inductance_nh * 1e-9,
+        resistance=table[name].typical_series_ohm(),
+        feedthrough=table[name].feedthrough_ff * 1e-15,
+        oxide=table[name].oxide_ff * 1e-15,
+        substrate_capacitance=table[name].substrate_ff * 1e-15,
+        substrate_resistance=table[name].substrate_ohm) for name in names]
+
+
+def linear_model(specification, data, table, gate, drain, cell_y, frequencies=FREQUENCIES_HZ):
+    """The amplifier with the measured cell Y, diodes as capacitors and padding."""
+    omega = 2 * np.pi * frequencies
+    gate_shunt = [1j * omega * (section.capacitance_ff - section.intrinsic_ff["cell_input"]
+                                - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in gate]
+    drain_shunt = [1j * omega * (section.capacitance_ff - section.intrinsic_ff["cell_output"]
+                                 - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in drain]
+    cells = [cell_y] * specification.stages
+    return linear.amplifier(frequencies, specification.z0_ohm, branches(table, data["gate_spirals"]),
+                            branches(table, data["drain_spirals"]), gate_shunt, drain_shunt, cells,
+                            specification.z0_ohm, specification.z0_ohm)
+
+
+def ideal_model(specification, data, table, gate, drain, lumped, frequencies=FREQUENCIES_HZ):
+    """The same amplifier with the lumped cell of the ideal-L netlist."""
+    omega = 2 * np.pi * frequencies
+    gate_shunt = [1j * omega * (section.capacitance_ff - section.intrinsic_ff["cell_input"]
+                                - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in gate]
+    drain_shunt = [1j * omega * (section.capacitance_ff - section.intrinsic_ff["cell_output"]
+                                 - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in drain]
+    cell = linear.lumped_cell(omega, **lumped)
+    return linear.amplifier(frequencies, specification.z0_ohm, branches(table, data["gate_spirals"]),
+                            branches(table, data["drain_spirals"]), gate_shunt, drain_shunt,
+                            [cell] * specification.stages, specification.z0_ohm, specification.z0_ohm)
+
+
+def write_line_table(path, specification, gate, drain, data):
+    rows = []
+    for line, sections, spirals in (("gate", gate, data["gate_spirals"]),
+                                    ("drain", drain, data["drain_spirals"])):
+        for section in sections:
+            rows.append({
+                "line": line,
+                "section": section.index,
+                "inductance_nh": round(section.inductance_nh, 4),
+                "capacitance_ff": round(section.capacitance_ff, 2),
+                "intrinsic_ff": {key: round(value, 2) for key, value in section.intrinsic_ff.items()},
+                "padding_ff": round(section.padding_ff, 2),
+                "impedance_ohm": round(section.impedance_ohm, 3),
+                "cutoff_ghz": round(section.cutoff_hz / 1e9, 4),
+            })
+    table = {
+        "z0_ohm": specification.z0_ohm,
+        "r": specification.r,
+        "gate_spirals": data["gate_spirals"],
+        "drain_spirals": data["drain_spirals"],
+        "cutoff_ratios": [round(ratio, 4) for ratio in synthesis.cutoff_ratios(gate, drain)],
+        "sections": rows,
+    }
+    Path(path).write_text("# Generated by railda build; do not edit.\n" + yaml.safe_dump(table, sort_keys=False))
+
+
+def _nodes(line, stages):
+    if line == "gate":
+        return ["in"] + [f"g{index}" for index in range(1, stages + 1)] + ["gt"]
+    return ["dt"] + [f"d{index}" for index in range(1, stages + 1)] + ["out"]
+
+
+def write_ideal_netlist(path, specification, data, table, gate, drain, lumped,
+                        frequencies=FREQUENCIES_HZ):
+    stages = specification.stages
+    spirals = []
+    for line, names in (("gate", data["gate_spirals"]), ("drain", data["drain_spirals"])):
+        nodes = _nodes(line, stages)
+        for index, name in enumerate(names):
+            model = table[name]
+            spirals.append({
+                "tag": f"{line}{index}", "cell": name, "left": nodes[index], "right": nodes[index + 1],
+                "inductance": model.inductance_nh * 1e-9, "resistance": model.typical_series_ohm(),
+                "feedthrough": model.feedthrough_ff * 1e-15, "oxide": model.oxide_ff / 2 * 1e-15,
+                "substrate_capacitance": model.substrate_ff * 1e-15,
+                "substrate_resistance": model.substrate_ohm,
+            })
+    shunts = []
+    for line, sections in (("gate", gate), ("drain", drain)):
+        for section in sections:
+            node = _nodes(line, stages)[section.index]
+            parts = {key: value for key, value in section.intrinsic_ff.items() if key != "spiral_oxide"}
+            parts["padding"] = section.padding_ff
+            for part, value in parts.items():
+                shunts.append({"name": f"{part}_{node}", "node": node, "value": value * 1e-15})
+    text = _templates.get_template("da_ideal.spice.j2").render(
+        name=specification.name, spirals=spirals, shunts=shunts, stages=stages,
+        transconductance=lumped["transconductance"], output_resistance=1 / lumped["output_conductance"],
+        z0=specification.z0_ohm, count=len(frequencies), start=frequencies[0], stop=frequencies[-1],
+        number=lambda value: f"{value:.9g}")
+    Path(path).write_text(text)

@@ -1,0 +1,133 @@
+"""Own check of an emitted netlist: section L and C of both lines and their cutoff ratio."""
+
+import re
+from pathlib import Path
+
+from railda.synthesis import RATIO_TOLERANCE, SynthesisError, check_cutoff_ratio, cutoff_hz
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", text.lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def read_elements(path):
+    """Two-terminal L, R and C elements of a flat netlist: (name, node, node, value)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist not found: {path}")
+    elements = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("."):
+            if words[0].lower() == ".control":
+                break
+            continue
+        kind = words[0][0].upper()
+        if kind in "LRC":
+            if len(words) < 4:
+                raise NetlistError(f"{path}:{number}: element without a value")
+            try:
+                elements.append((words[0], words[1], words[2], spice_number(words[3])))
+            except NetlistError as error:
+                raise NetlistError(f"{path}:{number}: {error}") from None
+    if not elements:
+        raise NetlistError(f"{path}: no elements")
+    return elements
+
+
+def line_nodes(line, stages):
+    if line == "gate":
+        return ["in"] + [f"g{index}" for index in range(1, stages + 1)] + ["gt"]
+    return ["dt"] + [f"d{index}" for index in range(1, stages + 1)] + ["out"]
+
+
+def _stages(elements):
+    indices = {int(node[1:]) for _, *nodes, _ in elements for node in nodes
+               if re.fullmatch(r"g\d+", node)}
+    if not indices or indices != set(range(1, max(indices) + 1)):
+        raise NetlistError("gate nodes g1, g2, ... are missing or not numbered from 1")
+    return max(indices)
+
+
+def _spirals(elements, nodes, everything):
+    """Inductance between each pair of neighbouring line nodes, through series resistors."""
+    line = set(everything)
+    series = [element for element in elements if element[0][0].upper() in "LR"
+              and "0" not in (element[1], element[2])]
+    found = {}
+    for name, first, second, value in series:
+        if name[0].upper() != "L":
+            continue
+        ends = []
+        for start, other in ((first, second), (second, first)):
+            node, previous = start, other
+            for _ in range(len(series)):
+                if node in line:
+                    break
+                step = [e for e in series if node in (e[1], e[2]) and previous not in (e[1], e[2])]
+                if len(step) != 1:
+                    raise NetlistError(f"inductor {name}: node {node} does not lead on to one line node")
+                previous, node = node, step[0][2] if step[0][1] == node else step[0][1]
+            ends.append(node)
+        if not all(end in line for end in ends):
+            raise NetlistError(f"inductor {name} does not reach the lines at both ends")
+        if not all(end in nodes for end in ends):
+            continue
+        key = tuple(sorted(ends, key=nodes.index))
+        found[key] = found.get(key, 0.0) + value
+    spirals = []
+    for left, right in zip(nodes, nodes[1:]):
+        if (left, right) not in found:
+            raise NetlistError(f"no inductor between {left} and {right}")
+        spirals.append(found[(left, right)])
+    return spirals
+
+
+def sections(path, line):
+    """Section inductance (H) and capacitance (F) at each inner node of one line."""
+    elements = read_elements(path)
+    stages = _stages(elements)
+    nodes = line_nodes(line, stages)
+    everything = set(line_nodes("gate", stages) + line_nodes("drain", stages))
+    spirals = _spirals(elements, nodes, everything)
+    result = []
+    for index in range(1, stages + 1):
+        node = nodes[index]
+        left = spirals[index - 1] * (1 if index == 1 else 0.5)
+        right = spirals[index] * (1 if index == stages else 0.5)
+        # shunt capacitors only: a capacitor across two line nodes is a feed-through
+        capacitance = sum(value for name, first, second, value in elements
+                          if name[0].upper() == "C" and node in (first, second)
+                          and not {first, second} <= everything)
+        if capacitance <= 0:
+            raise NetlistError(f"{line} node {node} has no capacitance to ground")
+        result.append((left + right, capacitance))
+    return result
+
+
+def cutoff_ratios(path):
+    gate = sections(path, "gate")
+    drain = sections(path, "drain")
+    return [cutoff_hz(d_l * 1e9, d_c * 1e15) / cutoff_hz(g_l * 1e9, g_c * 1e15)
+            for (g_l, g_c), (d_l, d_c) in zip(gate, drain)]
+
+
+def check(path, r, tolerance=RATIO_TOLERANCE):
+    """Raise unless every section's fc_d / fc_g lies within `tolerance` of r."""
+    ratios = cutoff_ratios(path)
+    try:
+        worst = check_cutoff_ratio(ratios, r, tolerance)
+    except SynthesisError as error:
+        raise NetlistError(f"{path}: {error}") from None
+    return ratios, worst

@@ -1,0 +1,166 @@
+"""Gate and drain line synthesis: spirals on the half-turn grid, padding from Z0 and r."""
+
+import itertools
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class SynthesisError(ValueError):
+    pass
+
+
+# Sizing aims inside the 2% that the emitted lines are held to
+SIZING_RATIO_TOLERANCE = 0.01
+RATIO_TOLERANCE = 0.02
+
+
+def drain_capacitance(gate_ff, r):
+    """Drain section capacitance for a drain cutoff r times the gate cutoff."""
+    return gate_ff / r
+
+
+def section_inductances(spirals_nh):
+    """Section inductance at each inner node from the spirals along a line.
+
+    A spiral between two inner nodes is shared half and half. The first and last spirals
+    are the half sections, and each belongs whole to its one inner node.
+    """
+    count = len(spirals_nh) - 1
+    if count < 1:
+        raise SynthesisError("a line needs at least two spirals")
+    result = []
+    for node in range(count):
+        left = spirals_nh[node] * (1 if node == 0 else 0.5)
+        right = spirals_nh[node + 1] * (1 if node + 1 == count else 0.5)
+        result.append(left + right)
+    return result
+
+
+def node_oxide(spirals_oxide_ff):
+    """Oxide capacitance that the spirals on both sides put on each inner node."""
+    return [(spirals_oxide_ff[node] + spirals_oxide_ff[node + 1]) / 2
+            for node in range(len(spirals_oxide_ff) - 1)]
+
+
+def cutoff_hz(inductance_nh, capacitance_ff):
+    return 1 / (math.pi * math.sqrt(inductance_nh * 1e-9 * capacitance_ff * 1e-15))
+
+
+@dataclass(frozen=True)
+class Section:
+    """One inner node of a line: nH, fF and Hz."""
+
+    line: str
+    index: int
+    inductance_nh: float
+    intrinsic_ff: dict
+    padding_ff: float
+
+    @property
+    def capacitance_ff(self):
+        return sum(self.intrinsic_ff.values()) + self.padding_ff
+
+    @property
+    def impedance_ohm(self):
+        return math.sqrt(self.inductance_nh * 1e-9 / (self.capacitance_ff * 1e-15))
+
+    @property
+    def cutoff_hz(self):
+        return cutoff_hz(self.inductance_nh, self.capacitance_ff)
+
+
+def lay_out_lines(z0, r, gate_spirals, drain_spirals, spiral_table, gate_parts, drain_parts):
+    """Sections of both lines from chosen spirals; padding closes each section's capacitance.
+
+    gate_parts and drain_parts give, for each section, the intrinsic capacitances in fF other
+    than spiral oxide. The gate section takes L = Z0^2 C, and the drain section C_g / r.
+    """
+    if len(gate_spirals) != len(drain_spirals):
+        raise SynthesisError("gate and drain lines need the same number of spirals")
+    gate_l = section_inductances([spiral_table[name].inductance_nh for name in gate_spirals])
+    drain_l = section_inductances([spiral_table[name].inductance_nh for name in drain_spirals])
+    gate_oxide = node_oxide([spiral_table[name].oxide_ff for name in gate_spirals])
+    drain_oxide = node_oxide([spiral_table[name].oxide_ff for name in drain_spirals])
+    if not len(gate_l) == len(gate_parts) == len(drain_parts):
+        raise SynthesisError(f"{len(gate_l)} sections, but parts for {len(gate_parts)} and {len(drain_parts)}")
+
+    gate, drain = [], []
+    for index in range(len(gate_l)):
+        gate_total = gate_l[index] * 1e-9 / z0 ** 2 * 1e15
+        parts = {**gate_parts[index], "spiral_oxide": gate_oxide[index]}
+        gate.append(Section("gate", index + 1, gate_l[index], parts, gate_total - sum(parts.values())))
+        drain_total = drain_capacitance(gate_total, r)
+        parts = {**drain_parts[index], "spiral_oxide": drain_oxide[index]}
+        drain.append(Section("drain", index + 1, drain_l[index], parts, drain_total - sum(parts.values())))
+    for section in gate + drain:
+        if section.padding_ff < 0:
+            raise SynthesisError(
+                f"{section.line} section {section.index}: {sum(section.intrinsic_ff.values()):.1f} fF of "
+                f"devices and spirals exceed the {section.capacitance_ff:.1f} fF "
+                f"that its {section.inductance_nh:.3f} nH allows")
+    return gate, drain
+
+
+def cutoff_ratios(gate, drain):
+    return [d.cutoff_hz / g.cutoff_hz for g, d in zip(gate, drain)]
+
+
+def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=SIZING_RATIO_TOLERANCE):
+    """Turn counts for both lines, searched over the library.
+
+    The gate line takes the least capacitance that holds its devices, so its cutoff is the
+    highest the grid allows. The drain line then takes the spirals whose cutoff ratio lies
+    closest to r with padding that is not negative.
+    """
+    names = list(spiral_table)
+    values = np.array([spiral_table[name].inductance_nh for name in names])
+    oxide = np.array([spiral_table[name].oxide_ff for name in names])
+    sections = len(gate_parts)
+    combos = np.array(list(itertools.product(range(len(names)), repeat=sections + 1)))
+
+    def lines(indices):
+        spirals = values[indices]
+        half = spirals / 2
+        inductance = half[:, :-1] + half[:, 1:]
+        inductance[:, 0] += half[:, 0]
+        inductance[:, -1] += half[:, -1]
+        oxides = oxide[indices]
+        return inductance, (oxides[:, :-1] + oxides[:, 1:]) / 2
+
+    line_l, line_oxide = lines(combos)
+    gate_l, gate_oxide = line_l, line_oxide
+    drain_l, drain_oxide = line_l, line_oxide
+    gate_need = np.array([sum(parts.values()) for parts in gate_parts])
+    drain_need = np.array([sum(parts.values()) for parts in drain_parts])
+
+    gate_c = gate_l * 1e-9 / z0 ** 2 * 1e15
+    feasible = np.all(gate_c >= gate_need + gate_oxide, axis=1)
+    order = [index for index in np.argsort(gate_c.sum(axis=1), kind="stable") if feasible[index]]
+    if not order:
+        raise SynthesisError("no gate spirals in the library hold the section capacitance")
+
+    for gate_index in order:
+        drain_c = drain_capacitance(gate_c[gate_index], r)
+        fits = np.all(drain_c >= drain_need + drain_oxide, axis=1)
+        error = np.abs(np.sqrt(gate_l[gate_index] * gate_c[gate_index] / (drain_l * drain_c)) / r - 1)
+        worst = np.where(fits, error.max(axis=1), np.inf)
+        best = int(np.argmin(worst))
+        if worst[best] <= tolerance:
+            return ([names[i] for i in combos[gate_index]], [names[i] for i in combos[best]])
+    raise SynthesisError(f"no drain spirals in the library bring the cutoff ratio within "
+                         f"{tolerance:.0%} of r = {r}")
+
+
+def check_cutoff_ratio(ratios, r, tolerance=RATIO_TOLERANCE):
+    """Every section's drain to gate cutoff ratio must lie within `tolerance` of r."""
+    if not ratios:
+        raise SynthesisError("no sections to check")
+    for index, ratio in enumerate(ratios, 1):
+        if not math.isfinite(ratio) or ratio <= 0:
+            raise SynthesisError(f"section {index}: cutoff ratio {ratio!r} is not a positive number")
+        if abs(ratio / r - 1) > tolerance:
+            raise SynthesisError(f"section {index}: fc_d / fc_g = {ratio:.4f}, more than "
+                                 f"{tolerance:.0%} from r = {r}")
+    return max(abs(ratio / r - 1) for ratio in ratios)

@@ -1,0 +1,114 @@
+import subprocess
+
+import numpy as np
+import pytest
+import yaml
+
+from railda import devices, linear, linecheck, ngspice
+from railda.design import FREQUENCIES_HZ, read_sized
+from railda.spiral import load_library
+
+from conftest import LIBRARY, ROOT
+
+SIZED = ROOT / "designs" / "da.sized.yaml"
+
+
+def test_single_lc_section_hand_calculation():
+    # T section of 0.5 nH, 400 fF, 0.5 nH at 2 GHz: wLC = 0.063165, so A = D = 0.968418,
+    # B / Z0 = j 12.566 * (1 - 0.015791) / 50 = j 0.24736, C Z0 = j 0.25133;
+    # S21 = 2 / (1.936835 + j 0.49869) = 0.968413 - j 0.249343
+    branch = linear.SpiralBranch(0.5e-9, 0.0, 0.0, 0.0, 0.0, 1.0)
+    f = np.array([1e9, 2e9])
+    network = linear.line_two_port(f, [branch, branch], [1j * 2 * np.pi * f * 400e-15], 50.0)
+    assert network.s[1, 1, 0] == pytest.approx(0.968413 - 0.249343j, abs=2e-6)
+
+
+def test_ideal_netlist_matches_cascade(built, tmp_path):
+    netlist = built["folder"] / "da_ideal.spice"
+    run = subprocess.run(["ngspice", "-b", str(netlist)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    spice = linear.read_ngspice_sparameters(tmp_path / "sparameters.dat")
+    worst_db, worst_degrees = linear.deviation(spice, built["ideal"])
+    assert worst_db < 0.05 and worst_degrees < 0.5
+    assert np.allclose(spice.frequency.f, FREQUENCIES_HZ)
+
+
+def test_deviation_sees_a_swapped_sign(built):
+    flipped = built["ideal"].copy()
+    flipped.s[:, 1, 0] *= -1
+    assert linear.deviation(flipped, built["ideal"])[1] == pytest.approx(180.0)
+
+
+def test_garbled_sparameter_file_refused(tmp_path):
+    path = tmp_path / "sparameters.dat"
+    path.write_text("1e8 0.1 0.0 1e8 -2.0\n")
+    with pytest.raises(ngspice.NgspiceError, match="columns"):
+        linear.read_ngspice_sparameters(path)
+
+
+def test_every_gate_section_includes_its_diodes(built):
+    for section in built["gate"]:
+        parts = section.intrinsic_ff
+        assert parts["diode_n"] > 0 and parts["diode_p"] > 0
+        assert section.impedance_ohm == pytest.approx(50.0, rel=1e-6)
+        without_diodes = section.capacitance_ff - parts["diode_n"] - parts["diode_p"]
+        assert np.sqrt(section.inductance_nh * 1e-9 / (without_diodes * 1e-15)) > 55.0
+
+
+def test_emitted_cutoff_ratio_within_two_percent(built):
+    ratios, worst = linecheck.check(built["folder"] / "da_ideal.spice", 0.7)
+    assert len(ratios) == 3 and worst <= 0.02
+
+
+def test_turn_counts_on_half_turn_grid():
+    data, _ = read_sized(SIZED)
+    library = {spiral.name: spiral.turns for spiral in load_library(LIBRARY)}
+    for name in data["gate_spirals"] + data["drain_spirals"]:
+        assert name in library
+        assert library[name] * 2 == int(library[name] * 2)
+
+
+def test_decreasing_split_falls_from_section_one():
+    data, _ = read_sized(SIZED)
+    for kind in ("n", "p"):
+        areas = [size["width_um"] * size["length_um"] for size in data["diodes"][kind]]
+        assert areas[0] == max(areas)
+        assert areas[0] > areas[1] > areas[2]
+
+
+def test_sized_totals_hold_at_least_corner():
+    data, _ = read_sized(SIZED)
+    for kind in ("n", "p"):
+        assert data["least_diode_capacitance"][kind]["capacitance_ff"] >= 300.0
+        assert data["least_diode_capacitance"][kind]["corner"] == "ff_cold"
+
+
+def test_cell_input_capacitance_by_second_simulation(built, tmp_path):
+    # Drive the gate with the drain loaded by 25 ohm to AC ground and read the input current.
+    _, cell = read_sized(SIZED)
+    corner = ngspice.read_corners(ROOT / "signoff" / "da.limits.toml")[0]
+    deck = "\n".join([
+        "cell input capacitance", *ngspice.model_lines(*corner.models),
+        f"vg g 0 {cell.gate_bias_v} ac 1", f"vd supply 0 {cell.drain_bias_v}",
+        "lfeed supply d 1", "cload d load 1", "rload load 0 25",
+        cell.instance("m", "d", "g"),
+        ".control", "set num_threads=1", "ac lin 1 1.75e9 1.75e9",
+        "let cin = -imag(i(vg))/(2*pi*1.75e9)*1e15", "print cin", ".endc", ".end", ""])
+    text = ngspice.run(deck, tmp_path, "cin")
+    assert ngspice.values(text, ["cin"])["cin"] == pytest.approx(built["facts"]["input_ff"], rel=0.01)
+
+
+def test_linear_model_figures_written(built):
+    figures = yaml.safe_load((built["folder"] / "linear_figures.yaml").read_text())
+    assert set(figures) >= {"s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db", "gd_spread_ps"}
+    assert all(np.isfinite(value) for value in figures.values())
+
+
+def test_sized_design_missing_key_refused(tmp_path):
+    from railda.design import DesignError
+    path = tmp_path / "bad.sized.yaml"
+    data = yaml.safe_load(SIZED.read_text())
+    del data["drain_spirals"]
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(DesignError, match="missing key drain_spirals"):
+        read_sized(path)

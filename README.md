@@ -13,17 +13,25 @@ coil is drawn under a met5 resistor marker, so extraction sees one
 `sky130_fd_pr__res_generic_m5` between the pins `outer` and `inner`. See
 [doc/spirals.rst](doc/spirals.rst) for the coil and its figures.
 
+Each spiral also has a single-pi model for simulation, `spiral_t2p5_pi` beside the cell
+`spiral_t2p5`. The line synthesis picks the spirals of both lines on the half-turn grid,
+sizes the ESD diodes at their weakest corner and pads every section to L = Z0^2 C, with the
+drain line at C_g / r. A scikit-rf cascade of the whole amplifier gives S-parameters and
+group delay in milliseconds. See [doc/line_synthesis.rst](doc/line_synthesis.rst).
+
 ## Set-up
 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make signoff    # installs the package, draws the spiral library and signs it off
+make signoff    # installs the package, sizes and builds the default design and signs it off
 make test       # installs the package and runs the tests
 ```
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every layout and
-netlist from source and runs `signoff run signoff/da.toml` whole.
+netlist from source, sizes the default design again into `build/` and runs
+`signoff run signoff/da.toml` whole. `signoff` then checks that the sizing gives the
+committed `designs/da.sized.yaml` again.
 
 ## Tools
 
@@ -50,9 +58,13 @@ a pending row under which nothing fails.
 | Command | Result |
 |---|---|
 | `railda spirals` | `build/spirals/spiral_tNpM.gds` and `.spice` for each library spiral |
-| `railda spiral-table --run NAME` | the spiral table of `doc/spirals.rst` from `build/signoff/da/report.json` |
-| `make signoff` | draws the spirals and runs `signoff run signoff/da.toml` |
-| `make doc` | renews `doc/spiral_table.rst` after a sign-off run |
+| `railda size designs/da.yaml --out FILE` | diode sizes and turn counts of both lines (the sized design) |
+| `railda build designs/da.sized.yaml --out build/da` | padding, `spirals_pi.spice`, `lines.yaml`, `da_ideal.spice`, the linear model's Touchstone files and figures |
+| `railda check-lines NETLIST --specification SPEC` | each section's fc_d / fc_g against r, within 2% |
+| `railda spiral-table`, `railda line-table`, `railda spiral-fixture` | generated tables in `doc/` and the capacitance fixture |
+| `make signoff` | sizes, builds and draws the default design and runs `signoff run signoff/da.toml` |
+| `make doc`, `make fixtures` | renew the generated tables and `tests/fixtures/spiral_pex.json` after a sign-off run |
+| `make benchmark` | linear-model evaluations in the time of one ngspice `.sp` run |
 
 ## Repository
 
@@ -61,7 +73,8 @@ a pending row under which nothing fails.
 | `railda/` | the sizing tool |
 | `railda/layout/` | KLayout generators |
 | `railda/templates/` | Jinja2 templates |
-| `designs/` | specifications, among them the spiral library `spirals.yaml` |
+| `designs/` | specifications (`da.yaml`), sized designs (`da.sized.yaml`, generated) and the spiral library `spirals.yaml` |
+| `scripts/` | the linear-model benchmark |
 | `signoff/` | `da.toml`, the locked `da.limits.toml` and `pending` |
 | `studies/` | small ngspice decks behind the design review |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, outside files, fault patches |
