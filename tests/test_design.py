@@ -112,3 +112,39 @@ def test_sized_design_missing_key_refused(tmp_path):
     path.write_text(yaml.safe_dump(data))
     with pytest.raises(DesignError, match="missing key drain_spirals"):
         read_sized(path)
+
+
+def test_group_delay_hand_calculation():
+    # matched T section, L = 1 nH and C = 400 fF on 50 ohm: near DC the phase of S21 is
+    # -w (L / Z0 + C Z0) / 2, so the delay is (20 ps + 20 ps) / 2 = 20 ps
+    branch = linear.SpiralBranch(0.5e-9, 0.0, 0.0, 0.0, 0.0, 1.0)
+    f = np.linspace(0.05e9, 0.15e9, 21)
+    network = linear.line_two_port(f, [branch, branch], [1j * 2 * np.pi * f * 400e-15], 50.0)
+    delay = np.real(network.s21.group_delay[10, 0, 0])
+    assert delay == pytest.approx(20e-12, rel=0.01)
+
+
+def _network(s21_db):
+    import skrf
+    f = np.array([0.4e9, 0.5e9, 1.5e9, 3.0e9, 3.1e9])
+    s = np.zeros((5, 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (np.array(s21_db) / 20) * np.exp(-1j * 2 * np.pi * f * 100e-12)
+    s[:, 0, 0] = s[:, 1, 1] = 0.1
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="hz"), s=s, z0=50)
+
+
+@pytest.mark.parametrize("s21_db, least, ripple", [
+    ([0.0, 4.0, 6.0, 5.0, 0.0], 4.0, 2.0),
+    ([0.0, 5.0, 6.0, 4.0, 0.0], 4.0, 2.0),
+    ([9.0, 6.0, 4.5, 5.0, 9.0], 4.5, 1.5),
+])
+def test_figures_keep_to_the_band(s21_db, least, ripple):
+    figures = linear.figures(_network(s21_db), [0.5e9, 3.0e9])
+    assert figures["s21_min_db"] == pytest.approx(least)
+    assert figures["s21_ripple_db"] == pytest.approx(ripple)
+    assert figures["s11_max_db"] == pytest.approx(-20.0)
+
+
+def test_figures_refuse_an_empty_band():
+    with pytest.raises(linear.LinearModelError, match="fewer than two"):
+        linear.figures(_network([0.0] * 5), [3.2e9, 3.5e9])
