@@ -1,6 +1,5 @@
 """Sizing and building of a design: `railda size` and `railda build`."""
 
-import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 import yaml
 
 from railda import devices, linear, ngspice, synthesis
+from railda.files import read_mapping
 from railda.kit import read_capacitance_facts, read_metal_facts
 from railda.pimodel import pi_model, write_pi_library
 from railda.specification import read_specification
@@ -129,15 +129,7 @@ SIZED_KEYS = {"specification", "cell", "diodes", "gate_spirals", "drain_spirals"
 
 
 def read_sized(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"sized design not found: {path}")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise DesignError(f"{path}: not valid YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise DesignError(f"{path}: expected a mapping")
+    data = read_mapping(path, "sized design", DesignError)
     missing = SIZED_KEYS - set(data)
     if missing:
         raise DesignError(f"{path}: missing key {', '.join(sorted(missing))}")
@@ -209,30 +201,29 @@ def branches(table, names):
         substrate_resistance=table[name].substrate_ohm) for name in names]
 
 
+def _amplifier(specification, data, table, gate, drain, cell_y, frequencies):
+    """Cells and spirals carry their own capacitance, so the node shunts hold the rest."""
+    omega = 2 * np.pi * frequencies
+
+    def shunts(sections, cell_part):
+        return [1j * omega * (section.capacitance_ff - section.intrinsic_ff[cell_part]
+                              - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in sections]
+
+    return linear.amplifier(frequencies, specification.z0_ohm, branches(table, data["gate_spirals"]),
+                            branches(table, data["drain_spirals"]), shunts(gate, "cell_input"),
+                            shunts(drain, "cell_output"), [cell_y] * specification.stages,
+                            specification.z0_ohm, specification.z0_ohm)
+
+
 def linear_model(specification, data, table, gate, drain, cell_y, frequencies=FREQUENCIES_HZ):
     """The amplifier with the measured cell Y, diodes as capacitors and padding."""
-    omega = 2 * np.pi * frequencies
-    gate_shunt = [1j * omega * (section.capacitance_ff - section.intrinsic_ff["cell_input"]
-                                - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in gate]
-    drain_shunt = [1j * omega * (section.capacitance_ff - section.intrinsic_ff["cell_output"]
-                                 - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in drain]
-    cells = [cell_y] * specification.stages
-    return linear.amplifier(frequencies, specification.z0_ohm, branches(table, data["gate_spirals"]),
-                            branches(table, data["drain_spirals"]), gate_shunt, drain_shunt, cells,
-                            specification.z0_ohm, specification.z0_ohm)
+    return _amplifier(specification, data, table, gate, drain, cell_y, frequencies)
 
 
 def ideal_model(specification, data, table, gate, drain, lumped, frequencies=FREQUENCIES_HZ):
     """The same amplifier with the lumped cell of the ideal-L netlist."""
-    omega = 2 * np.pi * frequencies
-    gate_shunt = [1j * omega * (section.capacitance_ff - section.intrinsic_ff["cell_input"]
-                                - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in gate]
-    drain_shunt = [1j * omega * (section.capacitance_ff - section.intrinsic_ff["cell_output"]
-                                 - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in drain]
-    cell = linear.lumped_cell(omega, **lumped)
-    return linear.amplifier(frequencies, specification.z0_ohm, branches(table, data["gate_spirals"]),
-                            branches(table, data["drain_spirals"]), gate_shunt, drain_shunt,
-                            [cell] * specification.stages, specification.z0_ohm, specification.z0_ohm)
+    cell_y = linear.lumped_cell(2 * np.pi * frequencies, **lumped)
+    return _amplifier(specification, data, table, gate, drain, cell_y, frequencies)
 
 
 def write_line_table(path, specification, gate, drain, data):

@@ -4,8 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
+from railda.files import read_mapping
 from railda.kit import KIT
 
 SPLITS = ("equal", "decreasing")
@@ -53,16 +52,8 @@ def _number(key, value, path):
 
 
 def read_specification(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SpecificationError(f"specification not found: {path}")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise SpecificationError(f"{path}: not valid YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise SpecificationError(f"{path}: expected a mapping of keys")
-    return parse_specification(data, path.stem, path)
+    data = read_mapping(path, "specification", SpecificationError)
+    return parse_specification(data, Path(path).stem, path)
 
 
 def parse_specification(data, name="design", path="specification"):

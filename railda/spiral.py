@@ -2,11 +2,9 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
-
-import yaml
 
 from railda import inductance
+from railda.files import read_mapping
 
 MU0 = 4e-7 * math.pi
 
@@ -222,15 +220,7 @@ LIBRARY_KEYS = {"inner_radius_um", "width_um", "spacing_um", "lead_um", "turns"}
 
 def load_library(path):
     """Read the spiral library definition and return its spirals."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiralError(f"spiral library file not found: {path}")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise SpiralError(f"{path}: not valid YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise SpiralError(f"{path}: expected a mapping of {sorted(LIBRARY_KEYS)}")
+    data = read_mapping(path, "spiral library file", SpiralError)
     missing = LIBRARY_KEYS - set(data)
     unknown = set(data) - LIBRARY_KEYS
     if missing:

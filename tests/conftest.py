@@ -32,3 +32,16 @@ def built(tmp_path_factory):
     result = design.build(ROOT / "designs" / "da.sized.yaml", folder)
     result["folder"] = folder
     return result
+
+
+def library_cases(miss_prefix):
+    """Every library spiral, with a strict expected failure where pending lists it as a miss."""
+    from railda.spiral import load_library
+
+    misses = pending_keys()
+    cases = []
+    for spiral in load_library(LIBRARY):
+        key = f"miss:{miss_prefix}_{spiral.name}"
+        marks = [pytest.mark.xfail(strict=True, reason=f"listed as {key}")] if key in misses else []
+        cases.append(pytest.param(spiral, marks=marks, id=spiral.name))
+    return cases

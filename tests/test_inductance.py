@@ -6,7 +6,7 @@ from railda.inductance import greenhouse_nh, mean_distance, mutual_filaments_nh,
 from railda.spiral import (Segment, Spiral, SpiralError, WHEELER_TOLERANCE, load_library,
                            wheeler_agrees, wheeler_deviation)
 
-from conftest import LIBRARY, pending_keys
+from conftest import LIBRARY, library_cases
 
 
 def test_mutual_term_hand_calculation():
@@ -88,18 +88,7 @@ def test_wheeler_comparison_refuses_garbled_input(value):
         wheeler_deviation(1.0, value)
 
 
-def _library_cases():
-    misses = pending_keys()
-    cases = []
-    for spiral in load_library(LIBRARY):
-        marks = []
-        if f"miss:wheeler_{spiral.name}" in misses:
-            marks.append(pytest.mark.xfail(strict=True, reason=f"listed as miss:wheeler_{spiral.name}"))
-        cases.append(pytest.param(spiral, marks=marks, id=spiral.name))
-    return cases
-
-
-@pytest.mark.parametrize("spiral", _library_cases())
+@pytest.mark.parametrize("spiral", library_cases("wheeler"))
 def test_wheeler_checks_greenhouse_for_every_spiral(spiral, facts):
     assert wheeler_agrees(spiral.greenhouse_nh(facts), spiral.wheeler_nh())
 

@@ -11,7 +11,7 @@ from railda.pimodel import (PiModelError, crossings, oxide_agreement, pi_model, 
                             write_pi_library)
 from railda.spiral import Spiral, load_library
 
-from conftest import LIBRARY, ROOT, pending_keys
+from conftest import LIBRARY, ROOT, library_cases
 
 BAND_CENTRE_HZ = 1.75e9
 FIXTURE = ROOT / "tests" / "fixtures" / "spiral_pex.json"
@@ -157,25 +157,14 @@ def test_feedthrough_hand_calculation(facts, capacitance):
 
 
 def test_substrate_hand_calculation(facts, capacitance):
-    # spiral_t1p0 draws 5320 um2, so 2660 um2 under each port
+    # the segments of spiral_t1p0 cover 532 um by 10 um, so 2660 um2 under each port
     area = 2660e-12
     model = pi_model(Spiral(1.0), facts, capacitance, BAND_CENTRE_HZ)
     assert model.substrate_ff == pytest.approx(area * 11.7 * 8.8541878128e-12 / 10e-6 * 1e15)
     assert model.substrate_ohm == pytest.approx(0.1 * 10e-6 / area)
 
 
-def _oxide_cases():
-    misses = pending_keys()
-    cases = []
-    for spiral in load_library(LIBRARY):
-        marks = []
-        if f"miss:oxide_{spiral.name}" in misses:
-            marks.append(pytest.mark.xfail(strict=True, reason=f"listed as miss:oxide_{spiral.name}"))
-        cases.append(pytest.param(spiral, marks=marks, id=spiral.name))
-    return cases
-
-
-@pytest.mark.parametrize("spiral", _oxide_cases())
+@pytest.mark.parametrize("spiral", library_cases("oxide"))
 def test_oxide_capacitance_near_extraction(spiral, facts, capacitance):
     figures = json.loads(FIXTURE.read_text())
     model = pi_model(spiral, facts, capacitance, BAND_CENTRE_HZ)
