@@ -81,6 +81,44 @@ met5, 47 mohm for met4 and 0.38 ohm per via4 cut). That file gives the typical v
 a temperature, and we take them as the 27 C figure. The kit's SPICE model of
 ``sky130_fd_pr__res_generic_m5`` gives 27.2 mohm per square at 27 C, about 6% less.
 
+Pi-model
+--------
+
+Each spiral enters simulation through a single-pi model after Yue and Wong ("Physical
+modeling of spiral inductors on silicon", section III), written by ``railda build`` into one
+include file, ``spirals_pi.spice``. The subcircuit of ``spiral_t2p5`` is ``spiral_t2p5_pi``
+with the pins ``outer``, ``inner`` and ``sub``, so a bench never calls the layout cell by
+mistake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+   * - series L
+     - the Greenhouse sum
+   * - series R, DC
+     - the kit's ``res_generic_m5`` over the met5 path and ``res_generic_m4`` over the
+       underpass, so it follows the resistance corner and temperature, plus the via cuts
+   * - series R, skin
+     - the rise of the metal resistance at the band centre, 1.75 GHz for the default design,
+       as a fixed resistor
+   * - feed-through C
+     - met5 over met4 overlap capacitance at each place where the underpass crosses a turn
+   * - oxide C
+     - met5 and met4 area and fringe capacitance to substrate from the kit's Magic
+       technology file, half at each pin
+   * - substrate R and C
+     - a stated substrate of 10 ohm cm over an effective depth of 10 um, under half the
+       drawn metal at each pin
+
+The fringe of an edge that faces the next turn across the 2 um spacing ends on that turn,
+and met5 over met4 is shielded by the met4, so both are left out of the oxide capacitance.
+Counting every edge gave 31% and 32% above the extracted capacitance at 3 and 3.5 turns. With
+the shielding the pi-model lies 4% to 19% below the figure of ``signoff``, whose extraction
+also counts the coupling of the underpass to the turns, within the 25% that
+``tests/test_pimodel.py`` holds it to.
+
 Figures
 -------
 

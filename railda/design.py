@@ -47,7 +47,7 @@ def spiral_table(spirals, band_centre_hz):
     return {spiral.name: pi_model(spiral, metal, capacitance, band_centre_hz) for spiral in spirals}
 
 
-def measure(cell, diode_sizes, corners, vdd, z0, work, frequencies=FREQUENCIES_HZ, band_centre_hz=1.75e9):
+def measure(cell, corners, vdd, z0, work, frequencies=FREQUENCIES_HZ, band_centre_hz=1.75e9):
     """Diode coefficients at every corner given, and the cell's Y at tt, in parallel runs."""
     work = Path(work)
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -102,7 +102,7 @@ def size(specification_path, out_path, work="build/size"):
     specification = read_specification(specification_path)
     corners = ngspice.read_corners(LIMITS)
     cell = STAND_IN_CELL
-    facts = measure(cell, None, corners, specification.vdd, specification.z0_ohm, work,
+    facts = measure(cell, corners, specification.vdd, specification.z0_ohm, work,
                     band_centre_hz=specification.band_centre_hz)
     diode_sizes, least = size_diodes(specification, facts["coefficients"])
     table = spiral_table(load_library(LIBRARY), specification.band_centre_hz)
@@ -147,15 +147,26 @@ def build(sized_path, out_folder):
     out = Path(out_folder)
     out.mkdir(parents=True, exist_ok=True)
     spirals = {spiral.name: spiral for spiral in load_library(LIBRARY)}
-    for name in data["gate_spirals"] + data["drain_spirals"]:
-        if name not in spirals:
-            raise DesignError(f"{sized_path}: {name} is not a library spiral")
-    if len(data["gate_spirals"]) != specification.stages + 1:
-        raise DesignError(f"{sized_path}: {specification.stages} stages need "
-                          f"{specification.stages + 1} gate spirals")
+    for line in ("gate_spirals", "drain_spirals"):
+        names = data[line]
+        if not isinstance(names, list) or len(names) != specification.stages + 1:
+            raise DesignError(f"{sized_path}: {specification.stages} stages need "
+                              f"{specification.stages + 1} {line.replace('_', ' ')}")
+        for name in names:
+            if name not in spirals:
+                raise DesignError(f"{sized_path}: {name} is not a library spiral")
+    for kind in ("n", "p"):
+        sizes = data["diodes"].get(kind) if isinstance(data["diodes"], dict) else None
+        if not isinstance(sizes, list) or len(sizes) != specification.stages:
+            raise DesignError(f"{sized_path}: diodes {kind} must list one size for each stage")
+        for size in sizes:
+            values = [size.get(key) if isinstance(size, dict) else None for key in ("width_um", "length_um")]
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                       for value in values):
+                raise DesignError(f"{sized_path}: diode size {size!r} needs positive width_um and length_um")
 
     corners = [_tt(ngspice.read_corners(LIMITS))]
-    facts = measure(cell, data["diodes"], corners, specification.vdd, specification.z0_ohm,
+    facts = measure(cell, corners, specification.vdd, specification.z0_ohm,
                     out / "runs", band_centre_hz=specification.band_centre_hz)
     metal = read_metal_facts()
     capacitance = read_capacitance_facts()

@@ -148,3 +148,19 @@ def test_figures_keep_to_the_band(s21_db, least, ripple):
 def test_figures_refuse_an_empty_band():
     with pytest.raises(linear.LinearModelError, match="fewer than two"):
         linear.figures(_network([0.0] * 5), [3.2e9, 3.5e9])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["gate_spirals"].pop(), "need 4 gate spirals"),
+    (lambda data: data["drain_spirals"].__setitem__(0, "spiral_t9p0"), "spiral_t9p0 is not a library spiral"),
+    (lambda data: data["diodes"]["p"][1].__setitem__("width_um", -1.0), "positive width_um"),
+])
+def test_garbled_sized_design_refused_before_simulation(tmp_path, change, message):
+    from railda.design import DesignError, build
+    data = yaml.safe_load(SIZED.read_text())
+    data["specification"] = str(ROOT / "designs" / "da.yaml")
+    change(data)
+    path = tmp_path / "bad.sized.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(DesignError, match=message):
+        build(path, tmp_path / "out")
