@@ -75,6 +75,25 @@ def _line_table(arguments):
         handle.write(text)
 
 
+def _check_oxide(arguments):
+    from railda import report
+    from railda.pimodel import oxide_agreement
+
+    rows = report.spiral_rows(arguments.library, arguments.report)
+    listed = report.pending_keys(arguments.pending)
+    misses = []
+    for row in rows:
+        agrees = oxide_agreement(row["oxide_ff"], row["capacitance_ff"])
+        key = f"miss:oxide_{row['cell']}"
+        state = "within 25%" if agrees else ("outside 25%, listed as " + key if key in listed else "outside 25%")
+        print(f"{row['cell']}: pi-model oxide {row['oxide_ff']:.1f} fF, extracted "
+              f"{row['capacitance_ff']:.1f} fF, {state}")
+        if not agrees and key not in listed:
+            misses.append(row["cell"])
+    if misses:
+        raise ValueError(f"oxide capacitance outside 25% of extraction: {', '.join(misses)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="railda", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -118,6 +137,12 @@ def main(argv=None):
     lines.add_argument("--run", required=True, dest="run_name", help="name of the run that made the table")
     lines.add_argument("--out", default="doc/line_table.rst")
     lines.set_defaults(handler=_line_table)
+
+    oxide = commands.add_parser("check-oxide", help="pi-model oxide capacitance against a sign-off report")
+    oxide.add_argument("--library", default="designs/spirals.yaml")
+    oxide.add_argument("--report", default="build/signoff/da/report.json")
+    oxide.add_argument("--pending", default="signoff/pending")
+    oxide.set_defaults(handler=_check_oxide)
 
     arguments = parser.parse_args(argv)
     try:

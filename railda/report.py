@@ -35,6 +35,15 @@ def _figure(figures, name, path):
     return float(value)
 
 
+def pending_keys(path):
+    """Keys of a pending list, the first word of each row."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"pending list not found: {path}")
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+
+
 def rst_table(header, body):
     """A simple reStructuredText table as a list of lines."""
     sizes = [max(len(cell) for cell in column) for column in zip(header, *body)]

@@ -16,11 +16,9 @@ def facts():
 
 def pending_keys():
     """Keys of signoff/pending, for cases that stand as listed misses."""
-    keys = set()
-    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            keys.add(line.split()[0])
-    return keys
+    from railda.report import pending_keys as read_keys
+
+    return read_keys(ROOT / "signoff" / "pending")
 
 
 @pytest.fixture(scope="session")

@@ -100,3 +100,25 @@ def test_line_table_garbled_refused(tmp_path):
         line_table(path, "run")
     with pytest.raises(ReportError, match="not found"):
         line_table(tmp_path / "absent.yaml", "run")
+
+
+def test_oxide_check_fails_past_the_limit_unless_listed(tmp_path):
+    from railda.cli import main
+
+    figures = _all_figures()
+    # the model gives 76.7 fF at one turn, 26% below this figure
+    figures["spiral_t1p0.wiring_fF"] = 76.7 / 0.74
+    report = _report(tmp_path, figures)
+    pending = tmp_path / "pending"
+    # the other stand-in figures lie far from their models, so they are listed
+    others = [name for name in NAMES if name != "spiral_t1p0"]
+    pending.write_text("".join(f"miss:oxide_{name}  far off\n" for name in others))
+    assert main(["check-oxide", "--report", str(report), "--pending", str(pending)]) == 2
+    pending.write_text("".join(f"miss:oxide_{name}  far off\n" for name in NAMES))
+    assert main(["check-oxide", "--report", str(report), "--pending", str(pending)]) == 0
+
+
+def test_oxide_check_without_report_fails(tmp_path):
+    from railda.cli import main
+
+    assert main(["check-oxide", "--report", str(tmp_path / "report.json")]) == 2
