@@ -31,7 +31,8 @@ make test       # installs the package and runs the tests
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every layout and
 netlist from source, sizes the default design again into `build/` and runs
 `signoff run signoff/da.toml` whole. `signoff` then checks that the sizing gives the
-committed `designs/da.sized.yaml` again.
+committed `designs/da.sized.yaml` again. Last, `railda check-oxide` holds the pi-models to
+that run's extraction.
 
 ## Tools
 
@@ -61,6 +62,7 @@ a pending row under which nothing fails.
 | `railda size designs/da.yaml --out FILE` | diode sizes and turn counts of both lines (the sized design) |
 | `railda build designs/da.sized.yaml --out build/da` | padding, `spirals_pi.spice`, `lines.yaml`, `da_ideal.spice`, the linear model's Touchstone files and figures |
 | `railda check-lines NETLIST --specification SPEC` | each section's fc_d / fc_g against r, within 2% |
+| `railda check-oxide` | each pi-model's oxide capacitance against the extracted one of the last sign-off run, within 25% |
 | `railda spiral-table`, `railda line-table`, `railda spiral-fixture` | generated tables in `doc/` and the capacitance fixture |
 | `make signoff` | sizes, builds and draws the default design and runs `signoff run signoff/da.toml` |
 | `make doc`, `make fixtures` | renew the generated tables and `tests/fixtures/spiral_pex.json` after a sign-off run |
