@@ -17,23 +17,24 @@ def _spirals(arguments):
         print(f"wrote {gds} and {schematic}")
 
 
-def _spiral_table(arguments):
-    from railda import report
-
-    text = report.spiral_table(arguments.library, arguments.report, arguments.run_name)
-    if arguments.out:
-        with open(arguments.out, "w") as handle:
+def _write(text, out):
+    if out:
+        with open(out, "w") as handle:
             handle.write(text)
     else:
         sys.stdout.write(text)
 
 
+def _spiral_table(arguments):
+    from railda import report
+
+    _write(report.spiral_table(arguments.library, arguments.report, arguments.run_name), arguments.out)
+
+
 def _spiral_fixture(arguments):
     from railda import report
 
-    text = report.spiral_capacitance_fixture(arguments.library, arguments.report)
-    with open(arguments.out, "w") as handle:
-        handle.write(text)
+    _write(report.spiral_capacitance_fixture(arguments.library, arguments.report), arguments.out)
 
 
 def _size(arguments):
@@ -70,26 +71,14 @@ def _check_lines(arguments):
 def _line_table(arguments):
     from railda import report
 
-    text = report.line_table(arguments.lines, arguments.run_name)
-    with open(arguments.out, "w") as handle:
-        handle.write(text)
+    _write(report.line_table(arguments.lines, arguments.run_name), arguments.out)
 
 
 def _check_oxide(arguments):
     from railda import report
-    from railda.pimodel import oxide_agreement
 
-    rows = report.spiral_rows(arguments.library, arguments.report)
-    listed = report.pending_keys(arguments.pending)
-    misses = []
-    for row in rows:
-        agrees = oxide_agreement(row["oxide_ff"], row["capacitance_ff"])
-        key = f"miss:oxide_{row['cell']}"
-        state = "within 25%" if agrees else ("outside 25%, listed as " + key if key in listed else "outside 25%")
-        print(f"{row['cell']}: pi-model oxide {row['oxide_ff']:.1f} fF, extracted "
-              f"{row['capacitance_ff']:.1f} fF, {state}")
-        if not agrees and key not in listed:
-            misses.append(row["cell"])
+    lines, misses = report.oxide_check(arguments.library, arguments.report, arguments.pending)
+    print("\n".join(lines))
     if misses:
         raise ValueError(f"oxide capacitance outside 25% of extraction: {', '.join(misses)}")
 

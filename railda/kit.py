@@ -58,13 +58,16 @@ def _extract_style_lines(text):
     return block
 
 
-def read_metal_facts(tech_path=None):
-    """Read met4 and met5 resistance and heights from the Magic technology file."""
+def _typical_extract(tech_path):
     path = Path(tech_path) if tech_path else magic_tech_file()
     if not path.is_file():
         raise KitError(f"Magic technology file not found: {path}")
-    text = path.read_text(errors="replace")
-    block = _extract_style_lines(text)
+    return path, _extract_style_lines(path.read_text(errors="replace"))
+
+
+def read_metal_facts(tech_path=None):
+    """Read met4 and met5 resistance and heights from the Magic technology file."""
+    path, block = _typical_extract(tech_path)
 
     sheet = {}
     via = {}
@@ -117,11 +120,7 @@ class CapacitanceFacts:
 
 def read_capacitance_facts(tech_path=None):
     """Read the met4 and met5 parasitic capacitances from the Magic technology file."""
-    path = Path(tech_path) if tech_path else magic_tech_file()
-    if not path.is_file():
-        raise KitError(f"Magic technology file not found: {path}")
-    text = path.read_text(errors="replace")
-    block = _extract_style_lines(text)
+    path, block = _typical_extract(tech_path)
 
     patterns = {
         "met5_area": (r"defaultareacap\s+allm5\s+metal5", "met5 area capacitance"),

@@ -84,7 +84,7 @@ def run(deck, folder, name="run"):
     if result.returncode != 0:
         raise NgspiceError(f"ngspice failed on {path} (exit {result.returncode}); see {name}.out")
     fatal = [line for line in (result.stdout + result.stderr).splitlines()
-             if re.match(r"\s*(Error|ERROR)\b", line) and "IKR" not in line]
+             if re.match(r"\s*(Error|ERROR)\b", line)]
     if fatal:
         raise NgspiceError(f"ngspice reported errors on {path}: {fatal[0].strip()}")
     return result.stdout

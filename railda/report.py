@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 from railda.kit import read_capacitance_facts, read_metal_facts
-from railda.pimodel import pi_model
+from railda.pimodel import oxide_agreement, pi_model
 from railda.spiral import load_library, wheeler_deviation
 
 
@@ -161,3 +161,21 @@ def line_table(lines_path, run_name):
         "",
     ]
     return "\n".join(lines)
+
+
+def oxide_check(library_path, report_path, pending_path):
+    """Each pi-model's oxide capacitance against extraction; cells outside and not listed as misses."""
+    listed = pending_keys(pending_path)
+    lines, misses = [], []
+    for row in spiral_rows(library_path, report_path):
+        key = f"miss:oxide_{row['cell']}"
+        if oxide_agreement(row["oxide_ff"], row["capacitance_ff"]):
+            state = "within 25%"
+        elif key in listed:
+            state = f"outside 25%, listed as {key}"
+        else:
+            state = "outside 25%"
+            misses.append(row["cell"])
+        lines.append(f"{row['cell']}: pi-model oxide {row['oxide_ff']:.1f} fF, "
+                     f"extracted {row['capacitance_ff']:.1f} fF, {state}")
+    return lines, misses
