@@ -17,6 +17,7 @@ spirals: build/.installed
 resize: build/.installed
 	$(PYTHON) -m railda.cli size designs/da.yaml --out build/da.sized.yaml
 
+# Only this target writes the committed sizing, so that the rebuilt check can fail
 size: resize
 	cp build/da.sized.yaml designs/da.sized.yaml
 
@@ -26,7 +27,7 @@ da: build/.installed
 check-lines: build/.installed
 	$(PYTHON) -m railda.cli check-lines build/da/da_ideal.spice --specification designs/da.yaml
 
-signoff: size spirals da
+signoff: resize spirals da
 	signoff run $(SIGNOFF_CONFIG)
 
 test: build/.installed

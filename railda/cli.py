@@ -53,6 +53,8 @@ def _build(arguments):
         print(f"{section.line} section {section.index}: L {section.inductance_nh:.3f} nH, "
               f"C {section.capacitance_ff:.1f} fF, padding {section.padding_ff:.1f} fF, "
               f"cutoff {section.cutoff_hz / 1e9:.2f} GHz")
+    for kind, least in built["least_diode_capacitance"].items():
+        print(f"{kind} diodes: {least['capacitance_ff']:.2f} fF at {least['corner']}, the least corner")
     for name, value in built["figures"].items():
         print(f"linear.{name} = {value:.3f}")
 

@@ -5,7 +5,9 @@ from pathlib import Path
 
 from railda.synthesis import RATIO_TOLERANCE, SynthesisError, check_cutoff_ratio, cutoff_hz
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+# ngspice's scale factors; meg and mil are tried before m
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class NetlistError(ValueError):
@@ -13,10 +15,19 @@ class NetlistError(ValueError):
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", text.lower())
+    """A value as ngspice reads it, letters after the scale factor taken as a unit.
+
+    ngspice also reads 2x or 1H as 2 and 1, ignoring letters that are no scale factor.
+    Those are refused here, because a unit without a scale factor is where a slip hides.
+    """
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)",
+                         text.lower())
     if not match:
         raise NetlistError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    value, scale, unit = match.groups()
+    if unit and not scale:
+        raise NetlistError(f"{text!r} has the unknown scale factor {unit!r}")
+    return float(value) * SCALES.get(scale, 1.0)
 
 
 def read_elements(path):
@@ -25,7 +36,8 @@ def read_elements(path):
     if not path.is_file():
         raise NetlistError(f"netlist not found: {path}")
     elements = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    # the first line of a deck is its title
+    for number, line in enumerate(path.read_text().splitlines()[1:], 2):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

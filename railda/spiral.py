@@ -1,6 +1,7 @@
 """Square met5 spiral: one segment list for the layout, the inductance and the pi-model."""
 
 import math
+import re
 from dataclasses import dataclass
 
 from railda import inductance
@@ -183,6 +184,17 @@ class Spiral:
         cuts = len(via_cuts(self.width))
         metal = sum(facts.sheet_ohm[layer] * count for layer, count in squares.items())
         return metal + 2 * facts.via_ohm["via4"] / cuts
+
+
+def turns_of(name):
+    """Turn count of a spiral name such as spiral_t2p5, which must lie on the half-turn grid."""
+    match = re.fullmatch(r"spiral_t(\d+)p(\d+)", name) if isinstance(name, str) else None
+    if not match:
+        raise SpiralError(f"{name!r} is not a spiral name")
+    whole, fraction = match.groups()
+    if fraction not in ("0", "5"):
+        raise SpiralError(f"{name}: {whole}.{fraction} turns lie off the half-turn grid")
+    return int(whole) + int(fraction) / 10
 
 
 def wheeler_deviation(greenhouse_nh, wheeler_nh):

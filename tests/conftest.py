@@ -4,6 +4,8 @@ import pytest
 
 from railda.kit import read_metal_facts
 
+pytest_plugins = ["pytester"]
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LIBRARY = ROOT / "designs" / "spirals.yaml"
@@ -32,14 +34,32 @@ def built(tmp_path_factory):
     return result
 
 
+class FigureMiss(AssertionError):
+    """A listed figure outside its limit."""
+
+
+def expect_figure(condition, message):
+    if not condition:
+        raise FigureMiss(message)
+
+
+def miss_mark(key):
+    """Expected failure of a case listed in pending as `key`.
+
+    Only a FigureMiss counts, so a crash, a missing figure or another assertion in the same
+    case still fails.
+    """
+    return pytest.mark.xfail(strict=True, raises=FigureMiss, reason=f"listed as {key}")
+
+
 def library_cases(miss_prefix):
-    """Every library spiral, with a strict expected failure where pending lists it as a miss."""
+    """Every library spiral, marked where pending lists it as a miss."""
     from railda.spiral import load_library
 
     misses = pending_keys()
     cases = []
     for spiral in load_library(LIBRARY):
         key = f"miss:{miss_prefix}_{spiral.name}"
-        marks = [pytest.mark.xfail(strict=True, reason=f"listed as {key}")] if key in misses else []
+        marks = [miss_mark(key)] if key in misses else []
         cases.append(pytest.param(spiral, marks=marks, id=spiral.name))
     return cases

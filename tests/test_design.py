@@ -6,9 +6,9 @@ import yaml
 
 from railda import devices, linear, linecheck, ngspice
 from railda.design import FREQUENCIES_HZ, read_sized
-from railda.spiral import load_library
+from railda.spiral import SpiralError, turns_of
 
-from conftest import LIBRARY, ROOT
+from conftest import ROOT
 
 SIZED = ROOT / "designs" / "da.sized.yaml"
 
@@ -29,7 +29,7 @@ def test_ideal_netlist_matches_cascade(built, tmp_path):
     assert run.returncode == 0, run.stderr
     spice = linear.read_ngspice_sparameters(tmp_path / "sparameters.dat")
     worst_db, worst_degrees = linear.deviation(spice, built["ideal"])
-    assert worst_db < 0.05 and worst_degrees < 0.5
+    assert worst_db < 1e-6 and worst_degrees < 1e-5, (worst_db, worst_degrees)
     assert np.allclose(spice.frequency.f, FREQUENCIES_HZ)
 
 
@@ -61,11 +61,30 @@ def test_emitted_cutoff_ratio_within_two_percent(built):
 
 
 def test_turn_counts_on_half_turn_grid():
-    data, _ = read_sized(SIZED)
-    library = {spiral.name: spiral.turns for spiral in load_library(LIBRARY)}
-    for name in data["gate_spirals"] + data["drain_spirals"]:
-        assert name in library
-        assert library[name] * 2 == int(library[name] * 2)
+    # the names as the sizing wrote them, not the library's spirals
+    data = yaml.safe_load(SIZED.read_text())
+    names = data["gate_spirals"] + data["drain_spirals"]
+    assert len(names) == 8
+    for name in names:
+        turns = turns_of(name)
+        assert 1.0 <= turns <= 3.5 and turns * 2 == round(turns * 2)
+
+
+@pytest.mark.parametrize("name, turns", [("spiral_t1p0", 1.0), ("spiral_t2p5", 2.5), ("spiral_t3p5", 3.5)])
+def test_turns_read_from_names(name, turns):
+    assert turns_of(name) == turns
+
+
+@pytest.mark.parametrize("name", ["spiral_t2p3", "spiral_t2p25", "spiral_t2p05"])
+def test_off_grid_name_refused(name):
+    with pytest.raises(SpiralError, match="off the half-turn grid"):
+        turns_of(name)
+
+
+@pytest.mark.parametrize("name", ["spiral_t2", "coil_t2p5", "spiral_tp5", 2.5, None])
+def test_garbled_spiral_name_refused(name):
+    with pytest.raises(SpiralError, match="is not a spiral name"):
+        turns_of(name)
 
 
 def test_decreasing_split_falls_from_section_one():
@@ -76,11 +95,64 @@ def test_decreasing_split_falls_from_section_one():
         assert areas[0] > areas[1] > areas[2]
 
 
-def test_sized_totals_hold_at_least_corner():
+def test_sized_totals_hold_at_least_corner(built):
+    # recomputed from the sized diodes, not read from the record
     data, _ = read_sized(SIZED)
+    coefficients = built["facts"]["coefficients"]
+    assert len(coefficients) == 7
     for kind in ("n", "p"):
-        assert data["least_diode_capacitance"][kind]["capacitance_ff"] >= 300.0
-        assert data["least_diode_capacitance"][kind]["corner"] == "ff_cold"
+        totals = {corner: sum(table[kind].area * size["width_um"] * size["length_um"]
+                              + table[kind].perimeter * 2 * (size["width_um"] + size["length_um"])
+                              for size in data["diodes"][kind])
+                  for corner, table in coefficients.items()}
+        least = min(totals, key=totals.get)
+        assert least == "ff_cold"
+        assert 300.0 <= totals[least] < 301.0
+        assert built["least_diode_capacitance"][kind] == {"capacitance_ff": round(totals[least], 2),
+                                                          "corner": "ff_cold"}
+
+
+def _sized_copy(tmp_path, change):
+    data = yaml.safe_load(SIZED.read_text())
+    data["specification"] = str(ROOT / "designs" / "da.yaml")
+    change(data)
+    path = tmp_path / "changed.sized.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def test_shrunk_section_one_diode_refused_by_the_totals(built):
+    from railda.design import DesignError, check_diode_totals
+    from railda.specification import read_specification
+
+    data, _ = read_sized(SIZED)
+    data["diodes"]["n"][0] = {"width_um": 5.0, "length_um": 13.695}
+    specification = read_specification(ROOT / "designs" / "da.yaml")
+    with pytest.raises(DesignError, match=r"n diodes: 2\d\d\.\d fF at ff_cold, below the 300 fF total"):
+        check_diode_totals(SIZED, specification, data, built["facts"]["coefficients"])
+
+
+def test_build_refuses_a_shrunk_diode(tmp_path):
+    from railda.design import DesignError, build
+    path = _sized_copy(tmp_path, lambda data: data["diodes"]["n"][0].__setitem__("width_um", 5.0))
+    with pytest.raises(DesignError, match="n diodes: .* fF at ff_cold, below the 300 fF total"):
+        build(path, tmp_path / "out")
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["least_diode_capacitance"]["p"].__setitem__("capacitance_ff", 310.0),
+    lambda data: data["least_diode_capacitance"]["n"].__setitem__("corner", "tt"),
+    lambda data: data["least_diode_capacitance"].pop("p"),
+])
+def test_totals_unlike_the_record_refused(built, change):
+    from railda.design import DesignError, check_diode_totals
+    from railda.specification import read_specification
+
+    data, _ = read_sized(SIZED)
+    change(data)
+    specification = read_specification(ROOT / "designs" / "da.yaml")
+    with pytest.raises(DesignError, match="least_diode_capacitance of the [np] diodes records"):
+        check_diode_totals(SIZED, specification, data, built["facts"]["coefficients"])
 
 
 def test_cell_input_capacitance_by_second_simulation(built, tmp_path):
@@ -145,6 +217,12 @@ def test_figures_keep_to_the_band(s21_db, least, ripple):
     assert figures["s11_max_db"] == pytest.approx(-20.0)
 
 
+def test_figures_from_two_band_points():
+    figures = linear.figures(_network([0.0, 4.0, 6.0, 5.0, 0.0]), [0.5e9, 1.5e9])
+    assert figures["s21_min_db"] == pytest.approx(4.0)
+    assert figures["s21_ripple_db"] == pytest.approx(2.0)
+
+
 def test_figures_refuse_an_empty_band():
     with pytest.raises(linear.LinearModelError, match="fewer than two"):
         linear.figures(_network([0.0] * 5), [3.2e9, 3.5e9])
@@ -153,14 +231,42 @@ def test_figures_refuse_an_empty_band():
 @pytest.mark.parametrize("change, message", [
     (lambda data: data["gate_spirals"].pop(), "need 4 gate spirals"),
     (lambda data: data["drain_spirals"].__setitem__(0, "spiral_t9p0"), "spiral_t9p0 is not a library spiral"),
+    (lambda data: data["gate_spirals"].__setitem__(1, "spiral_t2p3"), "2.3 turns lie off the half-turn grid"),
     (lambda data: data["diodes"]["p"][1].__setitem__("width_um", -1.0), "positive width_um"),
 ])
 def test_garbled_sized_design_refused_before_simulation(tmp_path, change, message):
     from railda.design import DesignError, build
-    data = yaml.safe_load(SIZED.read_text())
-    data["specification"] = str(ROOT / "designs" / "da.yaml")
-    change(data)
-    path = tmp_path / "bad.sized.yaml"
-    path.write_text(yaml.safe_dump(data))
+    path = _sized_copy(tmp_path, change)
     with pytest.raises(DesignError, match=message):
         build(path, tmp_path / "out")
+
+
+def test_r_inverted_patch_does_what_its_comment_says(built, tmp_path):
+    import importlib.util
+    import shutil
+
+    from railda import design
+    from railda.specification import read_specification
+
+    shutil.copytree(ROOT / "railda", tmp_path / "railda")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / "tests" / "faults" / "r_inverted_ratio.patch")],
+                   cwd=tmp_path, check=True)
+    loader = importlib.util.spec_from_file_location("patched_synthesis", tmp_path / "railda" / "synthesis.py")
+    patched = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(patched)
+
+    data, _ = read_sized(SIZED)
+    specification = read_specification(ROOT / "designs" / "da.yaml")
+    gate_parts, drain_parts = design.section_parts(specification, data["diodes"], built["facts"])
+    gate, drain = patched.lay_out_lines(50.0, 0.7, data["gate_spirals"], data["drain_spirals"],
+                                        built["table"], gate_parts, drain_parts)
+    assert patched.cutoff_ratios(gate, drain) == pytest.approx([1.0] * 3, rel=0.02)
+    assert [section.impedance_ohm for section in drain] == pytest.approx([50.0 / 0.7] * 3, rel=0.02)
+
+    # the figures that the design review and the pending list quote
+    assert built["figures"]["s21_ripple_db"] == pytest.approx(2.61, abs=0.005)
+    assert built["figures"]["s21_min_db"] == pytest.approx(3.70, abs=0.005)
+    network = design.linear_model(specification, data, built["table"], gate, drain, built["facts"]["y"])
+    figures = linear.figures(network, [0.5e9, 3e9], 4e9)
+    assert figures["s21_ripple_db"] == pytest.approx(0.49, abs=0.005)
+    assert figures["s21_min_db"] == pytest.approx(5.95, abs=0.005)

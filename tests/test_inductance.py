@@ -6,7 +6,7 @@ from railda.inductance import greenhouse_nh, mean_distance, mutual_filaments_nh,
 from railda.spiral import (Segment, Spiral, SpiralError, WHEELER_TOLERANCE, load_library,
                            wheeler_agrees, wheeler_deviation)
 
-from conftest import LIBRARY, library_cases
+from conftest import LIBRARY, expect_figure, library_cases
 
 
 def test_mutual_term_hand_calculation():
@@ -36,6 +36,18 @@ def test_mean_distance_of_wide_strips():
     assert mean_distance(12, 10, 1.26) == pytest.approx(12 * math.exp(-0.0688), rel=1e-3)
     assert mean_distance(1000, 10, 1.26) == pytest.approx(1000, rel=1e-4)
     assert mean_distance(0, 10, 1.26) == pytest.approx(0.2235 * 11.26)
+
+
+def test_met5_over_met4_strip_hand_calculation(facts):
+    # Two 100 um strips, 10 um wide, one above the other: their centres lie 1.5575 um apart,
+    # less than the width, so the distance is 0.2235 (w + mean t) = 0.2235 x 11.0525 = 2.47023 um.
+    # l/d = 40.48200: ln(40.48200 + 40.49435) = 4.39416, sqrt(1 + (d/l)^2) = 1.00031, d/l = 0.02470,
+    # so M = 2 x 0.01 x 3.41855 = 0.068371 nH.
+    assert facts.thickness_um["met4"] == pytest.approx(0.845)
+    met5 = Segment((0, 0), (100, 0), 10.0, "met5", "coil")
+    met4 = Segment((0, 0), (100, 0), 10.0, "met4", "underpass")
+    mutual = (greenhouse_nh([met5, met4], facts) - self_nh(100, 10, 1.26) - self_nh(100, 10, 0.845)) / 2
+    assert mutual == pytest.approx(0.068371, rel=1e-4)
 
 
 def _square_loop(side, reverse_top=False):
@@ -90,7 +102,10 @@ def test_wheeler_comparison_refuses_garbled_input(value):
 
 @pytest.mark.parametrize("spiral", library_cases("wheeler"))
 def test_wheeler_checks_greenhouse_for_every_spiral(spiral, facts):
-    assert wheeler_agrees(spiral.greenhouse_nh(facts), spiral.wheeler_nh())
+    greenhouse = spiral.greenhouse_nh(facts)
+    wheeler = spiral.wheeler_nh()
+    expect_figure(wheeler_agrees(greenhouse, wheeler),
+                  f"Wheeler {wheeler:.3f} nH against Greenhouse {greenhouse:.3f} nH")
 
 
 def test_library_inductance_in_budget(facts):

@@ -11,7 +11,7 @@ from railda.pimodel import (PiModelError, crossings, oxide_agreement, pi_model, 
                             write_pi_library)
 from railda.spiral import Spiral, load_library
 
-from conftest import LIBRARY, ROOT, library_cases
+from conftest import LIBRARY, ROOT, expect_figure, library_cases
 
 BAND_CENTRE_HZ = 1.75e9
 FIXTURE = ROOT / "tests" / "fixtures" / "spiral_pex.json"
@@ -111,6 +111,19 @@ print resistance
     assert float(found[0]) == pytest.approx(expected, rel=0.02)
 
 
+def test_met5_sheet_resistance_as_simulated(tmp_path):
+    # 0.0275 x 1000 / (10 - 2 x 0.045) = 2.7750 ohm. With the card's tref = 30 C read,
+    # tc1 = 3.5e-3 would give 27.2 mohm per square at 27 C and 2.7461 ohm.
+    from railda import ngspice
+
+    deck = "\n".join(["met5 strip at 27 C", *ngspice.model_lines("tt"), "v1 a 0 1",
+                      "r1 a 0 sky130_fd_pr__res_generic_m5 w=10 l=1000", ".control",
+                      "set num_threads=1", "option temp=27", "op", "let ohm = -1/i(v1)", "print ohm",
+                      ".endc", ".end", ""])
+    ohm = ngspice.values(ngspice.run(deck, tmp_path, "strip"), ["ohm"])["ohm"]
+    assert ohm == pytest.approx(2.7750, rel=2e-4)
+
+
 def test_skin_factor_hand_calculation():
     # met5 at 1.75 GHz: rho = 0.029 x 1.26 um = 3.654e-8 ohm m, delta = 2.2998 um,
     # t/delta = 0.54788, 1 - exp(-0.54788) = 0.42183
@@ -168,7 +181,9 @@ def test_substrate_hand_calculation(facts, capacitance):
 def test_oxide_capacitance_near_extraction(spiral, facts, capacitance):
     figures = json.loads(FIXTURE.read_text())
     model = pi_model(spiral, facts, capacitance, BAND_CENTRE_HZ)
-    assert oxide_agreement(model.oxide_ff, figures.get(f"{spiral.name}.wiring_fF"))
+    extracted = figures.get(f"{spiral.name}.wiring_fF")
+    expect_figure(oxide_agreement(model.oxide_ff, extracted),
+                  f"pi-model {model.oxide_ff:.1f} fF against {extracted} fF extracted")
 
 
 @pytest.mark.parametrize("model_ff, agrees", [(125.1, False), (124.9, True),
@@ -190,6 +205,7 @@ def test_library_file_names_pi_cells(tmp_path, facts, capacitance):
     write_pi_library([Spiral(2.5)], path, facts, capacitance, BAND_CENTRE_HZ)
     lines = path.read_text().splitlines()
     assert lines[0].startswith("* ") and "railda" in lines[1] and "railda/pimodel.py" in lines[1]
+    assert lines[2] == "* Skin effect at 1.75 GHz, substrate 10 ohm cm over 10 um."
     assert ".subckt spiral_t2p5_pi outer inner sub" in lines
     assert not any(re.match(r"\.subckt spiral_t2p5\s", line) for line in lines)
     assert "Rmet5 series_met5 series_met4 sky130_fd_pr__res_generic_m5 w=10 l=1432" in lines

@@ -73,9 +73,14 @@ def test_unknown_key_named():
         parse_specification({**GOOD, "bandwidth": 2.5})
 
 
-def test_rising_ratio_refused_for_decreasing_split():
+@pytest.mark.parametrize("ratio", [[1, 2, 3], [2, 2, 1], [3, 1, 1]])
+def test_ratio_that_does_not_fall_refused_for_decreasing_split(ratio):
     with pytest.raises(SpecificationError, match="must fall from section 1"):
-        parse_specification({**GOOD, "esd_ratio": [1, 2, 3]})
+        parse_specification({**GOOD, "esd_ratio": ratio})
+
+
+def test_equal_parts_accepted_for_equal_split():
+    assert parse_specification({**GOOD, "esd_split": "equal", "esd_ratio": [2, 2, 2]}).esd_split == "equal"
 
 
 def test_garbled_file_refused(tmp_path):

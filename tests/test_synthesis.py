@@ -4,7 +4,6 @@ import pytest
 
 from railda import devices
 from railda.devices import DiodeCoefficients, SizingError, check_total, size_square_diode
-from railda.linecheck import NetlistError, check, cutoff_ratios
 from railda.synthesis import (SynthesisError, check_cutoff_ratio, cutoff_hz, drain_capacitance,
                               lay_out_lines, section_inductances)
 
@@ -100,6 +99,13 @@ def test_square_diode_sized_at_weakest_corner():
         assert 150.0 <= least < 150.0 + 0.8 * 2 * side * 0.005 + 0.03 * 4 * 0.005 + 1e-9
 
 
+@pytest.mark.parametrize("frequencies", [[1e9, 1e9, 2e9], [2e9, 1e9], [0.0, 1e9], [1e9]])
+def test_cell_frequencies_that_do_not_rise_refused(tmp_path, frequencies):
+    cell = devices.Cell(width_um=120.0, length_um=0.25, fingers=24, gate_bias_v=0.8, drain_bias_v=0.9)
+    with pytest.raises(SizingError, match="must rise and be positive"):
+        devices.cell_two_port(cell, None, frequencies, tmp_path)
+
+
 def test_diode_area_and_perimeter_split():
     # C = a s^2 + 4 p s at s = 10 and 20 um with a = 1 fF/um2 and p = 0.04 fF/um
     coefficients = devices._split([100 + 1.6, 400 + 3.2])
@@ -112,50 +118,3 @@ def test_n_diode_against_model_card_hand_calculation(built):
     expected = 1.35 / (1 + 0.8 / 0.729) ** 0.44
     assert expected == pytest.approx(0.9745, abs=1e-4)
     assert built["facts"]["coefficients"]["tt"]["n"].area == pytest.approx(expected, rel=0.01)
-
-
-# own check of emitted netlists
-
-def one_stage_netlist(path, ratio, r=0.7):
-    gate_l, gate_c = 1e-9, 400e-15
-    drain_c = gate_c / r
-    drain_l = gate_l * gate_c / (ratio ** 2 * drain_c)
-    path.write_text("\n".join([
-        "one stage", f"L1 in g1 {gate_l / 2:.9g}", f"L2 g1 gt {gate_l / 2:.9g}",
-        f"C1 g1 0 {gate_c:.9g}", f"L3 dt d1s {drain_l / 2:.9g}", "R3 d1s d1 0.5",
-        f"L4 d1 out {drain_l / 2:.9g}", f"C2 d1 0 {drain_c:.9g}", "Cfeed g1 d1 1p", ".end", ""]))
-    return path
-
-
-def test_netlist_ratio_read_back(tmp_path):
-    path = one_stage_netlist(tmp_path / "a.spice", 0.7 * 1.01)
-    assert cutoff_ratios(path) == pytest.approx([0.707], rel=1e-6)
-
-
-@pytest.mark.parametrize("factor, passes", [(1.019, True), (1.021, False), (0.981, True), (0.979, False)])
-def test_netlist_check_edges(tmp_path, factor, passes):
-    path = one_stage_netlist(tmp_path / "a.spice", 0.7 * factor)
-    if passes:
-        check(path, 0.7)
-    else:
-        with pytest.raises(NetlistError, match="more than 2% from r = 0.7"):
-            check(path, 0.7)
-
-
-def test_netlist_missing_refused(tmp_path):
-    with pytest.raises(NetlistError, match="not found"):
-        check(tmp_path / "absent.spice", 0.7)
-
-
-def test_netlist_garbled_value_refused(tmp_path):
-    path = one_stage_netlist(tmp_path / "a.spice", 0.7)
-    path.write_text(path.read_text().replace("C1 g1 0", "C1 g1 0 four"))
-    with pytest.raises(NetlistError, match="not a SPICE number"):
-        check(path, 0.7)
-
-
-def test_netlist_without_drain_spiral_refused(tmp_path):
-    path = one_stage_netlist(tmp_path / "a.spice", 0.7)
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("L4")))
-    with pytest.raises(NetlistError, match="no inductor between d1 and out"):
-        check(path, 0.7)
