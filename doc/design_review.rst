@@ -33,15 +33,19 @@ of the order of work that builds it.
        the diodes at all seven corners (ff and -40 C is the least). The ``esdcap`` bench on the
        drawn ladder comes in step 4.
    * - R3
-     - Inverting r moves the in-band ripple by 0.7 dB at most, so ``spec:flatness`` cannot
-       catch it, and a patch to r never reached the build.
+     - Inverting r cannot be relied on to fail ``spec:flatness``, and a patch to r never
+       reached the build. On our linear model at tt and 27 C the patch lowers the ripple from
+       2.61 dB to 0.49 dB and lifts the lowest S21 from 3.70 dB to 5.95 dB
+       (``railda build designs/da.sized.yaml`` on a copy with the fault patch applied). The
+       drain spirals stay as sized, so fc_d / fc_g moves to 1.00, not to 1/r.
      - high
      - Padding is derived at build time. An own check that fc_d / fc_g of the emitted L and C
        equals r within 2% catches the patch, and the ``spec:flatness`` entry stays as a listed
        miss with its figures.
      - ``railda check-lines`` on the emitted netlist and the caught fault
-       ``r_inverted_ratio``. The ``spec:flatness`` entry with the S-parameter bench is not built
-       yet (step 3).
+       ``r_inverted_ratio``, with ``test_r_inverted_patch_does_what_its_comment_says`` for the
+       figures. The ``spec:flatness`` entry with the S-parameter bench is not built yet
+       (step 3).
    * - R4
      - Dropping the section-1 diode goes unseen when the capacitance bench measures loose pair
        cells.
@@ -119,3 +123,53 @@ of the order of work that builds it.
        headroom before layout.
      - Not built yet (step 3). The rule stands in the ``spec:p1db`` row of the pending list;
        nothing was simulated for this case.
+
+Repairs after the first review of steps 1 and 2
+-----------------------------------------------
+
+A review of the landed work read the tests, the own checks and the documents against the
+code. Items F1 to F4 are its findings about our own checks, each shown on a copy of main.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - ``make signoff`` depended on ``size``, which copies ``build/da.sized.yaml`` over the
+       committed ``designs/da.sized.yaml``, so the ``[[rebuilt]]`` check compared a file with
+       its own copy and could not fail locally.
+     - high
+     - ``make signoff`` depends on ``resize``, which writes only into ``build/``. Promoting a
+       new sizing stays the explicit ``make size``.
+     - ``test_signoff_leaves_the_committed_sizing_alone`` in ``tests/test_make.py``
+   * - F2
+     - A listed miss that crashed (a ``ValueError`` from the geometry, a missing
+       ``wiring_fF`` figure) was reported as an expected failure, because the xfail mark
+       took any exception.
+     - high
+     - A listed case raises ``FigureMiss`` for its figure alone, and the mark expects only
+       that, so a crash, a missing figure or any other assertion fails.
+     - ``test_only_the_listed_figure_is_an_expected_failure`` in ``tests/test_misses.py``
+   * - F3
+     - The ESD total test read only the total that the sized design records. With the
+       section-1 n diode cut to 5 um wide the test stayed green, and ``railda build`` went on.
+     - high
+     - ``railda build`` measures the diode coefficients at all seven corners, sums each
+       polarity from the sized diodes, refuses a total below the specification's at its
+       least corner and refuses a record that differs from the sum.
+     - ``test_sized_totals_hold_at_least_corner``, ``test_build_refuses_a_shrunk_diode`` and
+       ``test_totals_unlike_the_record_refused`` in ``tests/test_design.py``
+   * - F4
+     - R3 and the pending list said that inverting r moves the ripple by 0.7 dB at most, a
+       figure that is not ours. Our linear model gives a fall from 2.61 dB to 0.49 dB, and
+       ``check-lines`` reads fc_d / fc_g near 1.00 on the patched build.
+     - medium
+     - R3, the pending row and the patch's comment give our figures and the reason for 1.00.
+       The drain spirals are decisions of the sized design, so the patch moves only the drain
+       capacitance, by r^2, and the cutoff ratio by 1/r, from r to 1.
+     - ``test_r_inverted_patch_does_what_its_comment_says`` in ``tests/test_design.py``

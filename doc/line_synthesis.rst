@@ -31,8 +31,10 @@ The cutoff of a matched section is 1 / (pi Z0 C), so the drain line runs at r ti
 cutoff when its section capacitance is C_g / r. The drain spirals are then chosen so that
 every section's cutoff ratio, computed from L and C, lies within 1% of r at sizing. The
 emitted netlist is held to 2% by ``railda check-lines``, which reads only the inductors and
-shunt capacitors of the netlist. The planted fault ``r_inverted_ratio`` pads the drain to
-C_g r instead, and that check fails on it.
+shunt capacitors of the netlist, skips the deck's title line and reads every ngspice scale
+factor. The planted fault ``r_inverted_ratio`` pads the drain to C_g r instead, and that check
+fails on it. The drain spirals stay as sized, so the patched build has fc_d / fc_g near 1.00
+rather than 1/r.
 
 Padding is derived by ``railda build`` from the decisions in ``designs/da.sized.yaml``, so a
 change to the synthesis reaches the built netlist without sizing again. The PMOS drain
@@ -46,6 +48,10 @@ its section's share at every corner of the specification. A total is judged by i
 value over the corners. For the default design this is ff at -40 C, where the n diodes sum to
 300.1 fF and the p diodes to 300.1 fF (``designs/da.sized.yaml``). At tt the same diodes give
 about 1.23 and 1.14 times as much, and the synthesis uses the tt values.
+
+``railda build`` does not trust the recorded totals. It measures the diode coefficients at
+all seven corners again, sums each polarity from the sized diodes and refuses a design whose
+least total falls below the specification's, or whose record differs from the sum.
 
 Example design
 --------------
@@ -64,7 +70,9 @@ the cell's measured Y parameters, the diodes as capacitors, the padding and 50 o
 terminations, as a cascade of two-line ABCD sections. The same design with the cell reduced
 to its input capacitance, transconductance, output conductance and output capacitance is
 written as an ideal-L netlist, and ngspice's ``.sp`` of that netlist agrees with the
-cascade within 1e-6 dB and 1e-5 degrees from 0.1 to 6 GHz (``tests/test_design.py``).
+cascade within 1e-6 dB and 1e-5 degrees from 0.1 to 6 GHz, the bound that
+``test_ideal_netlist_matches_cascade`` holds. A run of that test on 2026-12-20 measured
+4.6e-7 dB and 3.8e-6 degrees.
 For this stand-in at tt and 27 C the model gives the figures below
 (``build/da/linear_figures.yaml``, from the build named under the table above). They are
 not sign-off figures.

@@ -78,8 +78,14 @@ Resistance
 The DC resistance adds the met5 and met4 squares of the whole path and the two via landings,
 with the sheet and via resistances of the kit's Magic technology file (29 mohm per square for
 met5, 47 mohm for met4 and 0.38 ohm per via4 cut). That file gives the typical values without
-a temperature, and we take them as the 27 C figure. The kit's SPICE model of
-``sky130_fd_pr__res_generic_m5`` gives 27.2 mohm per square at 27 C, about 6% less.
+a temperature, and we take them as the 27 C figure.
+
+In simulation the kit's ``sky130_fd_pr__res_generic_m5`` gives 27.5 mohm per square at 27 C,
+about 5% less than Magic. Its model card sets rsh = 27.5 mohm with tc1 = 3.5e-3 per K and
+tref = 30 C, which would give 27.2 mohm at 27 C, but ngspice 45 drops the card's tref with a
+warning and applies the temperature terms from 27 C. ``test_met5_sheet_resistance_as_simulated``
+in ``tests/test_pimodel.py`` simulates a 10 um by 1000 um strip and holds it to 27.5 mohm per
+square within 0.02%, which tells the two figures apart.
 
 Pi-model
 --------

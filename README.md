@@ -24,15 +24,19 @@ group delay in milliseconds. See [doc/line_synthesis.rst](doc/line_synthesis.rst
 On a fresh machine these two commands do all the set-up:
 
 ```
-make signoff    # installs the package, sizes and builds the default design and signs it off
+make signoff    # installs the package, sizes the default design into build/, builds it and signs it off
 make test       # installs the package and runs the tests
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every layout and
-netlist from source, sizes the default design again into `build/` and runs
-`signoff run signoff/da.toml` whole. `signoff` then checks that the sizing gives the
-committed `designs/da.sized.yaml` again. Last, `railda check-oxide` holds the pi-models to
-that run's extraction.
+`make signoff` never writes the committed `designs/da.sized.yaml`, so `signoff` can tell
+whether the sizing still gives it. A new sizing is promoted with `make size`, which copies
+`build/da.sized.yaml` over it.
+
+CI runs `.ci/run`. It first runs `scripts/check_tools`, then installs what it uses, runs
+`make test`, builds every layout and netlist from source, sizes the default design again into
+`build/` and runs `signoff run signoff/da.toml` whole. `signoff` then checks that the sizing
+gives the committed `designs/da.sized.yaml` again. Last, `railda check-oxide` holds the
+pi-models to that run's extraction.
 
 ## Tools
 
@@ -44,15 +48,23 @@ that run's extraction.
 | sky130A under `PDK_ROOT` | models, Magic technology file and rule decks |
 | Python 3.11 | the `railda` package: numpy, scipy, optuna, jinja2, scikit-rf, pyyaml, pytest, klayout |
 
+The machine must have ngspice 45, Magic 8.3, netgen, KLayout (the `klayout` program) and the
+`signoff` command on its PATH, and the sky130A kit under `PDK_ROOT` with
+`sky130A/libs.tech/combined/sky130.lib.spice` and `sky130A/libs.tech/magic/sky130A.tech`.
+`.ci/run` first runs `scripts/check_tools`, which prints one line for each missing tool, wrong
+version or missing kit file and stops CI before anything is installed or built. Run it alone
+to check a machine by hand.
+
 Every package that the specification names is served by PyPI, so none was replaced.
 
 The sign-off command `signoff` is a tool that the project needs; it is installed on the
 machine and is not part of this repository. Its last line is the verdict, and only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, the list of rows, cells, benches and faults not yet built or met, which CI
-prints. The stretch rows of the specification are printed by `signoff` as "not measured"
-until their benches exist, and are not listed in `signoff/pending`, because `signoff` refuses
-a pending row under which nothing fails.
+prints. A stretch row of the specification gates nothing, and `signoff` refuses a pending row
+under which nothing fails, so each stretch row is listed under a key of its own
+(`stretch:nf_2g`, `stretch:s22_max`, `stretch:gd_spread`, `stretch:iref_spread`,
+`stretch:s21_min_4g`) until it is measured and met at every corner.
 
 ## Commands
 
@@ -60,11 +72,12 @@ a pending row under which nothing fails.
 |---|---|
 | `railda spirals` | `build/spirals/spiral_tNpM.gds` and `.spice` for each library spiral |
 | `railda size designs/da.yaml --out FILE` | diode sizes and turn counts of both lines (the sized design) |
-| `railda build designs/da.sized.yaml --out build/da` | padding, `spirals_pi.spice`, `lines.yaml`, `da_ideal.spice`, the linear model's Touchstone files and figures |
+| `railda build designs/da.sized.yaml --out build/da` | padding, `spirals_pi.spice`, `lines.yaml`, `da_ideal.spice`, the linear model's Touchstone files and figures; refuses diodes whose total falls below the specification's at any corner |
 | `railda check-lines NETLIST --specification SPEC` | each section's fc_d / fc_g against r, within 2% |
 | `railda check-oxide` | each pi-model's oxide capacitance against the extracted one of the last sign-off run, within 25% |
 | `railda spiral-table`, `railda line-table`, `railda spiral-fixture` | generated tables in `doc/` and the capacitance fixture |
-| `make signoff` | sizes, builds and draws the default design and runs `signoff run signoff/da.toml` |
+| `make signoff` | sizes into `build/`, builds and draws the default design and runs `signoff run signoff/da.toml` |
+| `make size` | promotes `build/da.sized.yaml` to the committed `designs/da.sized.yaml` |
 | `make doc`, `make fixtures` | renew the generated tables and `tests/fixtures/spiral_pex.json` after a sign-off run |
 | `make benchmark` | linear-model evaluations in the time of one ngspice `.sp` run |
 
@@ -76,7 +89,7 @@ a pending row under which nothing fails.
 | `railda/layout/` | KLayout generators |
 | `railda/templates/` | Jinja2 templates |
 | `designs/` | specifications (`da.yaml`), sized designs (`da.sized.yaml`, generated) and the spiral library `spirals.yaml` |
-| `scripts/` | the linear-model benchmark |
+| `scripts/` | the tool check of `.ci/run` and the linear-model benchmark |
 | `signoff/` | `da.toml`, the locked `da.limits.toml` and `pending` |
 | `studies/` | small ngspice decks behind the design review |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, outside files, fault patches |
