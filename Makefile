@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG = signoff/da.toml
 
-.PHONY: all install spirals size resize da check-lines signoff test doc fixtures benchmark clean
+.PHONY: all install spirals size resize da check-lines compare signoff test doc fixtures benchmark clean
 
 all: signoff
 
@@ -27,6 +27,9 @@ da: build/.installed
 check-lines: build/.installed
 	$(PYTHON) -m railda.cli check-lines build/da/da_ideal.spice --specification designs/da.yaml
 
+compare: build/.installed
+	$(PYTHON) -m railda.cli compare-linear
+
 signoff: resize spirals da
 	signoff run $(SIGNOFF_CONFIG)
 
@@ -44,6 +47,9 @@ doc: build/.installed
 	$(PYTHON) -m railda.cli line-table --lines build/da/lines.yaml \
 	    --run "railda build designs/da.sized.yaml of $(shell date -u +%Y-%m-%d), at tt and 27 C" \
 	    --out doc/line_table.rst
+	$(PYTHON) -m railda.cli core-table --signoff-run "$(RUN_NAME)" \
+	    --compare-run "the local run of railda compare-linear on $(shell date -u +%Y-%m-%d)" \
+	    --out doc/core_table.rst
 
 fixtures: build/.installed
 	$(PYTHON) -m railda.cli spiral-fixture --report build/signoff/da/report.json \

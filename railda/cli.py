@@ -70,6 +70,43 @@ def _check_lines(arguments):
     print(f"cutoff ratio within {worst:.2%} of r = {r}")
 
 
+def _check_ladder(arguments):
+    from railda import laddercheck
+    from railda.specification import read_specification
+
+    split = read_specification(arguments.specification).esd_split
+    areas = laddercheck.check(arguments.netlist, split)
+    for index, (n, p) in enumerate(zip(areas["n"], areas["p"]), 1):
+        print(f"section {index}: n diode {n:g} um2, p diode {p:g} um2")
+    print("diode areas fall from section 1" if split == "decreasing" else "diode areas equal in every section")
+
+
+def _compare_linear(arguments):
+    from railda import corners
+    from railda.report import pending_keys
+
+    listed = pending_keys(arguments.pending)
+    deviations = corners.compare(arguments.sized, arguments.build, arguments.work)
+    misses = []
+    for corner, (s21, s11) in deviations.items():
+        key = f"miss:linear_{corner}"
+        inside = s21 <= corners.S21_LIMIT_DB and s11 <= corners.S11_LIMIT_DB
+        state = "within" if inside else (f"outside, listed as {key}" if key in listed else "outside")
+        if not inside and key not in listed:
+            misses.append(corner)
+        print(f"{corner}: S21 {s21:.3f} dB, S11 {s11:.3f} dB from the sparam bench, {state}")
+    if misses:
+        raise ValueError(f"linear model outside {corners.S21_LIMIT_DB} dB on S21 or "
+                         f"{corners.S11_LIMIT_DB} dB on S11 at {', '.join(misses)}")
+
+
+def _core_table(arguments):
+    from railda import report
+
+    _write(report.core_tables(arguments.sized, arguments.parts, arguments.values, arguments.operating,
+                              arguments.limits, arguments.signoff_run, arguments.compare_run), arguments.out)
+
+
 def _line_table(arguments):
     from railda import report
 
@@ -122,6 +159,29 @@ def main(argv=None):
     checking.add_argument("netlist")
     checking.add_argument("--specification", required=True)
     checking.set_defaults(handler=_check_lines)
+
+    ladder = commands.add_parser("check-ladder", help="diode areas of an emitted esd_ladder against the split")
+    ladder.add_argument("netlist")
+    ladder.add_argument("--specification", required=True)
+    ladder.set_defaults(handler=_check_ladder)
+
+    comparing = commands.add_parser("compare-linear", help="linear model against the sparam bench at every corner")
+    comparing.add_argument("--sized", default="designs/da.sized.yaml")
+    comparing.add_argument("--build", default="build/da")
+    comparing.add_argument("--work", default="build/compare")
+    comparing.add_argument("--pending", default="signoff/pending")
+    comparing.set_defaults(handler=_compare_linear)
+
+    core_table = commands.add_parser("core-table", help="write the core's device and corner tables")
+    core_table.add_argument("--sized", default="designs/da.sized.yaml")
+    core_table.add_argument("--parts", default="build/da/core_parts.yaml")
+    core_table.add_argument("--values", default="build/signoff/da/spec/values.csv")
+    core_table.add_argument("--operating", default="build/compare/figures.yaml")
+    core_table.add_argument("--limits", default="signoff/da.limits.toml")
+    core_table.add_argument("--signoff-run", required=True, help="name of the sign-off run")
+    core_table.add_argument("--compare-run", required=True, help="name of the compare-linear run")
+    core_table.add_argument("--out", default="doc/core_table.rst")
+    core_table.set_defaults(handler=_core_table)
 
     lines = commands.add_parser("line-table", help="write the section table of a built design")
     lines.add_argument("--lines", default="build/da/lines.yaml")

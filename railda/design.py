@@ -7,9 +7,10 @@ import jinja2
 import numpy as np
 import yaml
 
+from railda import core as cells
 from railda import devices, linear, ngspice, synthesis
 from railda.files import read_mapping
-from railda.kit import read_capacitance_facts, read_metal_facts
+from railda.kit import read_capacitance_facts, read_metal_facts, read_passive_facts
 from railda.pimodel import pi_model, write_pi_library
 from railda.specification import read_specification
 from railda.spiral import SpiralError, load_library, turns_of
@@ -17,8 +18,24 @@ from railda.spiral import SpiralError, load_library, turns_of
 LIMITS = Path("signoff/da.limits.toml")
 LIBRARY = Path("designs/spirals.yaml")
 
-# Stand-in gain cell until the cells are sized against the corners
-STAND_IN_CELL = devices.Cell(width_um=120.0, length_um=0.25, fingers=24, gate_bias_v=0.8, drain_bias_v=0.9)
+# Core chosen by hand until a search over the corners chooses it
+HAND_CORE = cells.Core(
+    cell=cells.Transistor(cells.N_FET, length_um=0.18, finger_width_um=10.0, fingers=20),
+    replica_fingers=2,
+    reference_current_ua=500.0,
+    source=cells.Transistor(cells.P_FET, length_um=0.18, finger_width_um=10.0, fingers=40),
+    mirror_fingers=8,
+    vb_decoupling_pf=40.0,
+    vp_decoupling_pf=10.0,
+    vdd_decoupling_pf=40.0,
+    vdd_damping_ohm=5.0,
+    vdd_damped_share=0.9,
+)
+
+# The gate bias of the full core can sit a few mV off the replica's own. Part of that is
+# rounding in ngspice around the kit diodes' series resistance of about 1 nohm, which moved
+# the bias by up to 40 mV in one bench, so the diodes are sized 1% above the total.
+ESD_MARGIN = 0.01
 
 # Linear-model and bench grid
 FREQUENCIES_HZ = np.linspace(0.1e9, 6e9, 119)
@@ -47,20 +64,32 @@ def spiral_table(spirals, band_centre_hz):
     return {spiral.name: pi_model(spiral, metal, capacitance, band_centre_hz) for spiral in spirals}
 
 
-def measure(cell, corners, vdd, z0, work, frequencies=FREQUENCIES_HZ, band_centre_hz=1.75e9):
-    """Diode coefficients at every corner given, and the cell's Y at tt, in parallel runs."""
+def estimated_drain_v(core, specification):
+    """Drain level with the termination's drop alone, for the small-signal runs of sizing."""
+    current = specification.stages * core.cell_current_ma * 1e-3 * max(0.0, 1 - core.k)
+    return specification.vdd - current * specification.z0_ohm
+
+
+def measure(core, corners, specification, work, frequencies=FREQUENCIES_HZ):
+    """Bias and diode coefficients at every corner, then the cell and drain source at tt."""
     work = Path(work)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        diode_job = pool.submit(devices.diode_coefficients, corners, cell.gate_bias_v, vdd, work / "diodes")
-        cell_job = pool.submit(devices.cell_two_port, cell, _tt(corners), frequencies, work / "cell")
-        coefficients = diode_job.result()
-        y = cell_job.result()
-    centre = int(np.argmin(np.abs(frequencies - band_centre_hz)))
+    bias = devices.bias_points(corners, core, specification.vdd, work / "bias")
+    tt = bias["tt"]
+    drain_v = estimated_drain_v(core, specification)
+    y, source_y = devices.device_admittances(core, _tt(corners), frequencies, work / "devices",
+                                             tt["vb"], tt["vp"], drain_v)
+    centre = int(np.argmin(np.abs(frequencies - specification.band_centre_hz)))
+    omega = 2 * np.pi * frequencies[centre]
+    z0 = specification.z0_ohm
     return {
-        "coefficients": coefficients,
+        "bias": {name: {"vb": entry["vb"], "vp": entry["vp"]} for name, entry in bias.items()},
+        "coefficients": {name: {"n": entry["n"], "p": entry["p"]} for name, entry in bias.items()},
+        "drain_v": drain_v,
         "y": y,
+        "source_y": source_y,
         "input_ff": float(devices.input_capacitance(y, frequencies, z0 / 2)[centre] * 1e15),
         "output_ff": float(devices.output_capacitance(y, frequencies, z0 / 2)[centre] * 1e15),
+        "source_ff": float(np.imag(source_y[centre]) / omega * 1e15),
     }
 
 
@@ -76,7 +105,7 @@ def section_parts(specification, diode_sizes, facts):
             "diode_p": tt["p"].capacitance(p["width_um"], p["length_um"]),
             "cell_input": facts["input_ff"],
         })
-        drain.append({"cell_output": facts["output_ff"]})
+        drain.append({"cell_output": facts["output_ff"], "source_output": facts["source_ff"]})
     return gate, drain
 
 
@@ -93,12 +122,12 @@ def diode_totals(specification, diode_sizes, coefficients):
 
 
 def size_diodes(specification, coefficients):
-    """Square diodes that hold each section's share of the total at every corner."""
+    """Square diodes that hold each section's share of the total at every corner, with a margin."""
     sizes = {}
     for kind in ("n", "p"):
         sizes[kind] = []
         for target in specification.esd_targets_ff():
-            side = devices.size_square_diode(coefficients, kind, target)
+            side = devices.size_square_diode(coefficients, kind, target * (1 + ESD_MARGIN))
             sizes[kind].append({"width_um": side, "length_um": side})
     return sizes, diode_totals(specification, sizes, coefficients)
 
@@ -107,9 +136,8 @@ def size(specification_path, out_path, work="build/size"):
     """Choose diodes and spirals for a specification; write the sized design."""
     specification = read_specification(specification_path)
     corners = ngspice.read_corners(LIMITS)
-    cell = STAND_IN_CELL
-    facts = measure(cell, corners, specification.vdd, specification.z0_ohm, work,
-                    band_centre_hz=specification.band_centre_hz)
+    core = HAND_CORE
+    facts = measure(core, corners, specification, work)
     diode_sizes, least = size_diodes(specification, facts["coefficients"])
     table = spiral_table(load_library(LIBRARY), specification.band_centre_hz)
     gate_parts, drain_parts = section_parts(specification, diode_sizes, facts)
@@ -118,8 +146,9 @@ def size(specification_path, out_path, work="build/size"):
 
     sized = {
         "specification": str(specification_path),
-        "cell": {"width_um": cell.width_um, "length_um": cell.length_um, "fingers": cell.fingers,
-                 "gate_bias_v": cell.gate_bias_v, "drain_bias_v": cell.drain_bias_v},
+        **cells.core_record(core),
+        "bias_v": {name: {"vb": round(entry["vb"], 4), "vp": round(entry["vp"], 4)}
+                   for name, entry in facts["bias"].items()},
         "diodes": diode_sizes,
         "gate_spirals": gate_spirals,
         "drain_spirals": drain_spirals,
@@ -131,7 +160,8 @@ def size(specification_path, out_path, work="build/size"):
     return sized
 
 
-SIZED_KEYS = {"specification", "cell", "diodes", "gate_spirals", "drain_spirals", "least_diode_capacitance"}
+SIZED_KEYS = {"specification", *cells.CORE_KEYS, "bias_v", "diodes", "gate_spirals", "drain_spirals",
+              "least_diode_capacitance"}
 
 
 def read_sized(path):
@@ -139,16 +169,19 @@ def read_sized(path):
     missing = SIZED_KEYS - set(data)
     if missing:
         raise DesignError(f"{path}: missing key {', '.join(sorted(missing))}")
+    unknown = set(data) - SIZED_KEYS
+    if unknown:
+        raise DesignError(f"{path}: unknown key {', '.join(sorted(unknown))}")
     try:
-        cell = devices.Cell(**data["cell"])
-    except TypeError as error:
-        raise DesignError(f"{path}: cell: {error}") from None
-    return data, cell
+        core = cells.read_core(data, path)
+    except cells.CoreError as error:
+        raise DesignError(str(error)) from None
+    return data, core
 
 
 def build(sized_path, out_folder):
-    """Padding from the sized decisions, then the pi-model library, line table and ideal netlist."""
-    data, cell = read_sized(sized_path)
+    """Padding from the sized decisions, then the cells, the line netlists, tables and linear model."""
+    data, core = read_sized(sized_path)
     specification = read_specification(data["specification"])
     out = Path(out_folder)
     out.mkdir(parents=True, exist_ok=True)
@@ -176,8 +209,7 @@ def build(sized_path, out_folder):
                 raise DesignError(f"{sized_path}: diode size {size!r} needs positive width_um and length_um")
 
     corners = ngspice.read_corners(LIMITS)
-    facts = measure(cell, corners, specification.vdd, specification.z0_ohm,
-                    out / "runs", band_centre_hz=specification.band_centre_hz)
+    facts = measure(core, corners, specification, out / "runs")
     least = check_diode_totals(sized_path, specification, data, facts["coefficients"])
     metal = read_metal_facts()
     capacitance = read_capacitance_facts()
@@ -187,10 +219,18 @@ def build(sized_path, out_folder):
     gate, drain = synthesis.lay_out_lines(specification.z0_ohm, specification.r, data["gate_spirals"],
                                           data["drain_spirals"], table, gate_parts, drain_parts)
 
+    parts = cells.write_cells(out, core, data["diodes"], [section.padding_ff for section in gate],
+                              [section.padding_ff for section in drain], specification.z0_ohm,
+                              read_passive_facts())
+    (out / "core_parts.yaml").write_text(
+        "# Generated by railda build: the core's padding, resistors and decoupling; do not edit.\n"
+        + yaml.safe_dump(parts, sort_keys=False))
+    write_lines_netlist(out / "da_lines.spice", specification, data)
+
     lumped = lumped_cell_values(facts["y"], FREQUENCIES_HZ, specification.band_centre_hz, facts)
     write_line_table(out / "lines.yaml", specification, gate, drain, data)
     write_ideal_netlist(out / "da_ideal.spice", specification, data, table, gate, drain, lumped)
-    network = linear_model(specification, data, table, gate, drain, facts["y"])
+    network = linear_model(specification, data, table, gate, drain, facts["y"], facts["source_y"])
     network.write_touchstone(str(out / "linear"))
     ideal = ideal_model(specification, data, table, gate, drain, lumped)
     ideal.write_touchstone(str(out / "ideal"))
@@ -199,7 +239,8 @@ def build(sized_path, out_folder):
         "# Generated by railda build: linear model at tt, 27 C; do not edit.\n"
         + yaml.safe_dump({key: round(value, 3) for key, value in result.items()}, sort_keys=False))
     return {"gate": gate, "drain": drain, "figures": result, "network": network, "ideal": ideal,
-            "facts": facts, "lumped": lumped, "table": table, "least_diode_capacitance": least}
+            "facts": facts, "lumped": lumped, "table": table, "least_diode_capacitance": least,
+            "core": core, "parts": parts}
 
 
 def check_diode_totals(sized_path, specification, data, coefficients):
@@ -221,12 +262,12 @@ def check_diode_totals(sized_path, specification, data, coefficients):
 
 
 def lumped_cell_values(y, frequencies, band_centre_hz, facts):
-    """Unilateral small-signal values of the cell at the band centre."""
+    """Unilateral small-signal values of the cell at the band centre, its drain source's conductance added."""
     centre = int(np.argmin(np.abs(frequencies - band_centre_hz)))
     return {
         "input_capacitance": facts["input_ff"] * 1e-15,
         "transconductance": float(np.real(y[centre, 1, 0])),
-        "output_conductance": float(np.real(y[centre, 1, 1])),
+        "output_conductance": float(np.real(y[centre, 1, 1] + facts["source_y"][centre])),
         "output_capacitance": facts["output_ff"] * 1e-15,
     }
 
@@ -241,29 +282,48 @@ def branches(table, names):
         substrate_resistance=table[name].substrate_ohm) for name in names]
 
 
-def _amplifier(specification, data, table, gate, drain, cell_y, frequencies):
-    """Cells and spirals carry their own capacitance, so the node shunts hold the rest."""
+def _amplifier(specification, data, table, gate, drain, cell_y, frequencies, carried):
+    """Cells and spirals carry their own capacitance, so the node shunts hold the rest.
+
+    `carried` names the drain parts that cell_y already holds.
+    """
     omega = 2 * np.pi * frequencies
 
-    def shunts(sections, cell_part):
-        return [1j * omega * (section.capacitance_ff - section.intrinsic_ff[cell_part]
+    def shunts(sections, names):
+        return [1j * omega * (section.capacitance_ff - sum(section.intrinsic_ff[name] for name in names)
                               - section.intrinsic_ff["spiral_oxide"]) * 1e-15 for section in sections]
 
     return linear.amplifier(frequencies, specification.z0_ohm, branches(table, data["gate_spirals"]),
-                            branches(table, data["drain_spirals"]), shunts(gate, "cell_input"),
-                            shunts(drain, "cell_output"), [cell_y] * specification.stages,
+                            branches(table, data["drain_spirals"]), shunts(gate, ["cell_input"]),
+                            shunts(drain, carried), [cell_y] * specification.stages,
                             specification.z0_ohm, specification.z0_ohm)
 
 
-def linear_model(specification, data, table, gate, drain, cell_y, frequencies=FREQUENCIES_HZ):
-    """The amplifier with the measured cell Y, diodes as capacitors and padding."""
-    return _amplifier(specification, data, table, gate, drain, cell_y, frequencies)
+def linear_model(specification, data, table, gate, drain, cell_y, source_y, frequencies=FREQUENCIES_HZ):
+    """The amplifier with the measured cell and drain source, diodes as capacitors and padding."""
+    y = np.array(cell_y, dtype=complex, copy=True)
+    y[:, 1, 1] += source_y
+    return _amplifier(specification, data, table, gate, drain, y, frequencies,
+                      ["cell_output", "source_output"])
 
 
 def ideal_model(specification, data, table, gate, drain, lumped, frequencies=FREQUENCIES_HZ):
     """The same amplifier with the lumped cell of the ideal-L netlist."""
     cell_y = linear.lumped_cell(2 * np.pi * frequencies, **lumped)
-    return _amplifier(specification, data, table, gate, drain, cell_y, frequencies)
+    return _amplifier(specification, data, table, gate, drain, cell_y, frequencies, ["cell_output"])
+
+
+def write_lines_netlist(path, specification, data):
+    """The da_lines subcircuit: every spiral of both lines as its pi-model."""
+    stages = specification.stages
+    spirals = []
+    for line, names in (("gate", data["gate_spirals"]), ("drain", data["drain_spirals"])):
+        nodes = _nodes(line, stages)
+        for index, name in enumerate(names):
+            spirals.append({"name": f"{line}{index}", "left": nodes[index], "right": nodes[index + 1],
+                            "model": f"{name}_pi"})
+    ports = _nodes("gate", stages) + _nodes("drain", stages) + ["sub"]
+    Path(path).write_text(_templates.get_template("da_lines.spice.j2").render(ports=ports, spirals=spirals))
 
 
 def write_line_table(path, specification, gate, drain, data):

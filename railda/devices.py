@@ -9,16 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from railda import ngspice
-
-N_DIODE = "sky130_fd_pr__diode_pw2nd_05v5"
-P_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
-CELL_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+from railda.core import N_DIODE, P_DIODE
 
 # Two square test diodes separate the area and perimeter parts
 TEST_SIDES_UM = (10.0, 20.0)
-
-# Source or drain strip length beside each finger
-DIFFUSION_UM = 0.29
 
 
 class SizingError(ValueError):
@@ -36,26 +30,6 @@ class DiodeCoefficients:
         return self.area * width * length + self.perimeter * 2 * (width + length)
 
 
-@dataclass(frozen=True)
-class Cell:
-    """A common-source gain cell of nfet_01v8_lvt fingers."""
-
-    width_um: float
-    length_um: float
-    fingers: int
-    gate_bias_v: float
-    drain_bias_v: float
-
-    def instance(self, name, drain, gate, source="0", bulk="0"):
-        width = self.width_um
-        diffusion = DIFFUSION_UM * width / 2 * (1 + 1 / self.fingers)
-        perimeter = width + self.fingers * 2 * DIFFUSION_UM
-        # No nrd or nrs: Magic's extraction gives none, and they would add series resistance.
-        return (f"x{name} {drain} {gate} {source} {bulk} {CELL_DEVICE} w={width:g} l={self.length_um:g} "
-                f"nf={self.fingers} ad={diffusion:.4g} as={diffusion:.4g} pd={perimeter:.4g} "
-                f"ps={perimeter:.4g}")
-
-
 def _groups(corners):
     groups = defaultdict(list)
     for corner in corners:
@@ -63,50 +37,60 @@ def _groups(corners):
     return groups
 
 
-def diode_coefficients(corners, gate_bias_v, vdd, folder, workers=3):
-    """Area and perimeter capacitance of both ESD diodes at bias, for every corner.
+def bias_points(corners, core, vdd, folder, workers=3):
+    """Bias nodes of the replica and the PMOS mirror, and the diode coefficients there, at every corner.
 
-    The n diode sits from VSS to the gate node and the p diode from the gate node to VDD,
-    so both are reverse biased, by the gate bias and by VDD less the gate bias.
-    One ngspice run serves each model section; its corners differ in temperature only.
+    The reference current is the same at every corner. The n diode sits from VSS to the gate
+    node and the p diode from the gate node to VDD, so both are reverse biased, by vb and by
+    VDD less vb. One ngspice run serves each model section; its corners differ in temperature.
     """
     groups = list(_groups(corners).items())
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        parts = pool.map(lambda group: _diode_group(*group, gate_bias_v, vdd, folder), groups)
+        parts = pool.map(lambda group: _bias_group(*group, core, vdd, folder), groups)
         result = {}
         for part in parts:
             result.update(part)
     return {corner.name: result[corner.name] for corner in corners}
 
 
-def _diode_group(models, members, gate_bias_v, vdd, folder):
+def _bias_group(models, members, core, vdd, folder):
     process, res, cap = models
-    lines = [f"ESD diode capacitance, {process}", *ngspice.model_lines(process, res, cap)]
+    lines = [f"Replica bias and ESD diodes, {process}", *ngspice.model_lines(process, res, cap),
+             f"vdd vdd 0 {vdd}",
+             f"iref vdd vb {core.reference_current_ua:g}u",
+             core.replica.instance("replica", "vb", "vb", "0", "0"),
+             core.replica.instance("sink", "vp", "vb", "0", "0"),
+             core.mirror.instance("mirror", "vp", "vp", "vdd", "vdd")]
     for index, side in enumerate(TEST_SIDES_UM):
         lines += [
-            f"vn{index} n{index} 0 {gate_bias_v} ac 1",
+            f"vn{index} n{index} 0 0 ac 1",
             f"xdn{index} 0 n{index} {N_DIODE} area={side * side:g} perim={4 * side:g}",
-            f"vp{index} p{index} 0 {gate_bias_v} ac 1",
-            f"vdd{index} s{index} 0 {vdd}",
-            f"xdp{index} p{index} s{index} {P_DIODE} area={side * side:g} perim={4 * side:g}",
+            f"vp{index} p{index} 0 0 ac 1",
+            f"xdp{index} p{index} vdd {P_DIODE} area={side * side:g} perim={4 * side:g}",
         ]
     lines += [".control", "set num_threads=1"]
     for position, corner in enumerate(members):
-        lines += [f"option temp={corner.temp:g}", "ac lin 1 1e9 1e9"]
+        lines += [f"option temp={corner.temp:g}", "op",
+                  f"let vb_{position} = v(vb)", f"let vp_{position} = v(vp)",
+                  f"print vb_{position} vp_{position}"]
+        lines += [f"alter v{kind}{index} dc = $&vb_{position}"
+                  for kind in ("n", "p") for index in range(len(TEST_SIDES_UM))]
+        lines.append("ac lin 1 1e9 1e9")
         for kind in ("n", "p"):
             for index in range(len(TEST_SIDES_UM)):
                 name = f"c{kind}{index}_{position}"
                 lines += [f"let {name} = -imag(i(v{kind}{index}))/(2*pi*1e9)*1e15", f"print {name}"]
     lines += [".endc", ".end", ""]
-    text = ngspice.run("\n".join(lines), Path(folder) / f"diodes_{process}_{res}", "diodes")
+    text = ngspice.run("\n".join(lines), Path(folder) / f"bias_{process}_{res}", "bias")
     result = {}
     for position, corner in enumerate(members):
-        coefficients = {}
+        bias = ngspice.values(text, [f"vb_{position}", f"vp_{position}"])
+        entry = {"vb": bias[f"vb_{position}"], "vp": bias[f"vp_{position}"]}
         for kind in ("n", "p"):
             names = [f"c{kind}{index}_{position}" for index in range(len(TEST_SIDES_UM))]
             measured = ngspice.values(text, names)
-            coefficients[kind] = _split([measured[name] for name in names])
-        result[corner.name] = coefficients
+            entry[kind] = _split([measured[name] for name in names])
+        result[corner.name] = entry
     return result
 
 
@@ -149,13 +133,14 @@ def size_square_diode(coefficients, kind, target_ff, grid_um=0.005):
         root = (-4 * part.perimeter + math.sqrt(16 * part.perimeter ** 2 + 4 * part.area * target_ff)) \
             / (2 * part.area)
         side = max(side, root)
-    return math.ceil(side / grid_um - 1e-9) * grid_um
+    return round(math.ceil(side / grid_um - 1e-9) * grid_um, 6)
 
 
-def cell_two_port(cell, corner, frequencies_hz, folder, name="cell"):
-    """Y parameters (gate, drain) of the gain cell at its bias, from an AC run.
+def device_admittances(core, corner, frequencies_hz, folder, gate_bias_v, mirror_v, drain_v, name="devices"):
+    """Y of the gain cell (gate, drain) and y22 of a drain source at the given bias, from an AC run.
 
-    Port 1 is the gate and port 2 the drain, both against the grounded source.
+    Port 1 of the cell is its gate and port 2 its drain, both against the grounded source.
+    The drain source's gate sits on the mirror node, which is held at AC ground here.
     """
     frequencies_hz = np.asarray(frequencies_hz, dtype=float)
     if frequencies_hz.ndim != 1 or len(frequencies_hz) < 2 or np.any(frequencies_hz <= 0) \
@@ -165,24 +150,29 @@ def cell_two_port(cell, corner, frequencies_hz, folder, name="cell"):
     if not np.allclose(frequencies_hz, np.linspace(start, stop, count), rtol=1e-9):
         raise SizingError("cell frequencies must be a linear grid")
     lines = [
-        f"Gain cell two-port, {corner.name}",
+        f"Gain cell and drain source admittances, {corner.name}",
         *ngspice.model_lines(*corner.models),
-        f"vga ga 0 {cell.gate_bias_v} ac 1",
-        f"vda da 0 {cell.drain_bias_v}",
-        cell.instance("a", "da", "ga"),
-        f"vgb gb 0 {cell.gate_bias_v}",
-        f"vdb db 0 {cell.drain_bias_v} ac 1",
-        cell.instance("b", "db", "gb"),
+        f"vga ga 0 {gate_bias_v:.6g} ac 1",
+        f"vda da 0 {drain_v:.6g}",
+        core.cell.instance("a", "da", "ga", "0", "0"),
+        f"vgb gb 0 {gate_bias_v:.6g}",
+        f"vdb db 0 {drain_v:.6g} ac 1",
+        core.cell.instance("b", "db", "gb", "0", "0"),
+        "vsupply supply 0 1.2",
+        f"vgs gs 0 {mirror_v:.6g}",
+        f"vds ds 0 {drain_v:.6g} ac 1",
+        core.source.instance("s", "ds", "gs", "supply", "supply"),
         ".control",
         "set num_threads=1",
         f"option temp={corner.temp:g}",
         f"ac lin {count} {start:.9g} {stop:.9g}",
         "let y11 = -i(vga)", "let y21 = -i(vda)", "let y12 = -i(vgb)", "let y22 = -i(vdb)",
-        f"wrdata {name}.dat y11 y21 y12 y22",
+        "let ysource = -i(vds)",
+        f"wrdata {name}.dat y11 y21 y12 y22 ysource",
         ".endc", ".end", "",
     ]
     ngspice.run("\n".join(lines), folder, name)
-    rows = np.array(ngspice.read_table(Path(folder) / f"{name}.dat", 12))
+    rows = np.array(ngspice.read_table(Path(folder) / f"{name}.dat", 15))
     if len(rows) != count or not np.allclose(rows[:, 0], frequencies_hz, rtol=1e-6):
         raise SizingError(f"{name}.dat does not hold the {count} frequencies asked for")
     complex_part = lambda column: rows[:, column] + 1j * rows[:, column + 1]
@@ -191,7 +181,7 @@ def cell_two_port(cell, corner, frequencies_hz, folder, name="cell"):
     y[:, 1, 0] = complex_part(4)
     y[:, 0, 1] = complex_part(7)
     y[:, 1, 1] = complex_part(10)
-    return y
+    return y, complex_part(13)
 
 
 def input_capacitance(y, frequencies_hz, load_ohm):

@@ -146,3 +146,56 @@ def read_capacitance_facts(tech_path=None):
     if missing:
         raise KitError(f"{path}: could not read {', '.join(missing)}")
     return CapacitanceFacts(**values)
+
+
+@dataclass(frozen=True)
+class PassiveFacts:
+    """MIM capacitance per area (fF/um2) and plate growth (um); poly sheet (ohm/sq) and narrowing (um).
+
+    Typical values of the kit's SPICE models, which is what the padding and terminations are
+    sized from.
+    """
+
+    mim_ff_per_um2: float
+    mim_growth_um: float
+    poly_ohm_per_square: float
+    poly_narrowing_um: float
+
+    def mim_ff(self, width, length):
+        return self.mim_ff_per_um2 * (width + self.mim_growth_um) * (length + self.mim_growth_um)
+
+    def poly_ohm(self, width, length):
+        return self.poly_ohm_per_square * length / (width - self.poly_narrowing_um)
+
+
+def _parameter(path, name, pattern):
+    if not path.is_file():
+        raise KitError(f"kit model file not found: {path}")
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(pattern, line.strip())
+        if match:
+            try:
+                return float(match.group(1))
+            except ValueError:
+                break
+    raise KitError(f"{path}: could not read {name}")
+
+
+def read_passive_facts(folder=None):
+    """Typical MIM and generic poly parameters from the kit's continuous SPICE models."""
+    folder = Path(folder) if folder else kit_root() / "libs.tech" / "combined" / "continuous"
+    number = r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)"
+    area = _parameter(folder / "parameters_cap_nom.spice", "sw_cap_mim_ca",
+                      r"\.param\s+sw_cap_mim_ca\s*=\s*\{" + number + r"\+corner_factor")
+    growth = _parameter(folder / "parameters_cap_nom.spice", "sw_cap_mim_dw",
+                        r"\.param\s+sw_cap_mim_dw\s*=\s*\{" + number + r"\+corner_factor")
+    sheet = _parameter(folder / "parameters_res_nom.spice", "sw_rp1",
+                       r"\.param\s+sw_rp1\s*=\s*\{" + number + r"\+corner_factor")
+    narrowing = _parameter(folder / "models_resistors.spice", "poly_dw",
+                           r"\+\s*poly_dw\s*=\s*" + number + r"u\s*$")
+    facts = PassiveFacts(mim_ff_per_um2=area * 1e15, mim_growth_um=growth * 1e6,
+                         poly_ohm_per_square=sheet, poly_narrowing_um=-narrowing)
+    if not (0.5 < facts.mim_ff_per_um2 < 5 and 0 <= facts.mim_growth_um < 1
+            and 10 < facts.poly_ohm_per_square < 200 and 0 <= facts.poly_narrowing_um < 1):
+        raise KitError(f"{folder}: MIM or poly parameters out of range: {facts}")
+    return facts

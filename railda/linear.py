@@ -119,16 +119,25 @@ def four_port_z(transfer):
 
 
 def terminate(z, gate_end_ohm, drain_start_ohm):
-    """Load the gate end and the drain start; Z of the remaining (input, output) two-port."""
-    for resistance in (gate_end_ohm, drain_start_ohm):
-        if not resistance > 0:
-            raise LinearModelError(f"termination must be a positive resistance, got {resistance}")
+    """Load the gate end and the drain start; Z of the remaining (input, output) two-port.
+
+    Each termination is a resistance or an impedance over frequency with a positive real part.
+    """
+    count = len(z)
+    ends = []
+    for value in (gate_end_ohm, drain_start_ohm):
+        value = np.broadcast_to(np.asarray(value, dtype=complex), (count,))
+        if not np.all(np.isfinite(value)) or not np.all(value.real > 0):
+            raise LinearModelError("termination must have a positive real part at every frequency")
+        ends.append(value)
     kept = [0, 3]
     loaded = [2, 1]
     z_kept = z[:, kept][:, :, kept]
     z_across = z[:, kept][:, :, loaded]
     z_back = z[:, loaded][:, :, kept]
-    z_loaded = z[:, loaded][:, :, loaded] + np.diag([gate_end_ohm, drain_start_ohm])
+    z_loaded = z[:, loaded][:, :, loaded].copy()
+    z_loaded[:, 0, 0] += ends[0]
+    z_loaded[:, 1, 1] += ends[1]
     return z_kept - z_across @ np.linalg.solve(z_loaded, z_back)
 
 

@@ -68,12 +68,25 @@ def model_lines(process, res="typ", cap="typ"):
     return lines
 
 
+def kit_settings():
+    """The kit's ngspice settings (its spinit), so that our runs read the models as the kit means."""
+    path = kit_root() / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise NgspiceError(f"the kit's ngspice settings are missing: {path}")
+    lines = [line.strip() for line in path.read_text().splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    if not any(line.startswith("set ngbehavior") for line in lines):
+        raise NgspiceError(f"{path}: no ngbehavior setting")
+    return lines
+
+
 def run(deck, folder, name="run"):
-    """Run a deck in batch mode; return its standard output."""
+    """Run a deck in batch mode with the kit's settings; return its standard output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(kit_settings() + ["set num_threads=1"]) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
@@ -93,13 +106,19 @@ def run(deck, folder, name="run"):
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-def values(text, names):
-    """Pick `name = number` lines; every name asked for must be there."""
+def all_values(text):
+    """Every `name = number` line, by name in lower case."""
     found = {}
     for line in text.splitlines():
         match = VALUE.match(line)
         if match:
             found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def values(text, names):
+    """Pick `name = number` lines; every name asked for must be there."""
+    found = all_values(text)
     missing = [name for name in names if name.lower() not in found]
     if missing:
         raise NgspiceError(f"ngspice printed no value for {', '.join(missing)}")

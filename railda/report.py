@@ -139,7 +139,7 @@ def line_table(lines_path, run_name):
     except Exception as error:
         raise ReportError(f"{path}: not a line table ({error})") from None
     header = ("Line", "Section", "Spirals left, right", "L (nH)", "Diodes n, p (fF)", "Cell (fF)",
-              "Spiral oxide (fF)", "Padding (fF)", "C (fF)", "Z (ohm)", "Cutoff (GHz)")
+              "Drain source (fF)", "Spiral oxide (fF)", "Padding (fF)", "C (fF)", "Z (ohm)", "Cutoff (GHz)")
     body = []
     for row in sections:
         parts = row["intrinsic_ff"]
@@ -147,8 +147,9 @@ def line_table(lines_path, run_name):
         names = spirals[row["line"]][index - 1:index + 1]
         diodes = (f"{parts['diode_n']:.1f}, {parts['diode_p']:.1f}" if "diode_n" in parts else "")
         cell = parts.get("cell_input", parts.get("cell_output"))
+        source = f"{parts['source_output']:.1f}" if "source_output" in parts else ""
         body.append((row["line"], str(index), ", ".join(name.replace("spiral_", "") for name in names),
-                     f"{row['inductance_nh']:.3f}", diodes, f"{cell:.1f}", f"{parts['spiral_oxide']:.1f}",
+                     f"{row['inductance_nh']:.3f}", diodes, f"{cell:.1f}", source, f"{parts['spiral_oxide']:.1f}",
                      f"{row['padding_ff']:.1f}", f"{row['capacitance_ff']:.1f}",
                      f"{row['impedance_ohm']:.1f}", f"{row['cutoff_ghz']:.2f}"))
     lines = rst_table(header, body)
@@ -179,3 +180,137 @@ def oxide_check(library_path, report_path, pending_path):
         lines.append(f"{row['cell']}: pi-model oxide {row['oxide_ff']:.1f} fF, "
                      f"extracted {row['capacitance_ff']:.1f} fF, {state}")
     return lines, misses
+
+
+CORNER_ORDER = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+# rows of the specification table shown by corner, with their figure format
+SPEC_ROWS = (("s21_min", "{:.2f}"), ("flatness", "{:.2f}"), ("s11_max", "{:.1f}"), ("s22_max", "{:.1f}"),
+             ("gd_spread", "{:.0f}"), ("s21_min_4g", "{:.2f}"), ("esd_cap_n", "{:.1f}"),
+             ("esd_cap_p", "{:.1f}"), ("idd", "{:.2f}"))
+
+OPERATING_ROWS = (("cell1_ma", "Cell 1 current (mA)", "{:.2f}"), ("source1_ma", "Source 1 current (mA)", "{:.2f}"),
+                  ("gate1_v", "Gate bias (V)", "{:.3f}"), ("mirror_v", "Mirror node (V)", "{:.3f}"),
+                  ("drain1_v", "Drain 1 (V)", "{:.3f}"), ("drain3_v", "Drain 3 (V)", "{:.3f}"),
+                  ("cell3_headroom_v", "Cell 3 Vds - Vdsat (V)", "{:.3f}"),
+                  ("source3_headroom_v", "Source 3 Vsd - Vdsat (V)", "{:.3f}"),
+                  ("cell1_gm_ms", "Cell 1 gm (mS)", "{:.1f}"), ("cell1_gds_ms", "Cell 1 gds (mS)", "{:.2f}"),
+                  ("source1_gds_ms", "Source 1 gds (mS)", "{:.2f}"),
+                  ("filter_drop_mv", "Bias filter drop (mV)", "{:.1f}"),
+                  ("cascade_s21_db", "Cascade - bench, S21 (dB)", "{:.3f}"),
+                  ("cascade_s11_db", "Cascade - bench, S11 (dB)", "{:.3f}"))
+
+
+def read_values(path):
+    """Rows of a signoff values.csv: {(row, where): value}."""
+    import csv
+
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"signoff values not found: {path}")
+    values = {}
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ReportError(f"{path}: not a signoff values table")
+        for number, row in enumerate(reader, 2):
+            try:
+                values[row["row"], row["where"]] = float(row["value"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}:{number}: {row.get('value')!r} is not a number") from None
+    return values
+
+
+def _limit(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    return ", ".join(parts) + (" (stretch)" if spec.get("stretch") else "")
+
+
+def core_tables(sized_path, parts_path, values_path, operating_path, limits_path, signoff_run, compare_run):
+    """Device table and the figures of each corner, as reStructuredText."""
+    import tomllib
+    import yaml
+
+    from railda import core as cells
+    from railda.design import read_sized
+
+    if not signoff_run.strip() or not compare_run.strip():
+        raise ReportError("the tables must name the runs that made their figures")
+    data, core = read_sized(sized_path)
+    parts = yaml.safe_load(Path(parts_path).read_text()) if Path(parts_path).is_file() else None
+    if not isinstance(parts, dict) or not {"padding", "resistors", "decoupling"} <= set(parts):
+        raise ReportError(f"{parts_path}: not the core parts of a build")
+    limits = {spec["name"]: spec for spec in tomllib.loads(Path(limits_path).read_text()).get("spec", [])}
+    values = read_values(values_path)
+    operating = yaml.safe_load(Path(operating_path).read_text()) if Path(operating_path).is_file() else None
+    if not isinstance(operating, dict) or set(operating) != set(CORNER_ORDER):
+        raise ReportError(f"{operating_path}: not the figures of a compare-linear run at every corner")
+
+    # devices
+    body = []
+    stages = len(data["diodes"]["n"])
+    for name, device in ((", ".join(f"cell{index}" for index in range(1, stages + 1)), core.cell),
+                         (", ".join(f"source{index}" for index in range(1, stages + 1)), core.source),
+                         ("replica", core.replica), ("sink", core.replica), ("mirror", core.mirror)):
+        body.append((name, f"``{device.device}``", f"{device.width_um:g}", f"{device.length_um:g}",
+                     str(device.fingers), "1"))
+    for kind, model in (("n", cells.N_DIODE), ("p", cells.P_DIODE)):
+        for index, size in enumerate(data["diodes"][kind], 1):
+            body.append((f"ladder {kind}{index}", f"``{model}``", f"{size['width_um']:g}", f"{size['length_um']:g}",
+                         "", "1"))
+    for resistor in parts["resistors"]:
+        body.append((resistor["name"].replace("_", " "), f"``{cells.POLY}``", f"{resistor['width']:g}",
+                     f"{resistor['length']:g}", "", "1"))
+    for shunt in parts["padding"] + parts["decoupling"]:
+        if shunt["count"]:
+            body.append((shunt["name"].replace("_", " "), f"``{cells.MIM}``", f"{shunt['side']:g}",
+                         f"{shunt['side']:g}", "", str(shunt["count"])))
+    lines = ["Devices", "-------", "",
+             *rst_table(("Instance", "Device", "W (um)", "L (um)", "Fingers", "Multiplier"), body), ""]
+
+    # specification rows
+    body = []
+    for row, form in SPEC_ROWS:
+        spec = limits.get(row)
+        if spec is None:
+            raise ReportError(f"{limits_path}: no row {row}")
+        figures = []
+        for corner in CORNER_ORDER:
+            if (row, corner) not in values:
+                raise ReportError(f"{values_path}: no figure of {row} at {corner}")
+            figures.append(form.format(values[row, corner]))
+        body.append((row, spec.get("unit", ""), _limit(spec), *figures))
+    lines += ["Figures by corner", "-----------------", "",
+              *rst_table(("Row", "Unit", "Limit", *CORNER_ORDER), body), ""]
+    samples = {}
+    for row in ("mc_s21_2g", "mc_idd"):
+        found = [value for (name, where), value in values.items() if name == row]
+        if len(found) != limits[row].get("samples", 0):
+            raise ReportError(f"{values_path}: {len(found)} samples of {row}")
+        samples[row] = found
+    lines += [f"Over {len(samples['mc_s21_2g'])} mismatch samples at tt, S21 at 2 GHz lies between "
+              f"{min(samples['mc_s21_2g']):.2f} and {max(samples['mc_s21_2g']):.2f} dB and the supply current "
+              f"between {min(samples['mc_idd']):.2f} and {max(samples['mc_idd']):.2f} mA.", ""]
+
+    # operating point
+    body = []
+    for key, label, form in OPERATING_ROWS:
+        figures = []
+        for corner in CORNER_ORDER:
+            value = operating[corner].get(key) if isinstance(operating[corner], dict) else None
+            if not isinstance(value, (int, float)):
+                raise ReportError(f"{operating_path}: no figure {key} at {corner}")
+            figures.append(form.format(value))
+        body.append((label, *figures))
+    lines += ["Operating point by corner", "-------------------------", "",
+              *rst_table(("Figure", *CORNER_ORDER), body), ""]
+
+    lines += ["Generated by ``railda core-table``; do not edit.",
+              f"The devices come from ``{sized_path}`` and the build's ``core_parts.yaml``.",
+              f"The figures by corner come from {signoff_run.strip()}.",
+              f"The operating point and the cascade's deviation come from {compare_run.strip()}.", ""]
+    return "\n".join(lines)

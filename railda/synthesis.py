@@ -11,8 +11,7 @@ class SynthesisError(ValueError):
     pass
 
 
-# Sizing aims inside the 2% that the emitted lines are held to
-SIZING_RATIO_TOLERANCE = 0.01
+# Sizing works to the same 2% that the emitted lines are held to
 RATIO_TOLERANCE = 0.02
 
 
@@ -107,7 +106,7 @@ def cutoff_ratios(gate, drain):
     return [d.cutoff_hz / g.cutoff_hz for g, d in zip(gate, drain)]
 
 
-def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=SIZING_RATIO_TOLERANCE):
+def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO_TOLERANCE):
     """Turn counts for both lines, searched over the library.
 
     The gate line takes the least capacitance that holds its devices, so its cutoff is the

@@ -52,7 +52,7 @@ def test_every_gate_section_includes_its_diodes(built):
         assert parts["diode_n"] > 0 and parts["diode_p"] > 0
         assert section.impedance_ohm == pytest.approx(50.0, rel=1e-6)
         without_diodes = section.capacitance_ff - parts["diode_n"] - parts["diode_p"]
-        assert np.sqrt(section.inductance_nh * 1e-9 / (without_diodes * 1e-15)) > 55.0
+        assert np.sqrt(section.inductance_nh * 1e-9 / (without_diodes * 1e-15)) > 51.0
 
 
 def test_emitted_cutoff_ratio_within_two_percent(built):
@@ -107,7 +107,7 @@ def test_sized_totals_hold_at_least_corner(built):
                   for corner, table in coefficients.items()}
         least = min(totals, key=totals.get)
         assert least == "ff_cold"
-        assert 300.0 <= totals[least] < 301.0
+        assert 303.0 <= totals[least] < 304.0
         assert built["least_diode_capacitance"][kind] == {"capacitance_ff": round(totals[least], 2),
                                                           "corner": "ff_cold"}
 
@@ -157,13 +157,14 @@ def test_totals_unlike_the_record_refused(built, change):
 
 def test_cell_input_capacitance_by_second_simulation(built, tmp_path):
     # Drive the gate with the drain loaded by 25 ohm to AC ground and read the input current.
-    _, cell = read_sized(SIZED)
+    _, core = read_sized(SIZED)
     corner = ngspice.read_corners(ROOT / "signoff" / "da.limits.toml")[0]
+    gate_v = built["facts"]["bias"]["tt"]["vb"]
     deck = "\n".join([
         "cell input capacitance", *ngspice.model_lines(*corner.models),
-        f"vg g 0 {cell.gate_bias_v} ac 1", f"vd supply 0 {cell.drain_bias_v}",
+        f"vg g 0 {gate_v} ac 1", f"vd supply 0 {built['facts']['drain_v']}",
         "lfeed supply d 1", "cload d load 1", "rload load 0 25",
-        cell.instance("m", "d", "g"),
+        core.cell.instance("m", "d", "g", "0", "0"),
         ".control", "set num_threads=1", "ac lin 1 1.75e9 1.75e9",
         "let cin = -imag(i(vg))/(2*pi*1.75e9)*1e15", "print cin", ".endc", ".end", ""])
     text = ngspice.run(deck, tmp_path, "cin")
@@ -263,10 +264,11 @@ def test_r_inverted_patch_does_what_its_comment_says(built, tmp_path):
     assert patched.cutoff_ratios(gate, drain) == pytest.approx([1.0] * 3, rel=0.02)
     assert [section.impedance_ohm for section in drain] == pytest.approx([50.0 / 0.7] * 3, rel=0.02)
 
-    # the figures that the design review and the pending list quote
-    assert built["figures"]["s21_ripple_db"] == pytest.approx(2.61, abs=0.005)
-    assert built["figures"]["s21_min_db"] == pytest.approx(3.70, abs=0.005)
-    network = design.linear_model(specification, data, built["table"], gate, drain, built["facts"]["y"])
+    # the linear-model figures that the design review quotes
+    assert built["figures"]["s21_ripple_db"] == pytest.approx(1.87, abs=0.005)
+    assert built["figures"]["s21_min_db"] == pytest.approx(8.10, abs=0.005)
+    network = design.linear_model(specification, data, built["table"], gate, drain, built["facts"]["y"],
+                                  built["facts"]["source_y"])
     figures = linear.figures(network, [0.5e9, 3e9], 4e9)
-    assert figures["s21_ripple_db"] == pytest.approx(0.49, abs=0.005)
-    assert figures["s21_min_db"] == pytest.approx(5.95, abs=0.005)
+    assert figures["s21_ripple_db"] == pytest.approx(1.04, abs=0.005)
+    assert figures["s21_min_db"] == pytest.approx(9.07, abs=0.005)

@@ -122,3 +122,63 @@ def test_oxide_check_without_report_fails(tmp_path):
     from railda.cli import main
 
     assert main(["check-oxide", "--report", str(tmp_path / "report.json")]) == 2
+
+
+# core tables
+
+CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+ROWS = ("s21_min", "flatness", "s11_max", "s22_max", "gd_spread", "s21_min_4g", "esd_cap_n", "esd_cap_p", "idd")
+
+
+def _core_inputs(tmp_path, drop_value=None, drop_operating=None, samples=30):
+    import yaml
+
+    from railda import report
+
+    lines = ["row,where,value,unit,netlist"]
+    for row in ROWS:
+        for index, corner in enumerate(CORNERS):
+            if (row, corner) != drop_value:
+                lines.append(f"{row},{corner},{index + 1}.5,dB,schematic")
+    for row in ("mc_s21_2g", "mc_idd"):
+        lines += [f"{row},tt sample {sample},{10 + sample / 100},dB,schematic" for sample in range(1, samples + 1)]
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(lines) + "\n")
+    operating = {corner: {key: 0.5 for key, _, _ in report.OPERATING_ROWS} for corner in CORNERS}
+    if drop_operating:
+        del operating[drop_operating[0]][drop_operating[1]]
+    figures = tmp_path / "figures.yaml"
+    figures.write_text(yaml.safe_dump(operating))
+    parts = tmp_path / "core_parts.yaml"
+    shunt = {"name": "gate_padding1", "top": "g1", "bottom": "VSS", "side": 5.0, "count": 1, "value_ff": 52.0}
+    parts.write_text(yaml.safe_dump({"padding": [shunt], "decoupling": [],
+                                     "resistors": [{"name": "gate_termination", "first": "gt", "second": "vb",
+                                                    "width": 2.0, "length": 2.02}]}))
+    return values, figures, parts
+
+
+def _tables(tmp_path, **changes):
+    from railda.report import core_tables
+
+    from conftest import ROOT
+    values, figures, parts = _core_inputs(tmp_path, **changes)
+    return core_tables(ROOT / "designs" / "da.sized.yaml", parts, values, figures,
+                       ROOT / "signoff" / "da.limits.toml", "sign-off run 4", "compare run 2")
+
+
+def test_core_tables_name_their_runs(tmp_path):
+    text = _tables(tmp_path)
+    assert "sign-off run 4" in text and "compare run 2" in text
+    assert "s21_min    dB   >= 4" in text
+    assert "between 10.01 and 10.30 dB" in text
+    assert "``sky130_fd_pr__nfet_01v8_lvt``" in text and "gate padding1" in text
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"drop_value": ("flatness", "ss_hot")}, "no figure of flatness at ss_hot"),
+    ({"drop_operating": ("ff_cold", "drain3_v")}, "no figure drain3_v at ff_cold"),
+    ({"samples": 29}, "29 samples of mc_s21_2g"),
+])
+def test_core_tables_refuse_a_missing_figure(tmp_path, changes, message):
+    with pytest.raises(ReportError, match=message):
+        _tables(tmp_path, **changes)

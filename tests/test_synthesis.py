@@ -101,9 +101,9 @@ def test_square_diode_sized_at_weakest_corner():
 
 @pytest.mark.parametrize("frequencies", [[1e9, 1e9, 2e9], [2e9, 1e9], [0.0, 1e9], [1e9]])
 def test_cell_frequencies_that_do_not_rise_refused(tmp_path, frequencies):
-    cell = devices.Cell(width_um=120.0, length_um=0.25, fingers=24, gate_bias_v=0.8, drain_bias_v=0.9)
+    from railda.design import HAND_CORE
     with pytest.raises(SizingError, match="must rise and be positive"):
-        devices.cell_two_port(cell, None, frequencies, tmp_path)
+        devices.device_admittances(HAND_CORE, None, frequencies, tmp_path, 0.75, 0.3, 0.7)
 
 
 def test_diode_area_and_perimeter_split():
@@ -114,7 +114,10 @@ def test_diode_area_and_perimeter_split():
 
 
 def test_n_diode_against_model_card_hand_calculation(built):
-    # tt, 27 C, 0.8 V reverse: cj / (1 + V / pb)^mj = 1.35 fF/um2 / (1 + 0.8 / 0.729)^0.44
-    expected = 1.35 / (1 + 0.8 / 0.729) ** 0.44
-    assert expected == pytest.approx(0.9745, abs=1e-4)
+    # tt, 27 C, reverse by the replica's vb: cj / (1 + V / pb)^mj = 1.35 fF/um2 / (1 + vb / 0.729)^0.44,
+    # which is 0.9900 fF/um2 at vb = 0.7464 V
+    vb = built["facts"]["bias"]["tt"]["vb"]
+    assert vb == pytest.approx(0.7464, abs=5e-4)
+    expected = 1.35 / (1 + vb / 0.729) ** 0.44
+    assert 1.35 / (1 + 0.7464 / 0.729) ** 0.44 == pytest.approx(0.9900, abs=1e-4)
     assert built["facts"]["coefficients"]["tt"]["n"].area == pytest.approx(expected, rel=0.01)

@@ -1,0 +1,317 @@
+"""The active core and its ESD ladder: device decisions, their checks and the cell netlists."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+N_FET = "sky130_fd_pr__nfet_01v8_lvt"
+P_FET = "sky130_fd_pr__pfet_01v8"
+N_DIODE = "sky130_fd_pr__diode_pw2nd_05v5"
+P_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+POLY = "sky130_fd_pr__res_generic_po"
+
+# Least length and finger width that the kit's models cover (um)
+MODEL_RANGE = {N_FET: (0.15, 0.42), P_FET: (0.15, 0.42)}
+
+# Source or drain strip beside each finger (um)
+DIFFUSION_UM = 0.29
+
+# Largest and least MIM plate drawn as one device (um); larger capacitors are arrays
+MIM_UNIT_UM = 30.0
+LEAST_PLATE_UM = 1.0
+
+# DC current per um of width held in the drain termination's poly (mA/um)
+POLY_CURRENT_MA_PER_UM = 0.5
+
+# Resistor between the replica's drain and the decoupled bias node (ohm)
+BIAS_FILTER_OHM = 1000.0
+
+_templates = jinja2.Environment(
+    loader=jinja2.PackageLoader("railda", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+class CoreError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """Fingers of equal width; um."""
+
+    device: str
+    length_um: float
+    finger_width_um: float
+    fingers: int
+
+    @property
+    def width_um(self):
+        return self.finger_width_um * self.fingers
+
+    def parameters(self):
+        # The fingers + 1 strips are shared evenly between drain and source, and each strip's
+        # perimeter includes its gate edges, as the kit's models (permod = 1) read it.
+        strips = (self.fingers + 1) / 2
+        diffusion = strips * self.finger_width_um * DIFFUSION_UM
+        perimeter = strips * 2 * (self.finger_width_um + DIFFUSION_UM)
+        # No nrd or nrs: Magic's extraction gives none, and they would add series resistance.
+        return (f"w={self.width_um:g} l={self.length_um:g} nf={self.fingers} ad={diffusion:.4g} "
+                f"as={diffusion:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+
+    def instance(self, name, drain, gate, source, bulk):
+        return f"x{name} {drain} {gate} {source} {bulk} {self.device} {self.parameters()}"
+
+    def with_fingers(self, fingers):
+        return Transistor(self.device, self.length_um, self.finger_width_um, fingers)
+
+
+@dataclass(frozen=True)
+class Core:
+    """Decisions of the active core.
+
+    The replica is the gain cell with fewer fingers, so it runs at the cells' current
+    density. A copy of the replica sinks the reference into the PMOS mirror, whose
+    diode has `mirror_fingers` of the drain sources' fingers.
+    """
+
+    cell: Transistor
+    replica_fingers: int
+    reference_current_ua: float
+    source: Transistor
+    mirror_fingers: int
+    vb_decoupling_pf: float
+    vp_decoupling_pf: float
+    vdd_decoupling_pf: float
+    vdd_damping_ohm: float
+    vdd_damped_share: float
+
+    @property
+    def replica(self):
+        return self.cell.with_fingers(self.replica_fingers)
+
+    @property
+    def mirror(self):
+        return self.source.with_fingers(self.mirror_fingers)
+
+    @property
+    def cell_current_ma(self):
+        return self.reference_current_ua * 1e-3 * self.cell.fingers / self.replica_fingers
+
+    @property
+    def source_current_ma(self):
+        return self.reference_current_ua * 1e-3 * self.source.fingers / self.mirror_fingers
+
+    @property
+    def k(self):
+        """Share of each cell's current that its drain source carries, by the mirror ratios."""
+        return self.source_current_ma / self.cell_current_ma
+
+
+def _number(value, key, path):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CoreError(f"{path}: {key} must be a number, got {value!r}")
+    if value <= 0:
+        raise CoreError(f"{path}: {key} must be positive, got {value!r}")
+    return float(value)
+
+
+def _whole(value, key, path):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise CoreError(f"{path}: {key} must be a whole number from 1, got {value!r}")
+    return value
+
+
+def _table(data, key, path, keys):
+    table = data.get(key)
+    if not isinstance(table, dict):
+        raise CoreError(f"{path}: missing key {key}" if table is None else f"{path}: {key} must be a mapping")
+    for name in keys:
+        if name not in table:
+            raise CoreError(f"{path}: missing key {key}.{name}")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise CoreError(f"{path}: unknown key {key}.{unknown[0]}")
+    return table
+
+
+def _transistor(data, key, device, path):
+    table = _table(data, key, path, ("length_um", "finger_width_um", "fingers"))
+    length = _number(table["length_um"], f"{key}.length_um", path)
+    width = _number(table["finger_width_um"], f"{key}.finger_width_um", path)
+    fingers = _whole(table["fingers"], f"{key}.fingers", path)
+    least_length, least_width = MODEL_RANGE[device]
+    if length < least_length - 1e-9:
+        raise CoreError(f"{path}: {key}.length_um = {length:g} is below the {least_length:g} um "
+                        f"that {device} has a model for")
+    if width < least_width - 1e-9:
+        raise CoreError(f"{path}: {key}.finger_width_um = {width:g} is below the {least_width:g} um "
+                        f"that {device} has a model for")
+    return Transistor(device, length, width, fingers)
+
+
+CORE_KEYS = ("cell", "replica", "reference_current_ua", "sources", "mirror", "decoupling")
+
+
+def read_core(data, path="sized design"):
+    """The core decisions of a sized design; a missing or garbled key is named."""
+    for key in CORE_KEYS:
+        if key not in data:
+            raise CoreError(f"{path}: missing key {key}")
+    cell = _transistor(data, "cell", N_FET, path)
+    replica = _whole(_table(data, "replica", path, ("fingers",))["fingers"], "replica.fingers", path)
+    source = _transistor(data, "sources", P_FET, path)
+    mirror = _whole(_table(data, "mirror", path, ("fingers",))["fingers"], "mirror.fingers", path)
+    decoupling = _table(data, "decoupling", path,
+                        ("vb_pf", "vp_pf", "vdd_pf", "vdd_damping_ohm", "vdd_damped_share"))
+    share = _number(decoupling["vdd_damped_share"], "decoupling.vdd_damped_share", path)
+    if share >= 1:
+        raise CoreError(f"{path}: decoupling.vdd_damped_share must lie below 1, got {share:g}")
+    if replica > cell.fingers:
+        raise CoreError(f"{path}: replica.fingers = {replica} exceeds the cell's {cell.fingers}")
+    return Core(
+        cell=cell,
+        replica_fingers=replica,
+        reference_current_ua=_number(data["reference_current_ua"], "reference_current_ua", path),
+        source=source,
+        mirror_fingers=mirror,
+        vb_decoupling_pf=_number(decoupling["vb_pf"], "decoupling.vb_pf", path),
+        vp_decoupling_pf=_number(decoupling["vp_pf"], "decoupling.vp_pf", path),
+        vdd_decoupling_pf=_number(decoupling["vdd_pf"], "decoupling.vdd_pf", path),
+        vdd_damping_ohm=_number(decoupling["vdd_damping_ohm"], "decoupling.vdd_damping_ohm", path),
+        vdd_damped_share=share,
+    )
+
+
+def core_record(core):
+    """The core decisions as the sized design writes them."""
+    def transistor(device):
+        return {"length_um": device.length_um, "finger_width_um": device.finger_width_um,
+                "fingers": device.fingers}
+
+    return {
+        "cell": transistor(core.cell),
+        "replica": {"fingers": core.replica_fingers},
+        "reference_current_ua": core.reference_current_ua,
+        "sources": transistor(core.source),
+        "mirror": {"fingers": core.mirror_fingers},
+        "decoupling": {"vb_pf": core.vb_decoupling_pf, "vp_pf": core.vp_decoupling_pf,
+                       "vdd_pf": core.vdd_decoupling_pf,
+                       "vdd_damping_ohm": core.vdd_damping_ohm, "vdd_damped_share": core.vdd_damped_share},
+    }
+
+
+# Kit passives
+
+def mim_plates(target_ff, facts, grid_um=0.01):
+    """Plate side and count of a square MIM array of at least `target_ff`."""
+    if not target_ff > 0:
+        raise CoreError(f"capacitor target must be positive, got {target_ff!r} fF")
+    unit = facts.mim_ff(MIM_UNIT_UM, MIM_UNIT_UM)
+    count = max(1, math.ceil(target_ff / unit - 1e-9))
+    share = target_ff / count
+    side = math.sqrt(share / facts.mim_ff_per_um2) - facts.mim_growth_um
+    side = math.ceil(side / grid_um - 1e-9) * grid_um
+    if side < LEAST_PLATE_UM:
+        raise CoreError(f"{target_ff:.1f} fF needs a MIM plate of {side:.2f} um, below the "
+                        f"{LEAST_PLATE_UM:g} um least plate")
+    return round(side, 2), count
+
+
+def poly_length(target_ohm, width, facts, grid_um=0.01):
+    """Length of a poly resistor of `width` that gives `target_ohm` at the typical corner."""
+    if not target_ohm > 0:
+        raise CoreError(f"resistor target must be positive, got {target_ohm!r} ohm")
+    length = target_ohm * (width - facts.poly_narrowing_um) / facts.poly_ohm_per_square
+    return round(max(grid_um, round(length / grid_um) * grid_um), 2)
+
+
+# Netlists
+
+def ladder_netlist(diodes, stages):
+    """The esd_ladder cell: a diode pair at each gate node, section 1 first."""
+    sections = []
+    for index in range(stages):
+        n = diodes["n"][index]
+        p = diodes["p"][index]
+        sections.append({
+            "node": f"g{index + 1}",
+            "n_area": n["width_um"] * n["length_um"], "n_perimeter": 2 * (n["width_um"] + n["length_um"]),
+            "p_area": p["width_um"] * p["length_um"], "p_perimeter": 2 * (p["width_um"] + p["length_um"]),
+        })
+    return _templates.get_template("esd_ladder.spice.j2").render(
+        sections=sections, n_diode=N_DIODE, p_diode=P_DIODE, number=lambda value: f"{value:.6g}")
+
+
+def core_netlist(core, gate_padding_ff, drain_padding_ff, termination_ohm, facts):
+    """The da_core cell from the core decisions and each section's padding (fF)."""
+    stages = len(gate_padding_ff)
+    padding = []
+    for line, values in (("gate", gate_padding_ff), ("drain", drain_padding_ff)):
+        for index, value in enumerate(values, 1):
+            node = f"{line[0]}{index}"
+            padding.append({"name": f"{line}_padding{index}", "top": node, "bottom": "VSS",
+                            **_plates(value, facts)})
+
+    # The sources fall short of k at the cold corners, so the width is drawn for the cells' whole current.
+    termination_current_ma = stages * core.cell_current_ma
+    drain_width = max(2.0, math.ceil(termination_current_ma / POLY_CURRENT_MA_PER_UM))
+    gate_width = 2.0
+    resistors = [
+        {"name": "gate_termination", "first": "gt", "second": "vb", "width": gate_width,
+         "length": poly_length(termination_ohm, gate_width, facts)},
+        {"name": "drain_termination", "first": "VDD", "second": "dt", "width": drain_width,
+         "length": poly_length(termination_ohm, drain_width, facts)},
+        {"name": "bias_filter", "first": "iref", "second": "vb", "width": 1.0,
+         "length": poly_length(BIAS_FILTER_OHM, 1.0, facts)},
+        {"name": "vdd_damping", "first": "VDD", "second": "vdd_damped", "width": 20.0,
+         "length": poly_length(core.vdd_damping_ohm, 20.0, facts)},
+    ]
+    decoupling = [
+        {"name": "vb_decoupling", "top": "vb", "bottom": "VSS",
+         **_plates(core.vb_decoupling_pf * 1e3, facts)},
+        {"name": "vp_decoupling", "top": "vp", "bottom": "VDD",
+         **_plates(core.vp_decoupling_pf * 1e3, facts)},
+        {"name": "vdd_decoupling_damped", "top": "vdd_damped", "bottom": "VSS",
+         **_plates(core.vdd_decoupling_pf * 1e3 * core.vdd_damped_share, facts)},
+        {"name": "vdd_decoupling", "top": "VDD", "bottom": "VSS",
+         **_plates(core.vdd_decoupling_pf * 1e3 * (1 - core.vdd_damped_share), facts)},
+    ]
+    cells = [{"index": index + 1,
+              "cell": core.cell.instance(f"cell{index + 1}", f"d{index + 1}", f"g{index + 1}", "VSS", "VSS"),
+              "source": core.source.instance(f"source{index + 1}", f"d{index + 1}", "vp", "VDD", "VDD")}
+             for index in range(stages)]
+    text = _templates.get_template("da_core.spice.j2").render(
+        stages=stages, cells=cells,
+        replica=core.replica.instance("replica", "iref", "vb", "VSS", "VSS"),
+        sink=core.replica.instance("sink", "vp", "vb", "VSS", "VSS"),
+        mirror=core.mirror.instance("mirror", "vp", "vp", "VDD", "VDD"),
+        resistors=resistors, poly=POLY, mim=MIM, padding=padding, decoupling=decoupling,
+        core=core, termination_current_ma=termination_current_ma,
+        current_per_um=POLY_CURRENT_MA_PER_UM, number=lambda value: f"{value:.6g}")
+    return text, {"padding": padding, "resistors": resistors, "decoupling": decoupling,
+                  "termination_current_ma": termination_current_ma}
+
+
+def _plates(target_ff, facts):
+    # a padding below the least plate is left out
+    if target_ff < facts.mim_ff(LEAST_PLATE_UM, LEAST_PLATE_UM):
+        return {"side": 0.0, "count": 0, "value_ff": 0.0}
+    side, count = mim_plates(target_ff, facts)
+    return {"side": side, "count": count, "value_ff": facts.mim_ff(side, side) * count}
+
+
+def write_cells(folder, core, diodes, gate_padding_ff, drain_padding_ff, termination_ohm, facts):
+    """Render esd_ladder.spice and da_core.spice into `folder`; return the core's parts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "esd_ladder.spice").write_text(ladder_netlist(diodes, len(gate_padding_ff)))
+    text, parts = core_netlist(core, gate_padding_ff, drain_padding_ff, termination_ohm, facts)
+    (folder / "da_core.spice").write_text(text)
+    return parts

@@ -1,0 +1,72 @@
+import re
+
+import pytest
+import yaml
+
+from railda import corners, devices, ngspice
+from railda.design import read_sized
+
+from conftest import ROOT
+
+BENCHES = sorted((ROOT / "benches").glob("*.sp"))
+SIZED = ROOT / "designs" / "da.sized.yaml"
+
+
+def test_benches_state_the_sized_reference_current():
+    _, core = read_sized(SIZED)
+    assert len(BENCHES) == 3
+    for bench in BENCHES:
+        found = re.findall(r"^\.param reference_current = ([0-9.]+)u$", bench.read_text(), re.MULTILINE)
+        assert found == [f"{core.reference_current_ua:g}"], bench.name
+
+
+def test_benches_begin_with_a_title():
+    for bench in BENCHES:
+        first = bench.read_text().splitlines()[0]
+        assert first and not first.startswith(("*", ".")), bench.name
+
+
+def test_esdcap_bench_against_the_sizing(built, tmp_path):
+    # The bench at tt against the sizing's own coefficients at tt and the sized diodes. At tt the
+    # n total lies about 8% above the p total, so 1% tells a swap as well as a factor of 2.
+    data, _ = read_sized(SIZED)
+    tt = built["facts"]["coefficients"]["tt"]
+    expected = {kind: sum(tt[kind].capacitance(size["width_um"], size["length_um"])
+                          for size in data["diodes"][kind]) for kind in ("n", "p")}
+    assert expected["n"] > 1.05 * expected["p"]
+    corner = ngspice.read_corners(ROOT / "signoff" / "da.limits.toml")[0]
+    lines = (ROOT / "benches" / "esdcap.sp").read_text().splitlines()
+    deck = "\n".join([lines[0], *corners._header(corner, built["folder"]), *lines[1:], ""])
+    printed = ngspice.values(ngspice.run(deck, tmp_path, "esdcap"), ["cap_n_ff", "cap_p_ff", "gate_bias_v"])
+    assert printed["cap_n_ff"] == pytest.approx(expected["n"], rel=0.01)
+    assert printed["cap_p_ff"] == pytest.approx(expected["p"], rel=0.01)
+
+
+def test_sized_core_key_garbled_refused(tmp_path):
+    from railda.design import DesignError
+    data = yaml.safe_load(SIZED.read_text())
+    data["sources"]["length_um"] = 0.1
+    path = tmp_path / "bad.sized.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(DesignError, match="sources.length_um = 0.1 is below the 0.15 um"):
+        read_sized(path)
+
+
+def test_runs_carry_the_kit_settings(tmp_path):
+    ngspice.run("settings\nv1 a 0 1\nr1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path, "settings")
+    written = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert any(line.startswith("set ngbehavior=") for line in written)
+    assert "set num_threads=1" in written
+
+
+def test_garbled_values_table_refused(tmp_path):
+    from railda.report import ReportError, read_values
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ns21_min,tt,seven,dB,schematic\n")
+    with pytest.raises(ReportError, match="not a number"):
+        read_values(path)
+    path.write_text("name,value\ns21_min,7\n")
+    with pytest.raises(ReportError, match="not a signoff values table"):
+        read_values(path)
+    with pytest.raises(ReportError, match="not found"):
+        read_values(tmp_path / "absent.csv")

@@ -1,0 +1,302 @@
+import copy
+import math
+
+import pytest
+import yaml
+
+from railda import ngspice
+from railda.core import (CORE_KEYS, N_FET, P_FET, CoreError, Transistor, core_record, mim_plates,
+                         poly_length, read_core)
+from railda.kit import KitError, kit_root, read_passive_facts
+
+from conftest import ROOT
+
+
+@pytest.fixture
+def data():
+    sized = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())
+    return {key: sized[key] for key in CORE_KEYS}
+
+
+@pytest.fixture(scope="module")
+def passive():
+    return read_passive_facts()
+
+
+def changed(data, key, value):
+    data = copy.deepcopy(data)
+    table, _, name = key.rpartition(".")
+    (data[table] if table else data)[name] = value
+    return data
+
+
+def removed(data, key):
+    data = copy.deepcopy(data)
+    table, _, name = key.rpartition(".")
+    del (data[table] if table else data)[name]
+    return data
+
+
+# Reading the core decisions
+
+@pytest.mark.parametrize("key", CORE_KEYS)
+def test_missing_key_named(data, key):
+    with pytest.raises(CoreError, match=f"missing key {key}$"):
+        read_core(removed(data, key))
+
+
+@pytest.mark.parametrize("key", ["cell.fingers", "cell.length_um", "sources.finger_width_um", "replica.fingers",
+                                 "mirror.fingers", "decoupling.vp_pf", "decoupling.vdd_damped_share"])
+def test_missing_sub_key_named(data, key):
+    with pytest.raises(CoreError, match=f"missing key {key}$"):
+        read_core(removed(data, key))
+
+
+@pytest.mark.parametrize("key", ["cell.width_um", "replica.length_um", "decoupling.vdd_nf"])
+def test_unknown_sub_key_named(data, key):
+    with pytest.raises(CoreError, match=f"unknown key {key}$"):
+        read_core(changed(data, key, 1.0))
+
+
+@pytest.mark.parametrize("key", ["cell", "decoupling"])
+def test_table_that_is_no_mapping_named(data, key):
+    with pytest.raises(CoreError, match=f"{key} must be a mapping"):
+        read_core(changed(data, key, [1.0]))
+
+
+@pytest.mark.parametrize("value", ["0.18", None, True, float("nan")])
+@pytest.mark.parametrize("key", ["cell.length_um", "sources.finger_width_um", "reference_current_ua",
+                                 "decoupling.vb_pf", "decoupling.vdd_damping_ohm"])
+def test_garbled_number_named(data, key, value):
+    with pytest.raises(CoreError, match=f"{key} must be a number, got"):
+        read_core(changed(data, key, value))
+
+
+@pytest.mark.parametrize("value", ["20", None, True, 1.5])
+@pytest.mark.parametrize("key", ["cell.fingers", "replica.fingers", "sources.fingers", "mirror.fingers"])
+def test_garbled_finger_count_named(data, key, value):
+    with pytest.raises(CoreError, match=f"{key} must be a whole number from 1, got"):
+        read_core(changed(data, key, value))
+
+
+@pytest.mark.parametrize("value", [0, -1])
+@pytest.mark.parametrize("key", ["cell.fingers", "replica.fingers", "sources.fingers", "mirror.fingers"])
+def test_no_fingers_refused(data, key, value):
+    with pytest.raises(CoreError, match=f"{key} must be a whole number from 1, got {value}"):
+        read_core(changed(data, key, value))
+
+
+@pytest.mark.parametrize("value", [0, -0.18])
+@pytest.mark.parametrize("key", ["cell.length_um", "cell.finger_width_um", "sources.length_um",
+                                 "reference_current_ua", "decoupling.vb_pf", "decoupling.vp_pf",
+                                 "decoupling.vdd_pf", "decoupling.vdd_damping_ohm",
+                                 "decoupling.vdd_damped_share"])
+def test_size_not_positive_refused(data, key, value):
+    with pytest.raises(CoreError, match=f"{key} must be positive, got {value}"):
+        read_core(changed(data, key, value))
+
+
+@pytest.mark.parametrize("key, device, least", [
+    ("cell.length_um", N_FET, 0.15), ("cell.finger_width_um", N_FET, 0.42),
+    ("sources.length_um", P_FET, 0.15), ("sources.finger_width_um", P_FET, 0.42),
+])
+def test_model_range_edges(data, key, device, least):
+    with pytest.raises(CoreError, match=f"{key} = {least - 0.001:g} is below the {least:g} um "
+                                        f"that {device} has a model for"):
+        read_core(changed(data, key, least - 0.001))
+    core = read_core(changed(data, key, least))
+    table, name = key.split(".")
+    assert getattr({"cell": core.cell, "sources": core.source}[table], name) == least
+
+
+def test_damped_share_lies_below_one(data):
+    with pytest.raises(CoreError, match="vdd_damped_share must lie below 1, got 1"):
+        read_core(changed(data, "decoupling.vdd_damped_share", 1.0))
+    assert read_core(changed(data, "decoupling.vdd_damped_share", 0.999)).vdd_damped_share == 0.999
+
+
+def test_replica_no_larger_than_the_cell(data):
+    with pytest.raises(CoreError, match="replica.fingers = 21 exceeds the cell's 20"):
+        read_core(changed(data, "replica.fingers", 21))
+    assert read_core(changed(data, "replica.fingers", 20)).replica.fingers == 20
+
+
+def test_record_reads_back(data):
+    core = read_core(data)
+    assert read_core(core_record(core)) == core
+    assert read_core(yaml.safe_load(yaml.safe_dump(core_record(core)))) == core
+
+
+# Core figures
+
+def test_default_currents_by_hand(data):
+    core = read_core(data)
+    assert (core.reference_current_ua, core.cell.fingers, core.replica_fingers,
+            core.source.fingers, core.mirror_fingers) == (500, 20, 2, 40, 8)
+    # cell: 0.5 mA * 20 / 2 = 5 mA; source: 0.5 mA * 40 / 8 = 2.5 mA; k = 2.5 / 5 = 0.5
+    assert core.cell_current_ma == pytest.approx(5.0, rel=1e-12)
+    assert core.source_current_ma == pytest.approx(2.5, rel=1e-12)
+    assert core.k == pytest.approx(0.5, rel=1e-12)
+    assert core.replica.width_um == pytest.approx(20.0) and core.mirror.width_um == pytest.approx(80.0)
+
+
+def test_transistor_diffusion_by_hand():
+    # 20 fingers of 10 um have 21 strips of 10 um x 0.29 um, shared by drain and source:
+    # area 21 * 10 * 0.29 / 2 = 30.45 um2; perimeter with the gate edge, as Magic writes it
+    # and as permod = 1 reads it, 21 * 2 * (10 + 0.29) / 2 = 216.09 um
+    parameters = dict(word.split("=") for word in Transistor(N_FET, 0.18, 10.0, 20).parameters().split())
+    assert parameters["w"] == "200" and parameters["l"] == "0.18" and parameters["nf"] == "20"
+    assert float(parameters["ad"]) == pytest.approx(30.45, rel=1e-3)
+    assert float(parameters["as"]) == float(parameters["ad"])
+    assert float(parameters["pd"]) == pytest.approx(216.09, rel=1e-3)
+    assert float(parameters["ps"]) == float(parameters["pd"])
+
+
+# Kit passives
+
+def test_typical_passive_facts(passive):
+    assert passive.mim_ff_per_um2 == pytest.approx(2.0)
+    assert passive.mim_growth_um == pytest.approx(0.15)
+    assert passive.poly_ohm_per_square == pytest.approx(48.2)
+    assert passive.poly_narrowing_um == pytest.approx(0.056)
+
+
+@pytest.mark.parametrize("target_ff, side, count", [
+    # one 30 um plate holds 2 * 30.15^2 = 1818.045 fF
+    # sqrt(1000 / 2) - 0.15 = 22.2107, so 22.22 on the grid
+    (1000.0, 22.22, 1),
+    # ceil(40000 / 1818.045) = 23; sqrt(40000 / 23 / 2) - 0.15 = 29.3384
+    (40000.0, 29.34, 23),
+    (1818.045, 30.0, 1),
+    # two plates of sqrt(1818.047 / 2 / 2) - 0.15 = 21.169
+    (1818.047, 21.17, 2),
+    # the least plate: 2 * 1.15^2 = 2.645 fF
+    (2.645, 1.0, 1),
+])
+def test_mim_plates_by_hand(passive, target_ff, side, count):
+    assert mim_plates(target_ff, passive) == (pytest.approx(side, abs=1e-9), count)
+    assert passive.mim_ff(side, side) * count >= target_ff * (1 - 1e-9)
+
+
+def test_mim_plate_side_formula(passive):
+    assert math.ceil((math.sqrt(500) - 0.15) / 0.01) * 0.01 == pytest.approx(mim_plates(1000.0, passive)[0])
+    assert math.ceil(40000 / 2 / 30.15 ** 2) == mim_plates(40000.0, passive)[1]
+
+
+@pytest.mark.parametrize("target_ff", [2.59, 1.0])
+def test_mim_below_the_least_plate_refused(passive, target_ff):
+    # 2.59 fF: sqrt(1.295) - 0.15 = 0.988, 0.99 um on the grid
+    with pytest.raises(CoreError, match="below the 1 um least plate"):
+        mim_plates(target_ff, passive)
+
+
+@pytest.mark.parametrize("target", [0.0, -1000.0, float("nan")])
+def test_passive_target_not_positive_refused(passive, target):
+    with pytest.raises(CoreError, match="capacitor target must be positive"):
+        mim_plates(target, passive)
+    with pytest.raises(CoreError, match="resistor target must be positive"):
+        poly_length(target, 20.0, passive)
+
+
+def test_poly_length_by_hand(passive):
+    # 50 ohm * (20 - 0.056) um / 48.2 ohm/sq = 20.6888 um
+    assert poly_length(50.0, 20.0, passive) == pytest.approx(20.69, abs=1e-9)
+    # 1000 ohm * (1 - 0.056) / 48.2 = 19.5851 um
+    assert poly_length(1000.0, 1.0, passive) == pytest.approx(19.59, abs=1e-9)
+
+
+def test_passive_facts_against_ngspice(passive, tmp_path):
+    # the capacitor's current at 1 MHz and the resistor's at 1 V DC
+    deck = "\n".join([
+        "passive facts", *ngspice.model_lines("tt"),
+        "vcap c 0 dc 0 ac 1", "xcap c 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=10",
+        "vres r 0 1", "xres r 0 sky130_fd_pr__res_generic_po w=2 l=10",
+        ".control", "op", "let poly_ohm = -1 / i(vres)", "print poly_ohm",
+        "ac lin 1 1e6 1e6", "let mim_ff = mag(i(vcap)) / (2 * pi * 1e6) * 1e15", "print mim_ff",
+        ".endc", ".end", ""])
+    figures = ngspice.values(ngspice.run(deck, tmp_path), ["poly_ohm", "mim_ff"])
+    assert figures["mim_ff"] == pytest.approx(passive.mim_ff(20, 10), rel=0.005)
+    assert figures["poly_ohm"] == pytest.approx(passive.poly_ohm(2, 10), rel=0.005)
+    # 2 * 20.15 * 10.15 = 409.045 fF; 48.2 * 10 / 1.944 = 247.94 ohm
+    assert passive.mim_ff(20, 10) == pytest.approx(409.045, rel=1e-9)
+    assert passive.poly_ohm(2, 10) == pytest.approx(247.942, rel=1e-5)
+
+
+PASSIVE_FILES = ("parameters_cap_nom.spice", "parameters_res_nom.spice", "models_resistors.spice")
+
+
+def passive_copy(folder):
+    source = kit_root() / "libs.tech" / "combined" / "continuous"
+    for name in PASSIVE_FILES:
+        (folder / name).write_text((source / name).read_text())
+    return folder
+
+
+def test_passive_copy_reads_as_the_kit(passive, tmp_path):
+    assert read_passive_facts(passive_copy(tmp_path)) == passive
+
+
+def test_missing_passive_folder_refused(tmp_path):
+    with pytest.raises(KitError, match="kit model file not found"):
+        read_passive_facts(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("name", PASSIVE_FILES)
+def test_missing_passive_file_refused(tmp_path, name):
+    (passive_copy(tmp_path) / name).unlink()
+    with pytest.raises(KitError, match=f"kit model file not found: .*{name}"):
+        read_passive_facts(tmp_path)
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("parameters_cap_nom.spice", "sw_cap_mim_ca = {2e-15", "sw_cap_mim_ca = {two", "could not read sw_cap_mim_ca"),
+    ("parameters_cap_nom.spice", "sw_cap_mim_dw = {1.5e-07", "sw_cap_mim_dw = {1..5e-07",
+     "could not read sw_cap_mim_dw"),
+    ("parameters_res_nom.spice", ".param sw_rp1 = {48.2+corner_factor*0.0}", "", "could not read sw_rp1"),
+    ("models_resistors.spice", "+ poly_dw = -0.056u", "+ poly_dw = -0.056", "could not read poly_dw"),
+    ("parameters_res_nom.spice", "sw_rp1 = {48.2", "sw_rp1 = {4.82", "out of range"),
+    ("parameters_cap_nom.spice", "sw_cap_mim_ca = {2e-15", "sw_cap_mim_ca = {2e-12", "out of range"),
+])
+def test_garbled_passive_file_refused(tmp_path, name, old, new, message):
+    path = passive_copy(tmp_path) / name
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new))
+    with pytest.raises(KitError, match=message):
+        read_passive_facts(tmp_path)
+
+
+# Kit settings for ngspice
+
+def test_kit_settings_carry_ngbehavior():
+    assert any(line.startswith("set ngbehavior=") for line in ngspice.kit_settings())
+
+
+def fake_kit(root, spinit):
+    folder = root / "sky130A" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    if spinit is not None:
+        (folder / "spinit").write_text(spinit)
+    return root
+
+
+@pytest.mark.parametrize("spinit, message", [
+    (None, "the kit's ngspice settings are missing"),
+    ("set ng_nomodcheck\n", "no ngbehavior setting"),
+    ("* set ngbehavior=hsa\nset ng_nomodcheck\n", "no ngbehavior setting"),
+    ("", "no ngbehavior setting"),
+])
+def test_kit_without_settings_refused(tmp_path, monkeypatch, spinit, message):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, spinit)))
+    with pytest.raises(ngspice.NgspiceError, match=message):
+        ngspice.kit_settings()
+
+
+def test_fake_kit_settings_read(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, "* settings\nset ngbehavior=hsa\n\nset ng_nomodcheck\n")))
+    assert ngspice.kit_settings() == ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+def test_unknown_kit_refused():
+    with pytest.raises(KitError, match="kit 'nokit' is not installed"):
+        kit_root("nokit")
