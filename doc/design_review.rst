@@ -4,8 +4,9 @@ Design review
 The plan was given to reviewers who had no part in it, together with the requirements.
 Their findings R1 to R9 are those of the architecture's design review, kept here in our own
 words with the test or run that covers each. A second reading of the plan gave the cases S1
-to S3. Where the covering test or run is not built yet, the row says so and names the step
-of the order of work that builds it.
+to S3, and the second round of the architecture's review gave T1 to T5. Where the covering
+test or run is not built yet, the row says so and names the step of the order of work that
+builds it.
 
 .. list-table::
    :header-rows: 1
@@ -23,43 +24,49 @@ of the order of work that builds it.
      - Split drain feed with a PMOS source carrying a fraction k of each cell's current. Cells,
        reference resistor, replica ratio and k are sized against the hot corners and judged by
        the worst corner.
-     - Not built yet. The schematic ``sparam`` and ``supply`` benches at all seven corners and
-       the drain-headroom check come in steps 3 and 5.
+     - The schematic ``sparam`` and ``supply`` benches at all seven corners, with the ideal
+       reference current of the bench. ``sparam`` prints each cell's and source's current and
+       headroom (doc/core.rst). The bias network comes in step 5, and the check of the
+       headroom against the P1dB swing with the P1dB bench.
    * - R2
      - Diodes sized for exactly 300 fF at tt summed to 246 to 298 fF at ff and -40 C.
      - high
      - Diodes are sized at ff and -40 C, and a total is judged by its minimum over the corners.
      - ``test_total_of_299_ff_at_the_least_corner_refused``, and ``railda size``, which sizes
-       the diodes at all seven corners (ff and -40 C is the least). The ``esdcap`` bench on the
-       drawn ladder comes in step 4.
+       the diodes at each corner's own replica bias. The ``esdcap`` bench measures the
+       ``esd_ladder`` schematic at all seven corners, least 304.0 fF (n) and 302.2 fF (p) at
+       ff and -40 C, and ``test_esdcap_bench_against_the_sizing`` holds it to the sizing's
+       coefficients at tt. The drawn ladder comes with the layout.
    * - R3
      - Inverting r cannot be relied on to fail ``spec:flatness``, and a patch to r never
-       reached the build. On our linear model at tt and 27 C the patch lowers the ripple from
-       2.61 dB to 0.49 dB and lifts the lowest S21 from 3.70 dB to 5.95 dB
-       (``railda build designs/da.sized.yaml`` on a copy with the fault patch applied). The
-       drain spirals stay as sized, so fc_d / fc_g moves to 1.00, not to 1/r.
+       reached the build. The drain spirals stay as sized, so fc_d / fc_g moves to 1.00, not
+       to 1/r. On the sparam bench the patch lowers the ripple at six of seven corners, from
+       4.02 dB to 3.17 dB at ss and 125 C (``studies/r_inverted.py``, table in the pending
+       row ``da:faults:r_inverted``), and on the tt linear model from 1.87 dB to 1.04 dB.
      - high
      - Padding is derived at build time. An own check that fc_d / fc_g of the emitted L and C
        equals r within 2% catches the patch, and the ``spec:flatness`` entry stays as a listed
        miss with its figures.
      - ``railda check-lines`` on the emitted netlist and the caught fault
        ``r_inverted_ratio``, with ``test_r_inverted_patch_does_what_its_comment_says`` for the
-       figures. The ``spec:flatness`` entry with the S-parameter bench is not built yet
-       (step 3).
+       figures. The ``r_inverted`` entry against ``spec:flatness`` is planted and not caught,
+       because the row already fails at three corners; it stands as ``da:faults:r_inverted``.
    * - R4
      - Dropping the section-1 diode goes unseen when the capacitance bench measures loose pair
        cells.
      - high
      - The three pairs form one cell, ``esd_ladder``, placed in the core and measured by
        ``esdcap``, with separate fault entries for ``lvs`` and ``spec:esd_cap_n``.
-     - Not built yet (step 4).
+     - ``esd_ladder`` is one cell, placed in ``da_core`` and measured by ``esdcap``. The fault
+       entries come with its layout (step 6).
    * - R5
      - The ascending split also passes "section 1 carries the largest current", because the
        kit's diode model has about 0.03 ohm at 1.3 A and the spirals set the split.
      - medium
      - The ladder comparison is made on every section's current, and an own check reads the
        emitted areas for a fall from section 1 to 3.
-     - Not built yet (step 6).
+     - ``railda check-ladder`` reads the emitted ``esd_ladder`` netlist and catches the planted
+       fault ``split_ascending``. The ladder comparison comes with the HBM bench (step 7).
    * - R6
      - Modified Wheeler falls below a filament sum at 1 and 1.5 turns, where the half turn
        makes the coil asymmetric.
@@ -75,17 +82,20 @@ of the order of work that builds it.
      - medium
      - 40 pF at ``vb`` and about 40 pF of VDD decoupling, budgeted with their area, and a
        bond-wire bench.
-     - Not built yet. ``sparam`` at ss and 125 C on the extracted core in step 4, the bond-wire
-       bench with S1 below.
+     - ``da_core`` carries 40 pF at ``vb`` and 40 pF on VDD, 36 pF of it behind 5 ohm. The
+       schematic ``sparam`` gives S11 of -11.1 dB at ss and 125 C. The extracted core comes
+       with the layout (step 6), the bond-wire bench with S1 below (step 8).
    * - R8
      - The gate capacitance was budgeted at the 60 fF operating-point value; the AC value is
        98 fF with overlap and 111 fF with the Miller share.
      - medium
      - The linear model takes capacitances from an AC extraction of the cell.
      - The line synthesis takes the cell's input capacitance from its Y parameters with the
-       drain loaded by 25 ohm (238 fF for the stand-in cell), checked by a second simulation
-       in ``test_cell_input_capacitance_by_second_simulation``; the cascade agrees with
-       ngspice ``.sp`` in ``test_ideal_netlist_matches_cascade``.
+       drain loaded by 25 ohm (338 fF for the 200 um cell), checked by a second simulation
+       in ``test_cell_input_capacitance_by_second_simulation``. The cascade agrees with
+       ngspice ``.sp`` in ``test_ideal_netlist_matches_cascade``, and with the
+       transistor-level ``sparam`` bench within 0.05 dB on S21 at every corner
+       (``railda compare-linear``).
    * - R9
      - With the split feed alone the lowest S21 stayed at 3.0 to 3.3 dB at the hot corners,
        because a 0.15 um cell has a gm/gds near 6 when hot; the bias current spread from
@@ -93,8 +103,9 @@ of the order of work that builds it.
      - high
      - Cell length is a sizing variable and the replica follows it. The bias holds the cells'
        gm over corners, and short PMOS sources use ``pfet_01v8``.
-     - Not built yet. The schematic ``sparam`` and ``supply`` benches at all seven corners,
-       printing gm and gds per cell, in steps 3 and 5.
+     - The schematic ``sparam`` and ``supply`` benches at all seven corners print gm and gds
+       of every cell and source. The 0.18 um cell keeps gm/gds at 22 or more at every corner
+       with the fixed reference current (doc/core.rst). The bias network comes in step 5.
    * - S1
      - The 1 nH bond wire and 40 pF of VDD decoupling resonate at 796 MHz. The study deck
        ``studies/vdd_bondwire.sp`` (ngspice 45, run on 2026-12-20) gives a peak supply
@@ -123,6 +134,44 @@ of the order of work that builds it.
        headroom before layout.
      - Not built yet (step 3). The rule stands in the ``spec:p1db`` row of the pending list;
        nothing was simulated for this case.
+   * - T1
+     - Stretch rows listed under ``stretch:`` keys were said to fail the lock check and hold up
+       a release.
+     - none
+     - Wrong in its first part: the locked pending list carries the five ``stretch:`` rows.
+       They gate nothing in CI, and an unmet stretch row stays listed with its best figure.
+     - ``signoff lock`` in the work tree.
+   * - T2
+     - A short ``pfet_01v8`` source at 2.5 mA has 2 to 4 mS of output conductance, and 4 mS on
+       each drain node cost about 1.5 dB of S21 in an ideal three-section model.
+     - high
+     - The source's L and W are sizing variables, and its gds and drain capacitance enter the
+       linear model. The feed is chosen on the lowest S21 at ff and 125 C, the drain-node
+       capacitance and the worst-corner headroom.
+     - The linear model takes the source's measured admittance, and
+       ``railda compare-linear`` holds it to the bench at every corner. The sources of the
+       first core have 0.6 to 1.3 mS. The feed study is step 4.
+   * - T3
+     - A ladder with one fixed Resd cannot match the HBM bench, and the gate termination's
+       branch carried up to 31 mA. 0 V current probes stopped ngspice with a timestep error.
+     - medium
+     - Each diode follows its exponential law with the kit's parameters for its area, the
+       termination branch is in the ladder, and the bench senses through 1 mohm.
+     - Not built yet (step 7).
+   * - T4
+     - With the clamp disabled the transient stalled past 10 V, so the planted fault would end
+       in a time-out.
+     - high
+     - The bench stops once any gate passes 6 V and prints ``gate_peak_v`` there.
+     - Not built yet (step 7).
+   * - T5
+     - The drain-level formulas left out the drain spirals' DC drop, which puts ``d3`` 56 to
+       87 mV below ``d1`` at 10 mA.
+     - medium
+     - The drain levels are computed in one place from the pi-models' DC resistance at the
+       corner's temperature, and headroom is judged at ``d3``.
+     - The ``sparam`` bench prints every drain level at every corner; ``d3`` sits 49 to 74 mV
+       below ``d1``. The one computation comes with the feed study (step 4).
 
 Repairs after the first review of steps 1 and 2
 -----------------------------------------------
@@ -166,10 +215,51 @@ code. Items F1 to F4 are its findings about our own checks, each shown on a copy
        ``test_totals_unlike_the_record_refused`` in ``tests/test_design.py``
    * - F4
      - R3 and the pending list said that inverting r moves the ripple by 0.7 dB at most, a
-       figure that is not ours. Our linear model gives a fall from 2.61 dB to 0.49 dB, and
-       ``check-lines`` reads fc_d / fc_g near 1.00 on the patched build.
+       figure that is not ours. On the stand-in design of step 2 our linear model gave a fall
+       from 2.61 dB to 0.49 dB, and ``check-lines`` reads fc_d / fc_g near 1.00 on the patched
+       build.
      - medium
      - R3, the pending row and the patch's comment give our figures and the reason for 1.00.
        The drain spirals are decisions of the sized design, so the patch moves only the drain
        capacitance, by r^2, and the cutoff ratio by 1/r, from r to 1.
      - ``test_r_inverted_patch_does_what_its_comment_says`` in ``tests/test_design.py``
+
+Findings of the first core
+--------------------------
+
+Building the core schematic and its benches found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The mirror node ``vp`` had no decoupling. The sources' gates then followed the drain
+       signal through their gate-drain capacitance and fed it into every drain, and the linear
+       model built from the parts missed the bench by up to 0.36 dB on S21 at ss and 125 C.
+     - medium
+     - 10 pF from ``vp`` to VDD.
+     - ``railda compare-linear``: 0.024 to 0.042 dB on S21 at every corner.
+   * - C2
+     - The kit's diode models carry 0.6 and 0.98 nohm of series resistance, which ngspice 45
+       keeps as an internal node. Rounding there leaves a phantom current of 37 to 61 uA at
+       the gate nodes, which the replica loses, so the cells run at 4.0 to 4.5 mA instead of
+       5 mA. In one bench it moved the gate bias by 10 mV.
+     - medium
+     - None in the circuit, because the models are the kit's. The benches avoid one node on
+       several ports, the ladder is sized 1% above its total, and the sparam bench prints the
+       phantom current as ``filter_drop_mv``.
+     - ``filter_drop_mv`` at every corner (doc/core.rst).
+   * - C3
+     - Our own ngspice runs did not load the kit's settings (``ngbehavior=hsa``), while
+       ``signoff`` does. At ff and -40 C the replica's gate bias then came out 8 mV lower in
+       sizing than in the bench, and the n diodes, sized to 300.1 fF there, gave 299.5 fF in
+       ``esdcap``.
+     - high
+     - Every run of ``railda.ngspice`` writes the kit's ngspice settings beside its deck.
+     - ``esdcap`` at every corner, and ``test_esdcap_bench_against_the_sizing``.

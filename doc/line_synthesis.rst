@@ -29,25 +29,27 @@ Drain line
 
 The cutoff of a matched section is 1 / (pi Z0 C), so the drain line runs at r times the gate
 cutoff when its section capacitance is C_g / r. The drain spirals are then chosen so that
-every section's cutoff ratio, computed from L and C, lies within 1% of r at sizing. The
-emitted netlist is held to 2% by ``railda check-lines``, which reads only the inductors and
+every section's cutoff ratio, computed from L and C, lies within 2% of r at sizing, the
+bound that the emitted netlist is held to. On the half-turn grid no drain spirals came within
+1% for the 200 um cell. ``railda check-lines`` reads only the inductors and
 shunt capacitors of the netlist, skips the deck's title line and reads every ngspice scale
 factor. The planted fault ``r_inverted_ratio`` pads the drain to C_g r instead, and that check
 fails on it. The drain spirals stay as sized, so the patched build has fc_d / fc_g near 1.00
 rather than 1/r.
 
 Padding is derived by ``railda build`` from the decisions in ``designs/da.sized.yaml``, so a
-change to the synthesis reaches the built netlist without sizing again. The PMOS drain
-sources are not in the drain capacitance yet.
+change to the synthesis reaches the built netlist without sizing again. The drain capacitance
+includes the PMOS drain sources' output capacitance.
 
 ESD diodes
 ----------
 
 The kit lowers the diode capacitance at ff and more at -40 C, so every diode is sized to hold
-its section's share at every corner of the specification. A total is judged by its least
-value over the corners. For the default design this is ff at -40 C, where the n diodes sum to
-300.1 fF and the p diodes to 300.1 fF (``designs/da.sized.yaml``). At tt the same diodes give
-about 1.23 and 1.14 times as much, and the synthesis uses the tt values.
+its section's share at every corner of the specification, with the gate node at that
+corner's replica bias and 1% of margin (doc/core.rst gives the reason). A total is judged by
+its least value over the corners. For the default design this is ff at -40 C, where the n
+diodes sum to 303.1 fF and the p diodes to 303.1 fF (``designs/da.sized.yaml``). At tt the
+same diodes give about 1.23 and 1.14 times as much, and the synthesis uses the tt values.
 
 ``railda build`` does not trust the recorded totals. It measures the diode coefficients at
 all seven corners again, sums each polarity from the sized diodes and refuses a design whose
@@ -57,8 +59,9 @@ Example design
 --------------
 
 The default design (``designs/da.yaml``) has a decreasing split of 300 fF in the ratio 3:2:1
-and the stand-in gain cell of 120 um by 0.25 um at a gate bias of 0.8 V. The cell is sized
-against the corners in the next step.
+and the core of doc/core.rst, with gain cells of 200 um by 0.18 um at 5 mA. The table's cell
+and source capacitances come from AC runs at tt with the replica's gate bias and the drain at
+0.83 V, the level that the drain termination would leave at the mirror's nominal k.
 
 .. include:: line_table.rst
 
@@ -71,23 +74,25 @@ terminations, as a cascade of two-line ABCD sections. The same design with the c
 to its input capacitance, transconductance, output conductance and output capacitance is
 written as an ideal-L netlist, and ngspice's ``.sp`` of that netlist agrees with the
 cascade within 1e-6 dB and 1e-5 degrees from 0.1 to 6 GHz, the bound that
-``test_ideal_netlist_matches_cascade`` holds. A run of that test on 2026-12-20 measured
-4.6e-7 dB and 3.8e-6 degrees.
-For this stand-in at tt and 27 C the model gives the figures below
-(``build/da/linear_figures.yaml``, from the build named under the table above). They are
-not sign-off figures.
+``test_ideal_netlist_matches_cascade`` holds. A run of the same comparison on 2026-12-20
+measured 5.1e-7 dB and 2.2e-6 degrees.
+At tt and 27 C the model gives the figures below (``build/da/linear_figures.yaml``, from the
+build named under the table above). It takes the drain at the sizing's estimate and the
+replica's own bias, so it lies 0.8 dB above the transistor-level bench at tt. The cascade of
+``railda compare-linear``, built from the parts at the bench's own operating point, agrees
+with the bench within 0.05 dB (doc/core.rst). They are not sign-off figures.
 
 ============================== =======
 Figure                         Value
 ============================== =======
-Lowest S21, 0.5 to 3 GHz       3.70 dB
-S21 peak to peak               2.61 dB
-Highest S11                    -16.1 dB
-Highest S22                    -12.3 dB
-Group-delay spread             31.4 ps
+Lowest S21, 0.5 to 3 GHz       8.10 dB
+S21 peak to peak               1.87 dB
+Highest S11                    -12.8 dB
+Highest S22                    -16.6 dB
+Group-delay spread             63.6 ps
 ============================== =======
 
 ``make benchmark`` runs ``scripts/benchmark_linear.py``, which times one ngspice ``.sp`` run
 of the ideal netlist and 200 evaluations of the same model in the same run. On this machine,
-on 2026-12-20, ngspice took 11.9 ms and one evaluation 2.40 ms, a ratio of 5.0. Most of the
-ngspice time is starting the process. A run with the kit's models loaded takes about 9 s.
+on 2026-12-20, ngspice took 11.4 ms and one evaluation 1.06 ms, a ratio of 10.8. Most of the
+ngspice time is starting the process. A run with the kit's models loaded takes a few seconds.

@@ -19,6 +19,13 @@ sizes the ESD diodes at their weakest corner and pads every section to L = Z0^2 
 drain line at C_g / r. A scikit-rf cascade of the whole amplifier gives S-parameters and
 group delay in milliseconds. See [doc/line_synthesis.rst](doc/line_synthesis.rst).
 
+The active core `da_core` and its ESD ladder `esd_ladder` are rendered as kit-device
+schematics from the sized design: three 200 um gain cells at 0.18 um, a PMOS source at each
+drain, the replica that biases the gate line, poly terminations, MIM padding and decoupling.
+The `sparam`, `esdcap` and `supply` benches in `benches/` run on them at all seven corners
+through `signoff`, and `railda compare-linear` holds the linear model to the `sparam` bench
+at every corner. The cells are not drawn yet. See [doc/core.rst](doc/core.rst).
+
 ## Set-up
 
 On a fresh machine these two commands do all the set-up:
@@ -36,7 +43,8 @@ CI runs `.ci/run`. It first runs `scripts/check_tools`, then installs what it us
 `make test`, builds every layout and netlist from source, sizes the default design again into
 `build/` and runs `signoff run signoff/da.toml` whole. `signoff` then checks that the sizing
 gives the committed `designs/da.sized.yaml` again. Last, `railda check-oxide` holds the
-pi-models to that run's extraction.
+pi-models to that run's extraction and `railda compare-linear` holds the linear model to the
+`sparam` bench at every corner.
 
 ## Tools
 
@@ -74,11 +82,14 @@ under which nothing fails, so each stretch row is listed under a key of its own
 | `railda size designs/da.yaml --out FILE` | diode sizes and turn counts of both lines (the sized design) |
 | `railda build designs/da.sized.yaml --out build/da` | padding, `spirals_pi.spice`, `lines.yaml`, `da_ideal.spice`, the linear model's Touchstone files and figures; refuses diodes whose total falls below the specification's at any corner |
 | `railda check-lines NETLIST --specification SPEC` | each section's fc_d / fc_g against r, within 2% |
+| `railda check-ladder NETLIST --specification SPEC` | the emitted `esd_ladder`'s diode areas against the split: falling from section 1, or equal |
+| `railda compare-linear` | the linear model from the core's parts against the `sparam` bench at every corner, within 0.3 dB on S21 and 1 dB on S11 |
 | `railda check-oxide` | each pi-model's oxide capacitance against the extracted one of the last sign-off run, within 25% |
-| `railda spiral-table`, `railda line-table`, `railda spiral-fixture` | generated tables in `doc/` and the capacitance fixture |
+| `railda spiral-table`, `railda line-table`, `railda core-table`, `railda spiral-fixture` | generated tables in `doc/` and the capacitance fixture |
 | `make signoff` | sizes into `build/`, builds and draws the default design and runs `signoff run signoff/da.toml` |
 | `make size` | promotes `build/da.sized.yaml` to the committed `designs/da.sized.yaml` |
-| `make doc`, `make fixtures` | renew the generated tables and `tests/fixtures/spiral_pex.json` after a sign-off run |
+| `make compare` | `railda compare-linear` on the build in `build/da` |
+| `make doc`, `make fixtures` | renew the generated tables and `tests/fixtures/spiral_pex.json` after a sign-off run and `make compare` |
 | `make benchmark` | linear-model evaluations in the time of one ngspice `.sp` run |
 
 ## Repository
@@ -87,10 +98,11 @@ under which nothing fails, so each stretch row is listed under a key of its own
 |---|---|
 | `railda/` | the sizing tool |
 | `railda/layout/` | KLayout generators |
-| `railda/templates/` | Jinja2 templates |
+| `railda/templates/` | Jinja2 templates of the cells, the line and pi-model netlists |
+| `benches/` | ngspice testbenches that `signoff` runs on the cells |
 | `designs/` | specifications (`da.yaml`), sized designs (`da.sized.yaml`, generated) and the spiral library `spirals.yaml` |
 | `scripts/` | the tool check of `.ci/run` and the linear-model benchmark |
 | `signoff/` | `da.toml`, the locked `da.limits.toml` and `pending` |
-| `studies/` | small ngspice decks behind the design review |
+| `studies/` | ngspice decks and scripts run outside CI, each named in the document that quotes it |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, outside files, fault patches |
 | `doc/` | design notes and the design review |
