@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
+from railda.files import templates
 
 N_FET = "sky130_fd_pr__nfet_01v8_lvt"
 P_FET = "sky130_fd_pr__pfet_01v8"
@@ -28,15 +28,6 @@ POLY_CURRENT_MA_PER_UM = 0.5
 
 # Resistor between the replica's drain and the decoupled bias node (ohm)
 BIAS_FILTER_OHM = 1000.0
-
-_templates = jinja2.Environment(
-    loader=jinja2.PackageLoader("railda", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
-
 
 class CoreError(ValueError):
     pass
@@ -245,7 +236,7 @@ def ladder_netlist(diodes, stages):
             "n_area": n["width_um"] * n["length_um"], "n_perimeter": 2 * (n["width_um"] + n["length_um"]),
             "p_area": p["width_um"] * p["length_um"], "p_perimeter": 2 * (p["width_um"] + p["length_um"]),
         })
-    return _templates.get_template("esd_ladder.spice.j2").render(
+    return templates.get_template("esd_ladder.spice.j2").render(
         sections=sections, n_diode=N_DIODE, p_diode=P_DIODE, number=lambda value: f"{value:.6g}")
 
 
@@ -287,7 +278,7 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, termination_ohm, facts
               "cell": core.cell.instance(f"cell{index + 1}", f"d{index + 1}", f"g{index + 1}", "VSS", "VSS"),
               "source": core.source.instance(f"source{index + 1}", f"d{index + 1}", "vp", "VDD", "VDD")}
              for index in range(stages)]
-    text = _templates.get_template("da_core.spice.j2").render(
+    text = templates.get_template("da_core.spice.j2").render(
         stages=stages, cells=cells,
         replica=core.replica.instance("replica", "iref", "vb", "VSS", "VSS"),
         sink=core.replica.instance("sink", "vp", "vb", "VSS", "VSS"),

@@ -126,8 +126,9 @@ def corner_model(corner, build, core, parts, data, table, specification, bias, f
     rows = np.array(ngspice.read_table(Path(folder) / "parts.dat", 3 * count))
     if len(rows) != len(frequencies) or not np.allclose(rows[:, 0], frequencies, rtol=1e-6):
         raise ComparisonError(f"{folder}/parts.dat does not hold the {len(frequencies)} frequencies asked for")
-    column = iter(range(count))
-    part = lambda: rows[:, 3 * (index := next(column)) + 1] + 1j * rows[:, 3 * index + 2]
+    # wrdata writes frequency, real and imaginary part for every vector, in the deck's order
+    measured = iter([rows[:, 3 * index + 1] + 1j * rows[:, 3 * index + 2] for index in range(count)])
+    part = lambda: next(measured)
 
     cells = []
     for _ in range(3):

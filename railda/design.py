@@ -3,13 +3,12 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import yaml
 
 from railda import core as cells
 from railda import devices, linear, ngspice, synthesis
-from railda.files import read_mapping
+from railda.files import read_mapping, templates
 from railda.kit import read_capacitance_facts, read_metal_facts, read_passive_facts
 from railda.pimodel import pi_model, write_pi_library
 from railda.specification import read_specification
@@ -40,15 +39,6 @@ ESD_MARGIN = 0.01
 # Linear-model and bench grid
 FREQUENCIES_HZ = np.linspace(0.1e9, 6e9, 119)
 UPPER_STRETCH_HZ = 4e9
-
-_templates = jinja2.Environment(
-    loader=jinja2.PackageLoader("railda", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
-
 
 class DesignError(ValueError):
     pass
@@ -323,7 +313,7 @@ def write_lines_netlist(path, specification, data):
             spirals.append({"name": f"{line}{index}", "left": nodes[index], "right": nodes[index + 1],
                             "model": f"{name}_pi"})
     ports = _nodes("gate", stages) + _nodes("drain", stages) + ["sub"]
-    Path(path).write_text(_templates.get_template("da_lines.spice.j2").render(ports=ports, spirals=spirals))
+    Path(path).write_text(templates.get_template("da_lines.spice.j2").render(ports=ports, spirals=spirals))
 
 
 def write_line_table(path, specification, gate, drain, data):
@@ -381,7 +371,7 @@ def write_ideal_netlist(path, specification, data, table, gate, drain, lumped,
             parts["padding"] = section.padding_ff
             for part, value in parts.items():
                 shunts.append({"name": f"{part}_{node}", "node": node, "value": value * 1e-15})
-    text = _templates.get_template("da_ideal.spice.j2").render(
+    text = templates.get_template("da_ideal.spice.j2").render(
         name=specification.name, spirals=spirals, shunts=shunts, stages=stages,
         transconductance=lumped["transconductance"], output_resistance=1 / lumped["output_conductance"],
         z0=specification.z0_ohm, count=len(frequencies), start=frequencies[0], stop=frequencies[-1],

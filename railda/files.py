@@ -1,8 +1,18 @@
-"""Reading the project's YAML inputs."""
+"""Reading the project's YAML inputs, and the templates of the generated netlists."""
 
 from pathlib import Path
 
+import jinja2
 import yaml
+
+# the templates of every generated netlist
+templates = jinja2.Environment(
+    loader=jinja2.PackageLoader("railda", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
 
 
 def read_mapping(path, what, error):

@@ -4,8 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
+from railda.files import templates
 from railda.layout.spirals import metal_outline
 from railda.spiral import MU0, via_cuts
 
@@ -17,14 +16,6 @@ SUBSTRATE_DEPTH_UM = 10.0
 
 MET5_RESISTOR = "sky130_fd_pr__res_generic_m5"
 MET4_RESISTOR = "sky130_fd_pr__res_generic_m4"
-
-_templates = jinja2.Environment(
-    loader=jinja2.PackageLoader("railda", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-)
-
 
 class PiModelError(ValueError):
     pass
@@ -167,7 +158,7 @@ def write_pi_library(spirals, path, metal_facts, capacitance_facts, band_centre_
               for spiral in spirals]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(_templates.get_template("spiral_pi.spice.j2").render(
+    path.write_text(templates.get_template("spiral_pi.spice.j2").render(
         models=models,
         band_ghz=_number(band_centre_hz / 1e9),
         resistivity=_number(SUBSTRATE_RESISTIVITY_OHM_CM),

@@ -2,9 +2,9 @@
 
 from pathlib import Path
 
-import jinja2
 import klayout.db as db
 
+from railda.files import templates
 from railda.spiral import via_cuts, VIA4_SIZE
 
 # GDS layer and datatype of the SKY130 layers used here
@@ -18,13 +18,6 @@ LAYERS = {
 }
 
 DBU = 0.001
-
-_templates = jinja2.Environment(
-    loader=jinja2.PackageLoader("railda", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-)
-
 
 def _path(points, width, begin, end):
     return db.DPath([db.DPoint(x, y) for x, y in points], width, begin, end).polygon()
@@ -131,7 +124,7 @@ def write_spiral(spiral, folder):
     gds = folder / f"{spiral.name}.gds"
     draw_spiral(spiral).write(str(gds))
     schematic = folder / f"{spiral.name}.spice"
-    schematic.write_text(_templates.get_template("spiral_schematic.spice.j2").render(
+    schematic.write_text(templates.get_template("spiral_schematic.spice.j2").render(
         name=spiral.name, width=_number(spiral.width), length=_number(spiral.resistor_length())))
     return gds, schematic
 
