@@ -39,7 +39,7 @@ reference current of 500 uA that enters at ``iref`` runs it at the cells' curren
 Its gate is ``vb``, which is decoupled by 40 pF and biases the gate line through the gate
 termination, so each cell carries ten times the reference current. Until the bias network
 exists the benches feed ``iref`` from an ideal 500 uA source, the same at every corner. The
-cell current then stays between 4.0 and 4.5 mA (below the nominal 5 mA, see the hazard
+cell current then stays between 4.1 and 4.6 mA (below the nominal 5 mA, see the hazard
 below), while gm runs from 40 mS at ss and 125 C to 60 mS at ff and -40 C. This gives the
 spread of the gain between corners, which the bias network is meant to take out.
 
@@ -57,7 +57,7 @@ A ``pfet_01v8`` source of 40 fingers of 10 um at L = 0.18 um feeds each drain. T
 mirror an 8-finger diode, which a copy of the replica (``sink``) feeds with the reference
 current, so by the mirror ratios each source carries k = 0.5 of its cell's current. The
 sources sit at a lower source-drain voltage than the diode, and the sink runs with little
-drain voltage when cold, so they carry 0.9 to 1.7 mA, a k of 0.2 to 0.4. The drain
+drain voltage when cold, so they carry 0.8 to 1.7 mA, a k of 0.2 to 0.4. The drain
 termination carries the rest. This is the fixed-k feed of the plan, and the drain-feed study
 compares it with the other two.
 
@@ -69,8 +69,10 @@ within 0.05 dB on S21 at every corner.
 Terminations and decoupling
 ---------------------------
 
-Both terminations are ``res_generic_po`` of Z0 at the typical corner, 48.2 ohm per square,
-so they follow the resistance corner by about 15%. The drain termination carries DC current.
+Both terminations are ``res_generic_po``, 48.2 ohm per square at the typical corner, so they
+follow the resistance corner by about 15%. The gate termination is 34 ohm and the drain
+termination 44 ohm rather than Z0, because the lower values flatten the gain (see "Flat gain
+at r = 0.7" below). The drain termination carries DC current.
 The kit gives no current limit for poly or for its contacts. The kit's technology LEF for
 the high-density cells gives 0.36 mA per mcon cut at a junction temperature of 90 C, and a
 row of cuts across the resistor head at the 0.36 um mcon pitch carries 1.0 mA per um of
@@ -109,6 +111,24 @@ Benches
    * - ``benches/supply.sp``
      - operating point with the reference current drawn from VDD
      - ``idd_ma``
+   * - ``benches/p1db.sp``
+     - transient at 2 GHz over a drive that steps up 1 dB every 7 ns, with the post script
+       ``benches/p1db.py``
+     - ``in_p1db_dbm``, and the least headroom of the cells and sources and the highest drain
+       voltage at that drive
+
+``benches/p1db.sp`` drives the amplifier at 2 GHz from a 50 ohm source whose available power
+rises in 1 dB steps from -16 dBm to +5 dBm inside one transient. Each step lasts 7 ns, and its
+last 2.5 ns (five periods) are measured after 4.5 ns of settling, which the bias and mirror
+nodes need. The post script ``benches/p1db.py`` takes the FFT of the output over each step's
+window, gives the gain as the output power at the fundamental, V^2 / 2R, less the available
+power, and interpolates the input at which the gain has fallen 1 dB below its value at the
+lowest drive. At that drive it also reports the least Vds - Vdsat of the cells and of the
+sources, with the Vdsat of the operating point, and the highest drain voltage. The output's DC
+block is 20 pF, so that it recharges within a step when the drain level moves under drive as
+a bias tee's would in a CW measurement; 1 uF there left the output off its steady state and
+put P1dB 0.7 dB high at tt. At tt the lowest-drive gain is 7.41 dB against 7.44 dB of S21 at
+2 GHz in the sparam bench (``test_small_signal_gain_against_the_sparam_bench``).
 
 ``railda compare-linear`` runs the sparam bench at every corner with our own ngspice runs,
 then measures each part of the core at that bench's operating point (cells and sources as
@@ -125,10 +145,193 @@ tens of uA at every gate node with a p diode, of a size and sign set by the orde
 solve (KLU and the default solver disagree). The gate line takes no real DC current, but in
 the benches this phantom current flows through the gate termination and the bias filter, and
 the replica loses it. The sparam bench prints the filter's drop as ``filter_drop_mv``, which
-in mV is that current in uA. It is 37 to 61 uA, so the cells run at 4.0 to 4.5 mA rather
+in mV is that current in uA. It is 37 to 61 uA, so the cells run at 4.1 to 4.6 mA rather
 than their nominal 5 mA, and every gain figure carries that loss. In a first form of the
 esdcap bench, which fed all four gate ports of the core from one node, the phantom current
 moved the measured gate bias by 10 mV. The ladder is therefore sized 1% above its total.
+
+Drain feed
+----------
+
+``studies/drain_feed.py`` builds the core with each of the three feeds of the plan and runs the
+P1dB and sparam benches at every corner with the bench's reference current. All use the same
+``pfet_01v8`` sources of 40 fingers of 10 um at L = 0.18 um, and the gate and drain
+terminations of 34 and 44 ohm.
+
+* fixed k: the mirror of the chosen design (8 fingers, k = 0.5 by the ratios) and one of
+  6 fingers (k = 0.67);
+* tracking: an amplifier sets the sources' gate so that a drain replica at 1/40 of a section,
+  fed through 40 x 3 times the drain termination, sits at 0.80 V, so the real termination
+  carries a fixed current;
+* servo: the same amplifier holds the average of the three drains at 0.75 V.
+
+The amplifier is a PMOS pair (``pfet_01v8_lvt``, L = 1 um) on an NMOS mirror, biased from a
+copy of the replica, with its inputs at half the sensed and target levels. Its loop is far
+slower than a 7 ns step of the P1dB bench, so the bench sees the servo's drain levels of the
+undriven amplifier and not its correction of the shift under drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed
+     - Worst P1dB (dBm)
+     - Least headroom at P1dB (V)
+     - Lowest S21 at ff, 125 C (dB)
+     - Source drain C at tt (fF)
+     - Drain 3 level (V)
+   * - fixed k, 8-finger mirror
+     - -7.68
+     - 0.008
+     - 5.81
+     - 149
+     - 0.63 to 0.72
+   * - fixed k, 6-finger mirror
+     - -7.49
+     - -0.043
+     - 5.75
+     - 166
+     - 0.68 to 0.77
+   * - tracking, 0.80 V
+     - -7.87
+     - -0.008
+     - 5.70
+     - 147
+     - 0.65 to 0.75
+   * - servo, 0.75 V
+     - -7.62
+     - 0.004
+     - 5.72
+     - 144
+     - 0.69 to 0.72
+
+The table comes from ``python3 studies/drain_feed.py`` run on 2026-12-20.
+
+The worst P1dB lies at a cold corner for every feed (ss and -40 C for the chosen one) and
+the best at a hot corner, -5.8 dBm for the fixed feed and -4.8 dBm for the servo. With the
+ideal reference current the cells carry the same current at every corner, so at -40 C they
+have 2.5 to 3 dB more gain and reach the same drain swing at a lower input. The least
+headroom at P1dB is that of the cells, near zero at every corner, so the cells' drain swing
+sets compression, and a feed can only move the balance between the cells and the sources. We
+keep the fixed feed with the 8-finger mirror: it has the best worst-corner headroom and the
+highest S21 at ff and 125 C, its worst P1dB lies within 0.2 dB of the best, and it needs no
+amplifier. Its P1dB misses the row at tt, tt and -40 C, ss and -40 C and ff and -40 C, by up
+to 1.7 dB at ss and -40 C. A bias that holds gm rather than current would take the extra
+gain out of the cold corners, and that is where the row is taken up again.
+
+The drain levels follow ``railda.design.drain_levels``, from the termination's current and each
+drain spiral's DC resistance at the corner's resistance and temperature.
+``test_drain_levels_against_the_bench`` holds it to the sparam bench within 2 mV at tt.
+
+Flat gain at r = 0.7
+--------------------
+
+At r = 0.7 the first core's gain fell with frequency at the hot corners, by 4.1 dB over the
+band at ss and 125 C, while it stayed within 1 dB at -40 C. ``studies/line_ends.py`` takes the
+cascade of the core's measured parts at every corner, which agrees with the bench within
+0.05 dB, and changes one thing at a time. The table gives the worst corner of each row for
+the core with 34 and 44 ohm terminations (run on 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst ripple (dB)
+     - at
+     - Lowest S21 (dB)
+     - at
+     - Highest S11 (dB)
+   * - the built core
+     - 2.72
+     - ff_cold
+     - 4.57
+     - ss_hot
+     - -14.6
+   * - spiral resistance near zero
+     - 4.85
+     - ff_cold
+     - 5.56
+     - ff_hot
+     - -10.5
+   * - spiral resistance halved
+     - 3.74
+     - ff_cold
+     - 5.72
+     - ff_hot
+     - -13.1
+   * - substrate branches shorted
+     - 3.18
+     - ff_cold
+     - 4.81
+     - ss_hot
+     - -13.8
+   * - cells' output conductance removed
+     - 3.10
+     - ss_hot
+     - 5.05
+     - ss_hot
+     - -14.3
+   * - terminations 50 and 50 ohm
+     - 3.82
+     - ss_hot
+     - 4.47
+     - ss_hot
+     - -11.8
+   * - terminations 30 and 50 ohm
+     - 3.02
+     - ff_cold
+     - 4.54
+     - ss_hot
+     - -15.7
+   * - terminations 50 and 40 ohm
+     - 3.40
+     - ss_hot
+     - 4.54
+     - ss_hot
+     - -11.7
+   * - terminations 34 and 44 ohm
+     - 2.72
+     - ff_cold
+     - 4.57
+     - ss_hot
+     - -14.6
+   * - terminations 45 and 60 ohm
+     - 3.92
+     - ss_hot
+     - 4.40
+     - ss_hot
+     - -12.5
+   * - degeneration 5 ohm, 5 pF
+     - 3.34
+     - ff_cold
+     - 3.40
+     - ss_hot
+     - -15.4
+   * - degeneration 10 ohm, 10 pF
+     - 5.78
+     - ff_cold
+     - 3.00
+     - ff_hot
+     - -14.8
+
+The spirals' resistance makes the tilt: with it near zero the sparam bench itself gives
+1.60 dB instead of 2.58 dB at ss and 125 C (a run with the pi-models' resistors set to
+1 uohm). Its change over temperature and corner is what no single design flattens, because
+the same line that tilts down at ss and 125 C peaks at ff and -40 C once it is compensated.
+Lower terminations are the strongest remedy. A gate termination below Z0 reflects part of
+the gate wave at low frequency, where the line loses little, and costs nothing at S11, which
+improves. The study's search over both terminations in 2 ohm and 4 ohm steps on the same
+cascades finds no pair below 2.66 dB of worst ripple (40 and 36 ohm), and pairs from 34 and
+44 ohm to 38 and 40 ohm lie within 0.06 dB of it. We take 34 and 44 ohm, which keeps the
+best S11 of them, -14.6 dB. A degenerated cell, whose gm rises with
+frequency, lowers the gain everywhere and peaks the cold corners further, so it is not
+used. With the ideal reference current the ripple stays above the row at ss and 125 C
+(2.58 dB) and ff and -40 C (2.67 dB) in the bench. Like P1dB, it depends on the gain spread
+that the bias network is to narrow.
+
+We did not compare m-derived or symmetric half sections at the line ends. Each m-derived
+half section needs one more spiral from the grid at every port and termination, and the
+grid's steps already set the end spirals (0.73 nH and 2.25 nH on the gate line). They are
+the next remedy to try if the bias network leaves a tilt.
 
 Figures
 -------
@@ -136,6 +339,5 @@ Figures
 .. include:: core_table.rst
 
 With the ideal reference current the schematic meets the gain, S11, ESD capacitance and
-supply rows at every corner. It misses the flatness row at tt and 125 C, ss and -40 C and ss
-and 125 C, where the spirals' resistance at r = 0.7 tilts the gain. The line-end and loss
-study of the next step takes that up.
+supply rows at every corner. It misses the flatness row at ss and 125 C and ff and -40 C and
+the P1dB row at the cold corners and tt, as the two sections above explain.

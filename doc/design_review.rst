@@ -34,7 +34,7 @@ builds it.
      - Diodes are sized at ff and -40 C, and a total is judged by its minimum over the corners.
      - ``test_total_of_299_ff_at_the_least_corner_refused``, and ``railda size``, which sizes
        the diodes at each corner's own replica bias. The ``esdcap`` bench measures the
-       ``esd_ladder`` schematic at all seven corners, least 304.0 fF (n) and 302.2 fF (p) at
+       ``esd_ladder`` schematic at all seven corners, least 304.0 fF (n) and 302.3 fF (p) at
        ff and -40 C, and ``test_esdcap_bench_against_the_sizing`` holds it to the sizing's
        coefficients at tt. The drawn ladder comes with the layout.
    * - R3
@@ -83,7 +83,7 @@ builds it.
      - 40 pF at ``vb`` and about 40 pF of VDD decoupling, budgeted with their area, and a
        bond-wire bench.
      - ``da_core`` carries 40 pF at ``vb`` and 40 pF on VDD, 36 pF of it behind 5 ohm. The
-       schematic ``sparam`` gives S11 of -11.1 dB at ss and 125 C. The extracted core comes
+       schematic ``sparam`` gives S11 of -15.4 dB at ss and 125 C. The extracted core comes
        with the layout (step 6), the bond-wire bench with S1 below (step 8).
    * - R8
      - The gate capacitance was budgeted at the 60 fF operating-point value; the AC value is
@@ -132,8 +132,10 @@ builds it.
      - The P1dB bench moves to the first sized schematic with real PMOS sources at each
        corner's bias, and k and the PMOS size are chosen for both upper and lower drain
        headroom before layout.
-     - Not built yet (step 3). The rule stands in the ``spec:p1db`` row of the pending list;
-       nothing was simulated for this case.
+     - The ``p1db`` bench runs on the schematic with the real sources at every corner and
+       reports the least headroom of the cells and of the sources at the P1dB drive. The
+       highest drain voltage under drive is 1.03 V at ff and -40 C, so no drain reaches VDD.
+       The cells, not the sources, set compression at every corner (doc/core.rst).
    * - T1
      - Stretch rows listed under ``stretch:`` keys were said to fail the lock check and hold up
        a release.
@@ -150,7 +152,8 @@ builds it.
        capacitance and the worst-corner headroom.
      - The linear model takes the source's measured admittance, and
        ``railda compare-linear`` holds it to the bench at every corner. The sources of the
-       first core have 0.6 to 1.3 mS. The feed study is step 4.
+       first core have 0.6 to 1.3 mS. ``studies/drain_feed.py`` compares the three feeds on
+       those criteria at every corner, and the fixed feed is kept (doc/core.rst).
    * - T3
      - A ladder with one fixed Resd cannot match the HBM bench, and the gate termination's
        branch carried up to 31 mA. 0 V current probes stopped ngspice with a timestep error.
@@ -170,8 +173,10 @@ builds it.
      - medium
      - The drain levels are computed in one place from the pi-models' DC resistance at the
        corner's temperature, and headroom is judged at ``d3``.
-     - The ``sparam`` bench prints every drain level at every corner; ``d3`` sits 49 to 74 mV
-       below ``d1``. The one computation comes with the feed study (step 4).
+     - The ``sparam`` bench prints every drain level at every corner; ``d3`` sits 52 to 77 mV
+       below ``d1``. ``railda.design.drain_levels`` computes them from the spirals' DC
+       resistance at the corner's resistance and temperature, held to the bench by
+       ``test_drain_levels_against_the_bench``.
 
 Repairs after the first review of steps 1 and 2
 -----------------------------------------------
@@ -227,7 +232,7 @@ code. Items F1 to F4 are its findings about our own checks, each shown on a copy
 Findings of the first core
 --------------------------
 
-Building the core schematic and its benches found three more cases.
+Building the core schematic, its benches and the P1dB and line-end studies found these cases.
 
 .. list-table::
    :header-rows: 1
@@ -244,11 +249,11 @@ Building the core schematic and its benches found three more cases.
        model built from the parts missed the bench by up to 0.36 dB on S21 at ss and 125 C.
      - medium
      - 10 pF from ``vp`` to VDD.
-     - ``railda compare-linear``: 0.024 to 0.042 dB on S21 at every corner.
+     - ``railda compare-linear``: 0.032 to 0.040 dB on S21 at every corner.
    * - C2
      - The kit's diode models carry 0.6 and 0.98 nohm of series resistance, which ngspice 45
        keeps as an internal node. Rounding there leaves a phantom current of 37 to 61 uA at
-       the gate nodes, which the replica loses, so the cells run at 4.0 to 4.5 mA instead of
+       the gate nodes, which the replica loses, so the cells run at 4.1 to 4.6 mA instead of
        5 mA. In one bench it moved the gate bias by 10 mV.
      - medium
      - None in the circuit, because the models are the kit's. The benches avoid one node on
@@ -263,3 +268,28 @@ Building the core schematic and its benches found three more cases.
      - high
      - Every run of ``railda.ngspice`` writes the kit's ngspice settings beside its deck.
      - ``esdcap`` at every corner, and ``test_esdcap_bench_against_the_sizing``.
+   * - C4
+     - With the ideal reference current the cells carry the same current at every corner, so
+       they have 2.5 to 3 dB more gain at -40 C than at 125 C. The cold corners then reach the
+       cells' drain swing at a lower input, and P1dB misses the row there by up to 1.7 dB
+       whatever the drain feed.
+     - high
+     - None in the core. The bias network is to hold the cells' gm rather than their current.
+     - ``p1db`` at every corner and ``studies/drain_feed.py`` (doc/core.rst).
+   * - C5
+     - The gain fell by 4.1 dB over the band at ss and 125 C, from the spirals' resistance at
+       r = 0.7, while it stayed flat at -40 C.
+     - high
+     - Gate and drain terminations of 34 and 44 ohm, which bring the bench's worst ripple to
+       2.67 dB and S11 below -14 dB. The ripple still misses the row at ss and 125 C and ff
+       and -40 C, which pull in opposite directions.
+     - ``studies/line_ends.py`` on the cascade of the measured parts, and ``sparam`` at every
+       corner.
+   * - C6
+     - In the stepped P1dB transient a 1 uF output DC block holds its charge when the drain
+       level moves under drive, so the load takes a DC share that a CW measurement would not
+       see, and P1dB came out 0.7 dB high at tt.
+     - medium
+     - A 20 pF output block, which recharges within a step.
+     - ``test_small_signal_gain_against_the_sparam_bench``: the lowest-drive gain lies within
+       0.2 dB of the sparam bench's S21 at 2 GHz.

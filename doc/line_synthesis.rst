@@ -69,27 +69,27 @@ Linear model
 ------------
 
 ``railda build`` also writes a scikit-rf model of the whole amplifier: the spiral pi-models,
-the cell's measured Y parameters, the diodes as capacitors, the padding and 50 ohm
-terminations, as a cascade of two-line ABCD sections. The same design with the cell reduced
-to its input capacitance, transconductance, output conductance and output capacitance is
-written as an ideal-L netlist, and ngspice's ``.sp`` of that netlist agrees with the
+the cell's and drain source's measured Y parameters, the diodes as capacitors, the padding and
+the core's terminations of 34 and 44 ohm, as a cascade of two-line ABCD sections. The same
+design with the cell reduced to its input capacitance, transconductance, output conductance
+and output capacitance is written as an ideal-L netlist, and ngspice's ``.sp`` of that netlist agrees with the
 cascade within 1e-6 dB and 1e-5 degrees from 0.1 to 6 GHz, the bound that
 ``test_ideal_netlist_matches_cascade`` holds. A run of the same comparison on 2026-12-20
-measured 5.1e-7 dB and 2.2e-6 degrees.
+measured 4.2e-7 dB and 3.8e-6 degrees.
 At tt and 27 C the model gives the figures below (``build/da/linear_figures.yaml``, from the
 build named under the table above). It takes the drain at the sizing's estimate and the
-replica's own bias, so it lies 0.8 dB above the transistor-level bench at tt. The cascade of
+replica's own bias, so its lowest S21 lies 0.8 dB above the transistor-level bench at tt. The cascade of
 ``railda compare-linear``, built from the parts at the bench's own operating point, agrees
 with the bench within 0.05 dB (doc/core.rst). They are not sign-off figures.
 
 ============================== =======
 Figure                         Value
 ============================== =======
-Lowest S21, 0.5 to 3 GHz       8.10 dB
-S21 peak to peak               1.87 dB
-Highest S11                    -12.8 dB
-Highest S22                    -16.6 dB
-Group-delay spread             63.6 ps
+Lowest S21, 0.5 to 3 GHz       8.32 dB
+S21 peak to peak               0.43 dB
+Highest S11                    -16.3 dB
+Highest S22                    -17.3 dB
+Group-delay spread             56.4 ps
 ============================== =======
 
 ``make benchmark`` runs ``scripts/benchmark_linear.py``, which times one ngspice ``.sp`` run

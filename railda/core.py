@@ -8,13 +8,17 @@ from railda.files import templates
 
 N_FET = "sky130_fd_pr__nfet_01v8_lvt"
 P_FET = "sky130_fd_pr__pfet_01v8"
+P_FET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 N_DIODE = "sky130_fd_pr__diode_pw2nd_05v5"
 P_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 POLY = "sky130_fd_pr__res_generic_po"
+HIGH_POLY = "sky130_fd_pr__res_xhigh_po"
 
 # Least length and finger width that the kit's models cover (um)
-MODEL_RANGE = {N_FET: (0.15, 0.42), P_FET: (0.15, 0.42)}
+MODEL_RANGE = {N_FET: (0.15, 0.42), P_FET: (0.15, 0.42), P_FET_LVT: (0.35, 0.42)}
+
+FEEDS = ("fixed", "tracking", "servo")
 
 # Source or drain strip beside each finger (um)
 DIFFUSION_UM = 0.29
@@ -28,6 +32,16 @@ POLY_CURRENT_MA_PER_UM = 0.5
 
 # Resistor between the replica's drain and the decoupled bias node (ohm)
 BIAS_FILTER_OHM = 1000.0
+
+# Feed amplifier of the tracking and servo feeds: a PMOS pair with an NMOS mirror load, whose
+# output is the sources' gate. The pair sits at half the held level to leave its tail room.
+FEED_BIAS_SINK_UM = 1.0
+SENSE_OHM = 60e3
+SENSE_GROUND_OHM = 20e3
+TARGET_OHM = 100e3
+TRACKING_DIVIDER_OHM = 200e3
+FILTER_FF = 500.0
+HIGH_POLY_WIDTH_UM = 1.0
 
 class CoreError(ValueError):
     pass
@@ -63,13 +77,21 @@ class Transistor:
         return Transistor(self.device, self.length_um, self.finger_width_um, fingers)
 
 
+FEED_BIAS = Transistor(P_FET_LVT, 1.0, 5.0, 2)
+FEED_TAIL = Transistor(P_FET_LVT, 1.0, 5.0, 4)
+FEED_PAIR = Transistor(P_FET_LVT, 1.0, 5.0, 4)
+FEED_LOAD = Transistor(N_FET, 1.0, 10.0, 2)
+
+
 @dataclass(frozen=True)
 class Core:
     """Decisions of the active core.
 
     The replica is the gain cell with fewer fingers, so it runs at the cells' current
-    density. A copy of the replica sinks the reference into the PMOS mirror, whose
-    diode has `mirror_fingers` of the drain sources' fingers.
+    density. With the fixed feed a copy of the replica sinks the reference into the PMOS
+    mirror, whose diode has `mirror_fingers` of the drain sources' fingers. With the tracking
+    and servo feeds an amplifier sets the sources' gate instead, so that a replica drain or
+    the average of the real drains sits at `feed_target_v`.
     """
 
     cell: Transistor
@@ -82,6 +104,10 @@ class Core:
     vdd_decoupling_pf: float
     vdd_damping_ohm: float
     vdd_damped_share: float
+    gate_termination_ohm: float = 50.0
+    drain_termination_ohm: float = 50.0
+    feed: str = "fixed"
+    feed_target_v: float = 0.0
 
     @property
     def replica(self):
@@ -147,7 +173,21 @@ def _transistor(data, key, device, path):
     return Transistor(device, length, width, fingers)
 
 
-CORE_KEYS = ("cell", "replica", "reference_current_ua", "sources", "mirror", "decoupling")
+CORE_KEYS = ("cell", "replica", "reference_current_ua", "sources", "mirror", "decoupling", "terminations", "feed")
+
+
+def _feed(data, path):
+    table = data.get("feed")
+    if not isinstance(table, dict):
+        raise CoreError(f"{path}: missing key feed" if table is None else f"{path}: feed must be a mapping")
+    kind = table.get("kind")
+    if kind not in FEEDS:
+        raise CoreError(f"{path}: feed.kind must be one of {', '.join(FEEDS)}, got {kind!r}")
+    if kind == "fixed":
+        _table(data, "feed", path, ("kind",))
+        return kind, 0.0
+    target = _number(_table(data, "feed", path, ("kind", "target_v"))["target_v"], "feed.target_v", path)
+    return kind, target
 
 
 def read_core(data, path="sized design"):
@@ -166,6 +206,8 @@ def read_core(data, path="sized design"):
         raise CoreError(f"{path}: decoupling.vdd_damped_share must lie below 1, got {share:g}")
     if replica > cell.fingers:
         raise CoreError(f"{path}: replica.fingers = {replica} exceeds the cell's {cell.fingers}")
+    feed, target = _feed(data, path)
+    terminations = _table(data, "terminations", path, ("gate_ohm", "drain_ohm"))
     return Core(
         cell=cell,
         replica_fingers=replica,
@@ -177,6 +219,10 @@ def read_core(data, path="sized design"):
         vdd_decoupling_pf=_number(decoupling["vdd_pf"], "decoupling.vdd_pf", path),
         vdd_damping_ohm=_number(decoupling["vdd_damping_ohm"], "decoupling.vdd_damping_ohm", path),
         vdd_damped_share=share,
+        gate_termination_ohm=_number(terminations["gate_ohm"], "terminations.gate_ohm", path),
+        drain_termination_ohm=_number(terminations["drain_ohm"], "terminations.drain_ohm", path),
+        feed=feed,
+        feed_target_v=target,
     )
 
 
@@ -186,6 +232,7 @@ def core_record(core):
         return {"length_um": device.length_um, "finger_width_um": device.finger_width_um,
                 "fingers": device.fingers}
 
+    feed = {"kind": core.feed} if core.feed == "fixed" else {"kind": core.feed, "target_v": core.feed_target_v}
     return {
         "cell": transistor(core.cell),
         "replica": {"fingers": core.replica_fingers},
@@ -195,6 +242,8 @@ def core_record(core):
         "decoupling": {"vb_pf": core.vb_decoupling_pf, "vp_pf": core.vp_decoupling_pf,
                        "vdd_pf": core.vdd_decoupling_pf,
                        "vdd_damping_ohm": core.vdd_damping_ohm, "vdd_damped_share": core.vdd_damped_share},
+        "terminations": {"gate_ohm": core.gate_termination_ohm, "drain_ohm": core.drain_termination_ohm},
+        "feed": feed,
     }
 
 
@@ -240,7 +289,7 @@ def ladder_netlist(diodes, stages):
         sections=sections, n_diode=N_DIODE, p_diode=P_DIODE, number=lambda value: f"{value:.6g}")
 
 
-def core_netlist(core, gate_padding_ff, drain_padding_ff, termination_ohm, facts):
+def core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd=1.2):
     """The da_core cell from the core decisions and each section's padding (fF)."""
     stages = len(gate_padding_ff)
     padding = []
@@ -256,14 +305,17 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, termination_ohm, facts
     gate_width = 2.0
     resistors = [
         {"name": "gate_termination", "first": "gt", "second": "vb", "width": gate_width,
-         "length": poly_length(termination_ohm, gate_width, facts)},
+         "length": poly_length(core.gate_termination_ohm, gate_width, facts)},
         {"name": "drain_termination", "first": "VDD", "second": "dt", "width": drain_width,
-         "length": poly_length(termination_ohm, drain_width, facts)},
+         "length": poly_length(core.drain_termination_ohm, drain_width, facts)},
         {"name": "bias_filter", "first": "iref", "second": "vb", "width": 1.0,
          "length": poly_length(BIAS_FILTER_OHM, 1.0, facts)},
         {"name": "vdd_damping", "first": "VDD", "second": "vdd_damped", "width": 20.0,
          "length": poly_length(core.vdd_damping_ohm, 20.0, facts)},
     ]
+    if core.feed == "tracking":
+        resistors.append({"name": "termination_replica", "first": "VDD", "second": "replica_d", "width": 1.0,
+                          "length": poly_length(core.drain_termination_ohm * stages * core.source.fingers, 1.0, facts)})
     decoupling = [
         {"name": "vb_decoupling", "top": "vb", "bottom": "VSS",
          **_plates(core.vb_decoupling_pf * 1e3, facts)},
@@ -281,13 +333,71 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, termination_ohm, facts
     text = templates.get_template("da_core.spice.j2").render(
         stages=stages, cells=cells,
         replica=core.replica.instance("replica", "iref", "vb", "VSS", "VSS"),
-        sink=core.replica.instance("sink", "vp", "vb", "VSS", "VSS"),
-        mirror=core.mirror.instance("mirror", "vp", "vp", "VDD", "VDD"),
+        feed=feed_groups(core, stages, vdd, facts),
         resistors=resistors, poly=POLY, mim=MIM, padding=padding, decoupling=decoupling,
         core=core, termination_current_ma=termination_current_ma,
         current_per_um=POLY_CURRENT_MA_PER_UM, number=lambda value: f"{value:.6g}")
     return text, {"padding": padding, "resistors": resistors, "decoupling": decoupling,
                   "termination_current_ma": termination_current_ma}
+
+
+def high_poly_length(target_ohm, facts, width=HIGH_POLY_WIDTH_UM, grid_um=0.01):
+    """Length of a res_xhigh_po of `width` that gives `target_ohm` at the typical corner."""
+    heads = facts.high_poly_ohm(width, 0.0592)
+    if not target_ohm > heads:
+        raise CoreError(f"{target_ohm!r} ohm is no more than the {heads:.0f} ohm of a high-poly resistor's heads")
+    length = (target_ohm - heads) * (width - 0.056) / facts.high_poly_ohm_per_square + 0.0592
+    return round(round(length / grid_um) * grid_um, 2)
+
+
+def feed_groups(core, stages, vdd, facts):
+    """Netlist lines of the drain feed, in labelled groups."""
+    def high(name, first, second, ohm):
+        return (f"x{name} {first} {second} VSS {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
+                f"l={high_poly_length(ohm, facts):g}")
+
+    def cap(name, node):
+        side, count = mim_plates(FILTER_FF, facts)
+        return f"x{name} {node} VSS {MIM} w={side:g} l={side:g}"
+
+    if core.feed == "fixed":
+        return [("copy of the replica into the PMOS mirror",
+                 [core.replica.instance("sink", "vp", "vb", "VSS", "VSS"),
+                  core.mirror.instance("mirror", "vp", "vp", "VDD", "VDD")])]
+
+    share = core.feed_target_v / (2 * vdd)
+    if not 0 < share < 0.5:
+        raise CoreError(f"feed target {core.feed_target_v:g} V must lie between 0 and the {vdd:g} V supply")
+    sink = Transistor(N_FET, core.cell.length_um, FEED_BIAS_SINK_UM, 1)
+    groups = [
+        ("feed amplifier, its output on the sources' gate",
+         [sink.instance("feed_bias_sink", "feed_bias", "vb", "VSS", "VSS"),
+          FEED_BIAS.instance("feed_bias", "feed_bias", "feed_bias", "VDD", "VDD"),
+          FEED_TAIL.instance("feed_tail", "feed_tail", "feed_bias", "VDD", "VDD"),
+          FEED_PAIR.instance("feed_sense", "feed_load", "sense", "feed_tail", "feed_tail"),
+          FEED_PAIR.instance("feed_target", "vp", "target", "feed_tail", "feed_tail"),
+          FEED_LOAD.instance("feed_load", "feed_load", "feed_load", "VSS", "VSS"),
+          FEED_LOAD.instance("feed_out", "vp", "feed_load", "VSS", "VSS")]),
+        (f"target, half of {core.feed_target_v:g} V at {vdd:g} V",
+         [high("target_top", "VDD", "target", TARGET_OHM * (1 - share)),
+          high("target_bottom", "target", "VSS", TARGET_OHM * share),
+          cap("target_filter", "target")]),
+    ]
+    if core.feed == "servo":
+        groups.append(("sense, half the drains' average",
+                       [*(high(f"sense{index}", f"d{index}", "sense", SENSE_OHM) for index in range(1, stages + 1)),
+                        high("sense_ground", "sense", "VSS", SENSE_GROUND_OHM * 3 / stages),
+                        cap("sense_filter", "sense")]))
+    else:
+        scale = core.source.fingers
+        cell = Transistor(N_FET, core.cell.length_um, core.cell.width_um / scale, 1)
+        groups.append((f"drain replica at 1/{scale} of a section, and half its level as the sense",
+                       [cell.instance("cell_replica", "replica_d", "vb", "VSS", "VSS"),
+                        core.source.with_fingers(1).instance("source_replica", "replica_d", "vp", "VDD", "VDD"),
+                        high("sense_top", "replica_d", "sense", TRACKING_DIVIDER_OHM),
+                        high("sense_ground", "sense", "VSS", TRACKING_DIVIDER_OHM),
+                        cap("sense_filter", "sense")]))
+    return groups
 
 
 def _plates(target_ff, facts):
@@ -298,11 +408,11 @@ def _plates(target_ff, facts):
     return {"side": side, "count": count, "value_ff": facts.mim_ff(side, side) * count}
 
 
-def write_cells(folder, core, diodes, gate_padding_ff, drain_padding_ff, termination_ohm, facts):
+def write_cells(folder, core, diodes, gate_padding_ff, drain_padding_ff, facts, vdd):
     """Render esd_ladder.spice and da_core.spice into `folder`; return the core's parts."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "esd_ladder.spice").write_text(ladder_netlist(diodes, len(gate_padding_ff)))
-    text, parts = core_netlist(core, gate_padding_ff, drain_padding_ff, termination_ohm, facts)
+    text, parts = core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd)
     (folder / "da_core.spice").write_text(text)
     return parts

@@ -160,12 +160,19 @@ class PassiveFacts:
     mim_growth_um: float
     poly_ohm_per_square: float
     poly_narrowing_um: float
+    high_poly_ohm_per_square: float = 2000.0
 
     def mim_ff(self, width, length):
         return self.mim_ff_per_um2 * (width + self.mim_growth_um) * (length + self.mim_growth_um)
 
     def poly_ohm(self, width, length):
         return self.poly_ohm_per_square * length / (width - self.poly_narrowing_um)
+
+    def high_poly_ohm(self, width, length):
+        """res_xhigh_po of width 0.69 um or more: body and two heads, with the model's own corrections."""
+        width_effective = width - 0.056
+        return (self.high_poly_ohm_per_square * (length - 0.0592) / width_effective
+                + 2 * 188.2 / (width_effective + 1.41))
 
 
 def _parameter(path, name, pattern):
@@ -193,9 +200,62 @@ def read_passive_facts(folder=None):
                        r"\.param\s+sw_rp1\s*=\s*\{" + number + r"\+corner_factor")
     narrowing = _parameter(folder / "models_resistors.spice", "poly_dw",
                            r"\+\s*poly_dw\s*=\s*" + number + r"u\s*$")
+    high = _parameter(folder / "parameters_res_nom.spice", "sw_sky130_fd_pr__res_xhigh_po_rs",
+                      r"\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{" + number + r"\+corner_factor")
     facts = PassiveFacts(mim_ff_per_um2=area * 1e15, mim_growth_um=growth * 1e6,
-                         poly_ohm_per_square=sheet, poly_narrowing_um=-narrowing)
+                         poly_ohm_per_square=sheet, poly_narrowing_um=-narrowing, high_poly_ohm_per_square=high)
     if not (0.5 < facts.mim_ff_per_um2 < 5 and 0 <= facts.mim_growth_um < 1
             and 10 < facts.poly_ohm_per_square < 200 and 0 <= facts.poly_narrowing_um < 1):
         raise KitError(f"{folder}: MIM or poly parameters out of range: {facts}")
     return facts
+
+
+@dataclass(frozen=True)
+class MetalResistor:
+    """A kit metal resistor card: ohm/sq, the narrowing of each edge (um) and its temperature terms."""
+
+    sheet_ohm: float
+    edge_um: float
+    tc1: float
+    tc2: float
+
+    def ohm(self, width, length, temperature):
+        # ngspice 45 drops the card's tref = 30, so the terms act from 27 C
+        delta = temperature - 27.0
+        return self.sheet_ohm * length / (width - 2 * self.edge_um) * (1 + self.tc1 * delta + self.tc2 * delta ** 2)
+
+
+def read_metal_resistors(res="typ", folder=None):
+    """The met4 and met5 resistor cards at a resistance corner (typ, low or high)."""
+    folder = Path(folder) if folder else kit_root() / "libs.tech" / "combined" / "continuous"
+    files = {"typ": "parameters_res_nom.spice", "low": "parameters_res_low.spice", "high": "parameters_res_high.spice"}
+    if res not in files:
+        raise KitError(f"unknown resistance corner {res!r}")
+    number = r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)"
+    cornered = r"\{" + number + r"\+corner_factor\*" + number + r"\}"
+    cards = {}
+    for layer in ("m4", "m5"):
+        sheet = _parameters(folder / files[res], f"sw_sky130_fd_pr__res_generic_{layer}_rs",
+                            rf"\.param\s+sw_sky130_fd_pr__res_generic_{layer}_rs\s*=\s*" + cornered)
+        spread = _parameters(folder / files[res], f"sw_{layer}_dw", rf"\.param\s+sw_{layer}_dw\s*=\s*" + cornered)
+        drawn = _parameter(folder / "models_resistors.spice", f"{layer}_dw",
+                           rf"\+\s*{layer}_dw\s*=\s*" + number + r"u\s*$")
+        tc1 = _parameter(folder / "models_resistors.spice", f"tc1 of {layer}",
+                         rf"\.param\s+tc1sky130_fd_pr__res_generic_{layer}\s*=\s*" + number + r"\s*$")
+        tc2 = _parameter(folder / "models_resistors.spice", f"tc2 of {layer}",
+                         rf"\.param\s+tc2sky130_fd_pr__res_generic_{layer}\s*=\s*" + number + r"\s*$")
+        # dw = -sw_dw/2 - drawn/2 on each edge, sw_dw in m and drawn in um
+        edge = -(spread * 1e6) / 2 - drawn / 2
+        cards["met" + layer[1]] = MetalResistor(sheet, edge, tc1, tc2)
+    return cards
+
+
+def _parameters(path, name, pattern):
+    """Base plus corner term of a cornered parameter, at corner_factor = 1."""
+    if not path.is_file():
+        raise KitError(f"kit model file not found: {path}")
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(pattern, line.strip())
+        if match:
+            return float(match.group(1)) + float(match.group(2))
+    raise KitError(f"{path}: could not read {name}")

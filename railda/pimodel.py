@@ -63,6 +63,12 @@ class PiModel:
         """Series resistance at the band centre with the Magic sheet resistances."""
         return self.metal_ohm + self.via_ohm + self.skin_ohm
 
+    def series_ohm(self, cards, temperature):
+        """Series resistance as the subcircuit simulates it: the kit's resistor cards at `temperature`."""
+        return (cards["met5"].ohm(self.width_um, self.met5_length_um, temperature)
+                + cards["met4"].ohm(self.width_um, self.met4_length_um, temperature)
+                + self.via_ohm + self.skin_ohm)
+
 
 def skin_factor(sheet_ohm, thickness_um, frequency_hz):
     """AC over DC resistance of a strip whose current crowds to one face."""

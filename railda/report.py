@@ -187,7 +187,7 @@ CORNER_ORDER = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_h
 # rows of the specification table shown by corner, with their figure format
 SPEC_ROWS = (("s21_min", "{:.2f}"), ("flatness", "{:.2f}"), ("s11_max", "{:.1f}"), ("s22_max", "{:.1f}"),
              ("gd_spread", "{:.0f}"), ("s21_min_4g", "{:.2f}"), ("esd_cap_n", "{:.1f}"),
-             ("esd_cap_p", "{:.1f}"), ("idd", "{:.2f}"))
+             ("esd_cap_p", "{:.1f}"), ("p1db", "{:.2f}"), ("idd", "{:.2f}"))
 
 OPERATING_ROWS = (("cell1_ma", "Cell 1 current (mA)", "{:.2f}"), ("source1_ma", "Source 1 current (mA)", "{:.2f}"),
                   ("gate1_v", "Gate bias (V)", "{:.3f}"), ("mirror_v", "Mirror node (V)", "{:.3f}"),

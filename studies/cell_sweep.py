@@ -37,7 +37,8 @@ def main(work="build/study_cell"):
             continue
         gate, drain = synthesis.lay_out_lines(50.0, specification.r, gate_spirals, drain_spirals, table,
                                               gate_parts, drain_parts)
-        data = {"gate_spirals": gate_spirals, "drain_spirals": drain_spirals}
+        data = {"gate_spirals": gate_spirals, "drain_spirals": drain_spirals,
+                "terminations": {"gate_ohm": core.gate_termination_ohm, "drain_ohm": core.drain_termination_ohm}}
         network = design.linear_model(specification, data, table, gate, drain, facts["y"], facts["source_y"])
         figures = linear.figures(network, [0.5e9, 3e9])
         short = lambda names: " ".join(name.replace("spiral_t", "") for name in names)

@@ -5,6 +5,7 @@ import yaml
 
 from railda import corners, devices, ngspice
 from railda.design import read_sized
+from railda.spiral import load_library
 
 from conftest import ROOT
 
@@ -14,7 +15,7 @@ SIZED = ROOT / "designs" / "da.sized.yaml"
 
 def test_benches_state_the_sized_reference_current():
     _, core = read_sized(SIZED)
-    assert len(BENCHES) == 3
+    assert len(BENCHES) == 4
     for bench in BENCHES:
         found = re.findall(r"^\.param reference_current = ([0-9.]+)u$", bench.read_text(), re.MULTILINE)
         assert found == [f"{core.reference_current_ua:g}"], bench.name
@@ -70,3 +71,47 @@ def test_garbled_values_table_refused(tmp_path):
         read_values(path)
     with pytest.raises(ReportError, match="not found"):
         read_values(tmp_path / "absent.csv")
+
+
+def test_drain_levels_hand_calculation():
+    from railda.design import drain_levels
+    # 3 x (5 - 1) mA = 12 mA through 44 ohm: 0.528 V; then 12 mA x 3 ohm, 8 mA x 4 ohm, 4 mA x 5 ohm
+    levels = drain_levels(1.2, 44.0, [3.0, 4.0, 5.0, 6.0], [5.0] * 3, [1.0] * 3)
+    assert levels == pytest.approx([1.2 - 0.528 - 0.036, 1.2 - 0.528 - 0.036 - 0.032,
+                                    1.2 - 0.528 - 0.036 - 0.032 - 0.020])
+
+
+def test_drain_levels_against_the_bench(built, tmp_path):
+    # the bench's own currents through the kit's termination and the spirals at tt
+    from railda.design import drain_levels
+    from railda.kit import read_metal_resistors, read_passive_facts
+
+    corner = ngspice.read_corners(ROOT / "signoff" / "da.limits.toml")[0]
+    printed, _ = corners.run_bench(corner, built["folder"], tmp_path, bench=ROOT / "benches" / "sparam.sp")
+    data, _ = read_sized(SIZED)
+    cards = read_metal_resistors("typ")
+    spirals = [built["table"][name].series_ohm(cards, 27.0) for name in data["drain_spirals"]]
+    resistor = next(part for part in built["parts"]["resistors"] if part["name"] == "drain_termination")
+    termination = read_passive_facts().poly_ohm(resistor["width"], resistor["length"])
+    levels = drain_levels(1.2, termination, spirals, [printed[f"cell{index}_ma"] for index in (1, 2, 3)],
+                          [printed[f"source{index}_ma"] for index in (1, 2, 3)])
+    assert levels == pytest.approx([printed[f"drain{index}_v"] for index in (1, 2, 3)], abs=2e-3)
+
+
+def test_series_resistance_at_temperature_against_ngspice(tmp_path):
+    from railda.design import spiral_table
+    from railda.kit import read_metal_resistors
+
+    table = spiral_table(load_library(ROOT / "designs" / "spirals.yaml"), 1.75e9)
+    model = table["spiral_t3p5"]
+    pi = tmp_path / "pi.spice"
+    from railda.kit import read_capacitance_facts, read_metal_facts
+    from railda.pimodel import write_pi_library
+    write_pi_library(load_library(ROOT / "designs" / "spirals.yaml"), pi, read_metal_facts(),
+                     read_capacitance_facts(), 1.75e9)
+    corner = ngspice.Corner("ss_hot", "ss", 1.2, 125.0, "high", "high")
+    deck = "\n".join(["spiral at 125 C", *ngspice.model_lines(*corner.models), f".include {pi}",
+                      "vdrive a 0 0.01", "xcoil a 0 0 spiral_t3p5_pi", ".control", "option temp=125", "op",
+                      "let ohm = -0.01 / i(vdrive)", "print ohm", ".endc", ".end", ""])
+    ohm = ngspice.values(ngspice.run(deck, tmp_path, "coil"), ["ohm"])["ohm"]
+    assert model.series_ohm(read_metal_resistors("high"), 125.0) == pytest.approx(ohm, rel=2e-3)

@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 
 import pytest
 import yaml
@@ -300,3 +301,82 @@ def test_fake_kit_settings_read(tmp_path, monkeypatch):
 def test_unknown_kit_refused():
     with pytest.raises(KitError, match="kit 'nokit' is not installed"):
         kit_root("nokit")
+
+
+# drain feed and terminations
+
+@pytest.mark.parametrize("feed", [{"kind": "fixed"}, {"kind": "servo", "target_v": 0.75},
+                                  {"kind": "tracking", "target_v": 0.8}])
+def test_feed_read_back(data, feed):
+    from railda.core import core_record
+    core = read_core({**data, "feed": feed})
+    assert core.feed == feed["kind"]
+    assert core_record(core)["feed"] == feed
+
+
+@pytest.mark.parametrize("feed, message", [
+    ({"kind": "servo"}, "missing key feed.target_v"),
+    ({"kind": "fixed", "target_v": 0.7}, "unknown key feed.target_v"),
+    ({"kind": "loop", "target_v": 0.7}, "feed.kind must be one of fixed, tracking, servo"),
+    ({"kind": "servo", "target_v": "high"}, "feed.target_v must be a number"),
+    ({"kind": "tracking", "target_v": 0.0}, "feed.target_v must be positive"),
+    ("servo", "feed must be a mapping"),
+])
+def test_garbled_feed_refused(data, feed, message):
+    with pytest.raises(CoreError, match=message):
+        read_core({**data, "feed": feed})
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("terminations.gate_ohm", 0.0, "terminations.gate_ohm must be positive"),
+    ("terminations.drain_ohm", "44", "terminations.drain_ohm must be a number"),
+])
+def test_garbled_termination_refused(data, key, value, message):
+    with pytest.raises(CoreError, match=message):
+        read_core(changed(data, key, value))
+
+
+def test_high_poly_length_hand_calculation(passive):
+    from railda.core import high_poly_length
+    # heads 2 x 188.2 / (0.944 + 1.41) = 159.90 ohm; (50000 - 159.90) x 0.944 / 2000 + 0.0592 = 23.584 um
+    assert high_poly_length(50e3, passive) == pytest.approx(23.58, abs=0.01)
+    assert passive.high_poly_ohm(1.0, 23.58) == pytest.approx(50e3, rel=5e-4)
+    with pytest.raises(CoreError, match="heads"):
+        high_poly_length(150.0, passive)
+
+
+def test_high_poly_against_ngspice(tmp_path, passive):
+    deck = "\n".join(["xhigh_po strip", *ngspice.model_lines("tt"), "v1 a 0 1",
+                      "x1 a 0 0 sky130_fd_pr__res_xhigh_po w=1 l=23.58", ".control", "op",
+                      "let ohm = -1/i(v1)", "print ohm", ".endc", ".end", ""])
+    ohm = ngspice.values(ngspice.run(deck, tmp_path, "strip"), ["ohm"])["ohm"]
+    assert ohm == pytest.approx(passive.high_poly_ohm(1.0, 23.58), rel=0.01)
+
+
+def _netlist(data, feed, passive):
+    from railda.core import core_netlist
+    return core_netlist(read_core({**data, "feed": feed}), [50.0, 40.0, 400.0], [800.0, 600.0, 990.0],
+                        passive)[0]
+
+
+def test_servo_feed_senses_every_drain(data, passive):
+    text = _netlist(data, {"kind": "servo", "target_v": 0.75}, passive)
+    for index in (1, 2, 3):
+        assert re.search(rf"^xsense{index} d{index} sense VSS sky130_fd_pr__res_xhigh_po ", text, re.M)
+    assert "xmirror" not in text and "xsink" not in text
+    assert re.search(r"^xfeed_target vp target ", text, re.M)
+
+
+def test_tracking_feed_replicates_a_section(data, passive):
+    text = _netlist(data, {"kind": "tracking", "target_v": 0.8}, passive)
+    core = read_core(data)
+    assert re.search(r"^xsource_replica replica_d vp VDD VDD sky130_fd_pr__pfet_01v8 w=10 ", text, re.M)
+    # 3 sections x 40 source fingers x 44 ohm = 5280 ohm of generic poly, 1 um wide
+    length = float(re.search(r"^xtermination_replica VDD replica_d \S+ w=1 l=(\S+)", text, re.M).group(1))
+    assert passive.poly_ohm(1.0, length) == pytest.approx(3 * core.source.fingers * core.drain_termination_ohm,
+                                                          rel=1e-3)
+
+
+def test_feed_target_above_supply_refused(data, passive):
+    with pytest.raises(CoreError, match="must lie between 0 and the 1.2 V supply"):
+        _netlist(data, {"kind": "servo", "target_v": 1.3}, passive)

@@ -265,10 +265,10 @@ def test_r_inverted_patch_does_what_its_comment_says(built, tmp_path):
     assert [section.impedance_ohm for section in drain] == pytest.approx([50.0 / 0.7] * 3, rel=0.02)
 
     # the linear-model figures that the design review quotes
-    assert built["figures"]["s21_ripple_db"] == pytest.approx(1.87, abs=0.005)
-    assert built["figures"]["s21_min_db"] == pytest.approx(8.10, abs=0.005)
+    assert built["figures"]["s21_ripple_db"] == pytest.approx(0.43, abs=0.005)
+    assert built["figures"]["s21_min_db"] == pytest.approx(8.32, abs=0.005)
     network = design.linear_model(specification, data, built["table"], gate, drain, built["facts"]["y"],
                                   built["facts"]["source_y"])
     figures = linear.figures(network, [0.5e9, 3e9], 4e9)
-    assert figures["s21_ripple_db"] == pytest.approx(1.04, abs=0.005)
-    assert figures["s21_min_db"] == pytest.approx(9.07, abs=0.005)
+    assert figures["s21_ripple_db"] == pytest.approx(1.23, abs=0.005)
+    assert figures["s21_min_db"] == pytest.approx(8.61, abs=0.005)

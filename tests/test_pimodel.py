@@ -215,3 +215,33 @@ def test_library_file_names_pi_cells(tmp_path, facts, capacitance):
 def test_bad_band_centre_refused(frequency, facts, capacitance):
     with pytest.raises(ValueError, match="band centre frequency"):
         pi_model(Spiral(1.0), facts, capacitance, frequency)
+
+
+# kit resistor cards at the corners
+
+def test_metal_resistor_cards_by_corner():
+    from railda.kit import read_metal_resistors
+    typical, high = read_metal_resistors("typ"), read_metal_resistors("high")
+    assert typical["met5"].sheet_ohm == pytest.approx(0.0275)
+    assert high["met5"].sheet_ohm == pytest.approx(0.032)
+    assert typical["met5"].edge_um == pytest.approx(0.045)
+    # 0.0275 x 1000 / 9.91 x (1 + 3.5e-3 x 98 - 7.5e-7 x 98^2) = 3.7070 ohm at 125 C
+    assert typical["met5"].ohm(10, 1000, 125) == pytest.approx(3.7070, rel=1e-4)
+
+
+def test_unknown_resistance_corner_refused():
+    from railda.kit import read_metal_resistors
+    with pytest.raises(KitError, match="unknown resistance corner"):
+        read_metal_resistors("nominal")
+
+
+def test_garbled_resistor_parameters_refused(tmp_path):
+    import shutil
+    from railda.kit import kit_root, read_metal_resistors
+    source = kit_root() / "libs.tech" / "combined" / "continuous"
+    for name in ("parameters_res_nom.spice", "models_resistors.spice"):
+        shutil.copy(source / name, tmp_path / name)
+    path = tmp_path / "parameters_res_nom.spice"
+    path.write_text(path.read_text().replace("sw_sky130_fd_pr__res_generic_m5_rs = {0.0275", "sw_sky130_fd_pr__res_generic_m5_rs = {x"))
+    with pytest.raises(KitError, match="could not read sw_sky130_fd_pr__res_generic_m5_rs"):
+        read_metal_resistors("typ", tmp_path)

@@ -127,7 +127,8 @@ def test_oxide_check_without_report_fails(tmp_path):
 # core tables
 
 CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-ROWS = ("s21_min", "flatness", "s11_max", "s22_max", "gd_spread", "s21_min_4g", "esd_cap_n", "esd_cap_p", "idd")
+ROWS = ("s21_min", "flatness", "s11_max", "s22_max", "gd_spread", "s21_min_4g", "esd_cap_n", "esd_cap_p", "p1db",
+        "idd")
 
 
 def _core_inputs(tmp_path, drop_value=None, drop_operating=None, samples=30):

@@ -22,9 +22,10 @@ group delay in milliseconds. See [doc/line_synthesis.rst](doc/line_synthesis.rst
 The active core `da_core` and its ESD ladder `esd_ladder` are rendered as kit-device
 schematics from the sized design: three 200 um gain cells at 0.18 um, a PMOS source at each
 drain, the replica that biases the gate line, poly terminations, MIM padding and decoupling.
-The `sparam`, `esdcap` and `supply` benches in `benches/` run on them at all seven corners
-through `signoff`, and `railda compare-linear` holds the linear model to the `sparam` bench
-at every corner. The cells are not drawn yet. See [doc/core.rst](doc/core.rst).
+The `sparam`, `esdcap`, `supply` and `p1db` benches in `benches/` run on them at all seven
+corners through `signoff`, and `railda compare-linear` holds the linear model to the `sparam`
+bench at every corner. The studies of the drain feed and of the gain's tilt at r = 0.7 are
+in `studies/`. The cells are not drawn yet. See [doc/core.rst](doc/core.rst).
 
 ## Set-up
 
@@ -99,7 +100,7 @@ under which nothing fails, so each stretch row is listed under a key of its own
 | `railda/` | the sizing tool |
 | `railda/layout/` | KLayout generators |
 | `railda/templates/` | Jinja2 templates of the cells, the line and pi-model netlists |
-| `benches/` | ngspice testbenches that `signoff` runs on the cells |
+| `benches/` | ngspice testbenches that `signoff` runs on the cells, and the P1dB bench's post script |
 | `designs/` | specifications (`da.yaml`), sized designs (`da.sized.yaml`, generated) and the spiral library `spirals.yaml` |
 | `scripts/` | the tool check of `.ci/run` and the linear-model benchmark |
 | `signoff/` | `da.toml`, the locked `da.limits.toml` and `pending` |
