@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from railda.ngspice import NgspiceError, read_table
+
 LOAD_OHM = 50.0
 STAGES = 3
 SCHEDULE = ("frequency_hz", "first_dbm", "step_db", "steps", "step_time_s", "settle_time_s", "lead_time_s")
@@ -49,20 +51,10 @@ def read_printed(text, names):
 
 def read_samples(path, columns=2 * (1 + STAGES)):
     """Time and the output and drain voltages, as written by wrdata on a uniform grid."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no samples file {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unparsed line") from None
-        if len(row) != columns:
-            raise BenchError(f"{path}:{number}: {len(row)} columns, expected {columns}")
-        rows.append(row)
+    try:
+        rows = read_table(path, columns)
+    except NgspiceError as error:
+        raise BenchError(str(error)) from None
     if len(rows) < 2:
         raise BenchError(f"{path}: fewer than two samples")
     data = np.array(rows)

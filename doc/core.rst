@@ -204,7 +204,10 @@ undriven amplifier and not its correction of the shift under drive.
      - 144
      - 0.69 to 0.72
 
-The table comes from ``python3 studies/drain_feed.py`` run on 2026-12-20.
+The table comes from ``python3 studies/drain_feed.py`` run on 2026-12-20. Each feed ran at
+the one setting listed. We did not search each feed for its best k or target, nor vary the
+sources' length and width, so the table compares the feeds at comparable settings rather
+than at their optima.
 
 The worst P1dB lies at a cold corner for every feed (ss and -40 C for the chosen one) and
 the best at a hot corner, -5.8 dBm for the fixed feed and -4.8 dBm for the servo. With the
@@ -328,10 +331,11 @@ used. With the ideal reference current the ripple stays above the row at ss and 
 (2.58 dB) and ff and -40 C (2.67 dB) in the bench. Like P1dB, it depends on the gain spread
 that the bias network is to narrow.
 
-We did not compare m-derived or symmetric half sections at the line ends. Each m-derived
-half section needs one more spiral from the grid at every port and termination, and the
-grid's steps already set the end spirals (0.73 nH and 2.25 nH on the gate line). They are
-the next remedy to try if the bias network leaves a tilt.
+We did not compare m-derived or symmetric half sections at the line ends, nor other
+placements of the two cutoffs, which would change the turn counts. Each m-derived half
+section needs one more spiral from the grid at every port and termination, and the grid's
+steps already set the end spirals (0.73 nH and 2.25 nH on the gate line). They are the next
+remedies to try if the bias network leaves a tilt.
 
 Figures
 -------

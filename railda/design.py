@@ -1,6 +1,5 @@
 """Sizing and building of a design: `railda size` and `railda build`."""
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,14 +33,15 @@ HAND_CORE = cells.Core(
     feed="fixed",
 )
 
-# The gate bias of the full core can sit a few mV off the replica's own. Part of that is
+# The gate bias of the full core can sit some mV off the replica's own. Part of that is
 # rounding in ngspice around the kit diodes' series resistance of about 1 nohm, which moved
-# the bias by up to 40 mV in one bench, so the diodes are sized 1% above the total.
+# the gate bias by 10 mV in one bench, so the diodes are sized 1% above the total.
 ESD_MARGIN = 0.01
 
 # Linear-model and bench grid
 FREQUENCIES_HZ = np.linspace(0.1e9, 6e9, 119)
 UPPER_STRETCH_HZ = 4e9
+
 
 class DesignError(ValueError):
     pass

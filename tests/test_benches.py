@@ -3,7 +3,7 @@ import re
 import pytest
 import yaml
 
-from railda import corners, devices, ngspice
+from railda import corners, ngspice
 from railda.design import read_sized
 from railda.spiral import load_library
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 import yaml
 
-from railda import devices, linear, linecheck, ngspice
+from railda import linear, linecheck, ngspice
 from railda.design import FREQUENCIES_HZ, read_sized
 from railda.spiral import SpiralError, turns_of
 

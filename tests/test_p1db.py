@@ -187,7 +187,7 @@ def truncate_samples(count):
 
 GARBLED = [
     pytest.param(lambda folder: (folder / LOG).unlink(), "no deck output", id="missing_log"),
-    pytest.param(lambda folder: (folder / "p1db.dat").unlink(), "no samples file", id="missing_samples"),
+    pytest.param(lambda folder: (folder / "p1db.dat").unlink(), "wrote no data file", id="missing_samples"),
     pytest.param(drop_line("log", "steps ="), "printed no steps", id="schedule_value_missing"),
     pytest.param(drop_line("log", "supply_v ="), "printed no supply_v", id="operating_value_missing"),
     pytest.param(replace_log("steps = 3.000000e+00", "steps = many"), "unparsed value of steps",
@@ -195,7 +195,7 @@ GARBLED = [
     pytest.param(replace_log("steps = 3.000000e+00", "steps = 2.500000e+00"), "at least two whole steps",
                  id="step_count_not_whole"),
     pytest.param(truncate_samples(800), "the samples end at step 3 of 3", id="samples_end_early"),
-    pytest.param(edit_sample(lambda words: [*words[:3], "volts", *words[4:]]), r"p1db\.dat:250: unparsed line",
+    pytest.param(edit_sample(lambda words: [*words[:3], "volts", *words[4:]]), r"p1db\.dat:250: not a row of numbers",
                  id="word_in_samples"),
     pytest.param(edit_sample(lambda words: words[:-1]), r"p1db\.dat:250: 7 columns, expected 8",
                  id="column_missing"),
