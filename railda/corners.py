@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from railda import linear, ngspice
+from railda import devices, linear, ngspice
 from railda.design import FREQUENCIES_HZ, LIBRARY, LIMITS, read_sized, spiral_table
 from railda.files import read_mapping
 from railda.specification import read_specification
@@ -61,13 +61,10 @@ def parts_deck(corner, build, core, parts, data, bias, frequencies=FREQUENCIES_H
     # cells and drain sources
     for index in range(1, 4):
         gate, drain, mirror = bias[f"gate{index}_v"], bias[f"drain{index}_v"], bias["mirror_v"]
-        lines += [f"vga{index} ga{index} 0 {gate:.6g} ac 1", f"vda{index} da{index} 0 {drain:.6g}",
-                  core.cell.instance(f"a{index}", f"da{index}", f"ga{index}", "0", "0"),
-                  f"vgb{index} gb{index} 0 {gate:.6g}", f"vdb{index} db{index} 0 {drain:.6g} ac 1",
-                  core.cell.instance(f"b{index}", f"db{index}", f"gb{index}", "0", "0"),
-                  f"vgs{index} gs{index} 0 {mirror:.6g}", f"vds{index} ds{index} 0 {drain:.6g} ac 1",
-                  core.source.instance(f"s{index}", f"ds{index}", f"gs{index}", "VDD", "VDD")]
-        vectors += [f"-i(vga{index})", f"-i(vda{index})", f"-i(vgb{index})", f"-i(vdb{index})", f"-i(vds{index})"]
+        for part_lines, currents in (devices.cell_lines(core, index, gate, drain),
+                                     devices.source_lines(core, index, mirror, drain, "VDD")):
+            lines += part_lines
+            vectors += currents
 
     # ladder, one gate node driven at a time
     for index in range(1, 4):

@@ -136,6 +136,22 @@ def size_square_diode(coefficients, kind, target_ff, grid_um=0.005):
     return round(math.ceil(side / grid_um - 1e-9) * grid_um, 6)
 
 
+def cell_lines(core, suffix, gate_v, drain_v):
+    """A gain cell driven at its gate (a) and one at its drain (b); the currents give y11, y21, y12, y22."""
+    lines = [f"vga{suffix} ga{suffix} 0 {gate_v:.6g} ac 1", f"vda{suffix} da{suffix} 0 {drain_v:.6g}",
+             core.cell.instance(f"a{suffix}", f"da{suffix}", f"ga{suffix}", "0", "0"),
+             f"vgb{suffix} gb{suffix} 0 {gate_v:.6g}", f"vdb{suffix} db{suffix} 0 {drain_v:.6g} ac 1",
+             core.cell.instance(f"b{suffix}", f"db{suffix}", f"gb{suffix}", "0", "0")]
+    return lines, [f"-i(vga{suffix})", f"-i(vda{suffix})", f"-i(vgb{suffix})", f"-i(vdb{suffix})"]
+
+
+def source_lines(core, suffix, mirror_v, drain_v, supply):
+    """A drain source driven at its drain, its gate held on the mirror level, and the current that gives its y22."""
+    lines = [f"vgs{suffix} gs{suffix} 0 {mirror_v:.6g}", f"vds{suffix} ds{suffix} 0 {drain_v:.6g} ac 1",
+             core.source.instance(f"s{suffix}", f"ds{suffix}", f"gs{suffix}", supply, supply)]
+    return lines, [f"-i(vds{suffix})"]
+
+
 def device_admittances(core, corner, frequencies_hz, folder, gate_bias_v, mirror_v, drain_v, name="devices"):
     """Y of the gain cell (gate, drain) and y22 of a drain source at the given bias, from an AC run.
 
@@ -149,25 +165,20 @@ def device_admittances(core, corner, frequencies_hz, folder, gate_bias_v, mirror
     start, stop, count = frequencies_hz[0], frequencies_hz[-1], len(frequencies_hz)
     if not np.allclose(frequencies_hz, np.linspace(start, stop, count), rtol=1e-9):
         raise SizingError("cell frequencies must be a linear grid")
+    cell, cell_currents = cell_lines(core, "", gate_bias_v, drain_v)
+    source, source_currents = source_lines(core, "", mirror_v, drain_v, "supply")
     lines = [
         f"Gain cell and drain source admittances, {corner.name}",
         *ngspice.model_lines(*corner.models),
-        f"vga ga 0 {gate_bias_v:.6g} ac 1",
-        f"vda da 0 {drain_v:.6g}",
-        core.cell.instance("a", "da", "ga", "0", "0"),
-        f"vgb gb 0 {gate_bias_v:.6g}",
-        f"vdb db 0 {drain_v:.6g} ac 1",
-        core.cell.instance("b", "db", "gb", "0", "0"),
+        *cell,
         "vsupply supply 0 1.2",
-        f"vgs gs 0 {mirror_v:.6g}",
-        f"vds ds 0 {drain_v:.6g} ac 1",
-        core.source.instance("s", "ds", "gs", "supply", "supply"),
+        *source,
         ".control",
         "set num_threads=1",
         f"option temp={corner.temp:g}",
         f"ac lin {count} {start:.9g} {stop:.9g}",
-        "let y11 = -i(vga)", "let y21 = -i(vda)", "let y12 = -i(vgb)", "let y22 = -i(vdb)",
-        "let ysource = -i(vds)",
+        *(f"let {label} = {current}" for label, current in
+          zip(("y11", "y21", "y12", "y22", "ysource"), cell_currents + source_currents)),
         f"wrdata {name}.dat y11 y21 y12 y22 ysource",
         ".endc", ".end", "",
     ]

@@ -175,14 +175,20 @@ class PassiveFacts:
                 + 2 * 188.2 / (width_effective + 1.41))
 
 
+# a SPICE number, and a cornered one: {base+corner_factor*term}
+NUMBER = r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)"
+CORNERED = r"\{" + NUMBER + r"\+corner_factor\*" + NUMBER + r"\}"
+
+
 def _parameter(path, name, pattern):
+    """The first line matching pattern: its one number, or base plus corner term at corner_factor = 1."""
     if not path.is_file():
         raise KitError(f"kit model file not found: {path}")
     for line in path.read_text(errors="replace").splitlines():
         match = re.match(pattern, line.strip())
         if match:
             try:
-                return float(match.group(1))
+                return sum(float(group) for group in match.groups())
             except ValueError:
                 break
     raise KitError(f"{path}: could not read {name}")
@@ -191,17 +197,16 @@ def _parameter(path, name, pattern):
 def read_passive_facts(folder=None):
     """Typical MIM and generic poly parameters from the kit's continuous SPICE models."""
     folder = Path(folder) if folder else kit_root() / "libs.tech" / "combined" / "continuous"
-    number = r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)"
     area = _parameter(folder / "parameters_cap_nom.spice", "sw_cap_mim_ca",
-                      r"\.param\s+sw_cap_mim_ca\s*=\s*\{" + number + r"\+corner_factor")
+                      r"\.param\s+sw_cap_mim_ca\s*=\s*\{" + NUMBER + r"\+corner_factor")
     growth = _parameter(folder / "parameters_cap_nom.spice", "sw_cap_mim_dw",
-                        r"\.param\s+sw_cap_mim_dw\s*=\s*\{" + number + r"\+corner_factor")
+                        r"\.param\s+sw_cap_mim_dw\s*=\s*\{" + NUMBER + r"\+corner_factor")
     sheet = _parameter(folder / "parameters_res_nom.spice", "sw_rp1",
-                       r"\.param\s+sw_rp1\s*=\s*\{" + number + r"\+corner_factor")
+                       r"\.param\s+sw_rp1\s*=\s*\{" + NUMBER + r"\+corner_factor")
     narrowing = _parameter(folder / "models_resistors.spice", "poly_dw",
-                           r"\+\s*poly_dw\s*=\s*" + number + r"u\s*$")
+                           r"\+\s*poly_dw\s*=\s*" + NUMBER + r"u\s*$")
     high = _parameter(folder / "parameters_res_nom.spice", "sw_sky130_fd_pr__res_xhigh_po_rs",
-                      r"\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{" + number + r"\+corner_factor")
+                      r"\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{" + NUMBER + r"\+corner_factor")
     facts = PassiveFacts(mim_ff_per_um2=area * 1e15, mim_growth_um=growth * 1e6,
                          poly_ohm_per_square=sheet, poly_narrowing_um=-narrowing, high_poly_ohm_per_square=high)
     if not (0.5 < facts.mim_ff_per_um2 < 5 and 0 <= facts.mim_growth_um < 1
@@ -231,31 +236,18 @@ def read_metal_resistors(res="typ", folder=None):
     files = {"typ": "parameters_res_nom.spice", "low": "parameters_res_low.spice", "high": "parameters_res_high.spice"}
     if res not in files:
         raise KitError(f"unknown resistance corner {res!r}")
-    number = r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)"
-    cornered = r"\{" + number + r"\+corner_factor\*" + number + r"\}"
     cards = {}
     for layer in ("m4", "m5"):
-        sheet = _parameters(folder / files[res], f"sw_sky130_fd_pr__res_generic_{layer}_rs",
-                            rf"\.param\s+sw_sky130_fd_pr__res_generic_{layer}_rs\s*=\s*" + cornered)
-        spread = _parameters(folder / files[res], f"sw_{layer}_dw", rf"\.param\s+sw_{layer}_dw\s*=\s*" + cornered)
+        sheet = _parameter(folder / files[res], f"sw_sky130_fd_pr__res_generic_{layer}_rs",
+                           rf"\.param\s+sw_sky130_fd_pr__res_generic_{layer}_rs\s*=\s*" + CORNERED)
+        spread = _parameter(folder / files[res], f"sw_{layer}_dw", rf"\.param\s+sw_{layer}_dw\s*=\s*" + CORNERED)
         drawn = _parameter(folder / "models_resistors.spice", f"{layer}_dw",
-                           rf"\+\s*{layer}_dw\s*=\s*" + number + r"u\s*$")
+                           rf"\+\s*{layer}_dw\s*=\s*" + NUMBER + r"u\s*$")
         tc1 = _parameter(folder / "models_resistors.spice", f"tc1 of {layer}",
-                         rf"\.param\s+tc1sky130_fd_pr__res_generic_{layer}\s*=\s*" + number + r"\s*$")
+                         rf"\.param\s+tc1sky130_fd_pr__res_generic_{layer}\s*=\s*" + NUMBER + r"\s*$")
         tc2 = _parameter(folder / "models_resistors.spice", f"tc2 of {layer}",
-                         rf"\.param\s+tc2sky130_fd_pr__res_generic_{layer}\s*=\s*" + number + r"\s*$")
+                         rf"\.param\s+tc2sky130_fd_pr__res_generic_{layer}\s*=\s*" + NUMBER + r"\s*$")
         # dw = -sw_dw/2 - drawn/2 on each edge, sw_dw in m and drawn in um
         edge = -(spread * 1e6) / 2 - drawn / 2
         cards["met" + layer[1]] = MetalResistor(sheet, edge, tc1, tc2)
     return cards
-
-
-def _parameters(path, name, pattern):
-    """Base plus corner term of a cornered parameter, at corner_factor = 1."""
-    if not path.is_file():
-        raise KitError(f"kit model file not found: {path}")
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.match(pattern, line.strip())
-        if match:
-            return float(match.group(1)) + float(match.group(2))
-    raise KitError(f"{path}: could not read {name}")
