@@ -39,9 +39,10 @@ reference current of 500 uA that enters at ``iref`` runs it at the cells' curren
 Its gate is ``vb``, which is decoupled by 40 pF and biases the gate line through the gate
 termination, so each cell carries ten times the reference current. Until the bias network
 exists the benches feed ``iref`` from an ideal 500 uA source, the same at every corner. The
-cell current then stays between 4.1 and 4.6 mA (below the nominal 5 mA, see the hazard
-below), while gm runs from 40 mS at ss and 125 C to 60 mS at ff and -40 C. This gives the
-spread of the gain between corners, which the bias network is meant to take out.
+cell current then stays below the nominal 5 mA at every corner (see the hazard below), while
+gm follows the mobility, lowest at ss and 125 C and highest at ff and -40 C (the rows "Cell 1
+current" and "Cell 1 gm" of the table "Operating point by corner" under Figures). This gives
+the spread of the gain between corners, which the bias network is meant to take out.
 
 We chose a 200 um cell at the shortest length rather than the 200 to 300 um cells at 0.25 um
 of the plan. ``studies/cell_sweep.py`` sizes the lines for each candidate and runs the tt
@@ -57,8 +58,8 @@ A ``pfet_01v8`` source of 40 fingers of 10 um at L = 0.18 um feeds each drain. T
 mirror an 8-finger diode, which a copy of the replica (``sink``) feeds with the reference
 current, so by the mirror ratios each source carries k = 0.5 of its cell's current. The
 sources sit at a lower source-drain voltage than the diode, and the sink runs with little
-drain voltage when cold, so they carry 0.8 to 1.7 mA, a k of 0.2 to 0.4. The drain
-termination carries the rest. This is the fixed-k feed of the plan, and the drain-feed study
+drain voltage when cold, so they carry less, least at the cold corners (the row "Source 1
+current" under Figures). The drain termination carries the rest. This is the fixed-k feed of the plan, and the drain-feed study
 compares it with the other two.
 
 The mirror node ``vp`` carries 10 pF to VDD. Without it the sources' gates move with the
@@ -127,8 +128,9 @@ lowest drive. At that drive it also reports the least Vds - Vdsat of the cells a
 sources, with the Vdsat of the operating point, and the highest drain voltage. The output's DC
 block is 20 pF, so that it recharges within a step when the drain level moves under drive as
 a bias tee's would in a CW measurement; 1 uF there left the output off its steady state and
-put P1dB 0.7 dB high at tt. At tt the lowest-drive gain is 7.41 dB against 7.44 dB of S21 at
-2 GHz in the sparam bench (``test_small_signal_gain_against_the_sparam_bench``).
+put P1dB 0.7 dB high at tt. The table "Gain at 2 GHz by corner" under Figures gives the
+lowest-drive gain beside S21 at 2 GHz of the sparam bench at every corner, and
+``test_small_signal_gain_against_the_sparam_bench`` holds the two within 0.2 dB at tt.
 
 ``railda compare-linear`` runs the sparam bench at every corner with our own ngspice runs,
 then measures each part of the core at that bench's operating point (cells and sources as
@@ -145,8 +147,8 @@ tens of uA at every gate node with a p diode, of a size and sign set by the orde
 solve (KLU and the default solver disagree). The gate line takes no real DC current, but in
 the benches this phantom current flows through the gate termination and the bias filter, and
 the replica loses it. The sparam bench prints the filter's drop as ``filter_drop_mv``, which
-in mV is that current in uA. It is 37 to 61 uA, so the cells run at 4.1 to 4.6 mA rather
-than their nominal 5 mA, and every gain figure carries that loss. In a first form of the
+in mV is that current in uA (the row "Bias filter drop" under Figures). It keeps the cells
+below their nominal 5 mA, and every gain figure carries that loss. In a first form of the
 esdcap bench, which fed all four gate ports of the core from one node, the phantom current
 moved the measured gate bias by 10 mV. The ladder is therefore sized 1% above its total.
 

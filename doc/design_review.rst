@@ -293,3 +293,89 @@ Building the core schematic, its benches and the P1dB and line-end studies found
      - A 20 pF output block, which recharges within a step.
      - ``test_small_signal_gain_against_the_sparam_bench``: the lowest-drive gain lies within
        0.2 dB of the sparam bench's S21 at 2 GHz.
+
+Repairs after the second review
+-------------------------------
+
+A second review of the work up to step 4a drew 24 random single-line mutants over the modules
+of ``railda/`` and ``benches/`` (seed 20261221) and ran each against ``pytest -x tests`` on a
+copy. Seven lived. Items M1 to M7 are those seven. Each new case was run against its mutant,
+applied to a copy, with the test files of the mutated module (``pytest -x``), and fails there;
+on the unchanged copy the same files pass. In each, the code was right and a test was missing.
+Item G1 is a figure of the documents that had outlived its design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - ``max(2.0, ...)`` to ``min(2.0, ...)`` in the drain termination's width draws the
+       resistor that carries the cells' 15 mA 2 um wide, 7.5 mA per um against the 0.5 mA per
+       um of doc/core.rst, and no test read the emitted width.
+     - high
+     - A test holds the emitted ``xdrain_termination`` to 30 um and 44 ohm, and the width
+       to the current rule on both sides of a whole micron and at the 2 um floor.
+     - ``test_drain_termination_drawn_for_the_cells_current`` and
+       ``test_drain_termination_width_edges`` in ``tests/test_core.py``
+   * - M2
+     - ``padding[3 + index]`` to ``padding[3 - index]`` puts gate padding on the drain line
+       of the corner cascade. Only ``railda compare-linear`` in CI would see it, as a
+       deviation from the bench.
+     - medium
+     - The cascade's assembly from the measured parts is its own function,
+       ``railda.corners.cascade``, which refuses a count of parts unlike that of the deck. A
+       test feeds it parts numbered in the deck's order and checks where each lands.
+     - ``test_parts_reach_their_places_in_the_cascade`` and
+       ``test_parts_of_another_count_refused`` in ``tests/test_corners.py``
+   * - M3
+     - ``error.max(axis=1)`` to ``error.max(axis=2)`` in the choice of drain spirals. No test
+       called ``choose_spirals`` for a result.
+     - medium
+     - Cases worked by hand: one section, and two sections where the drain spirals of the
+       least summed error are not those of the least worst error, in both orders.
+     - ``test_spirals_chosen_by_hand`` and ``test_spirals_chosen_for_the_worst_section`` in
+       ``tests/test_synthesis.py``
+   * - M4
+     - ``>=`` to ``>`` in the gate's capacitance test refuses a section whose capacitance is
+       exactly met.
+     - low
+     - A library whose figures are exact in binary: 780 fF of devices and 20 fF of oxide on
+       the 800 fF of 2 nH, and the drain exactly met too, held; 781 fF takes the next spirals.
+     - ``test_section_capacitance_exactly_met_is_held`` and
+       ``test_section_capacitance_just_short_takes_the_next_spirals``
+   * - M5
+     - ``ratio <= 0`` to ``ratio < 0`` lets a cutoff ratio of zero through to the tolerance
+       test, which then names it as 100% from r rather than as no ratio at all.
+     - low
+     - The garbled-ratio cases name the message, with a zero ratio alone and after a good one.
+     - ``test_cutoff_ratio_garbled_refused``
+   * - M6
+     - ``distance <= 0`` to ``distance < 0`` lets two filaments at zero distance reach a
+       division by zero.
+     - low
+     - Zero and negative distances must raise the named ``ValueError``; a distance just above
+       zero is accepted.
+     - ``test_filaments_not_apart_refused`` and ``test_filaments_just_apart_accepted`` in
+       ``tests/test_inductance.py``
+   * - M7
+     - ``count < 2`` to ``count < 3`` refuses a P1dB sweep of exactly two steps, the least
+       from which a compression can be read.
+     - low
+     - Sweeps of two and three steps are read, one and fewer are refused.
+     - ``test_sweep_of_two_steps_or_more_read`` and
+       ``test_sweep_of_fewer_than_two_steps_refused`` in ``tests/test_p1db.py``
+   * - G1
+     - doc/core.rst gave the P1dB bench's lowest-drive gain at tt as 7.41 dB against 7.44 dB
+       of S21 at 2 GHz, figures of an earlier core. The landed core gives 7.77 dB in the
+       sparam bench.
+     - medium
+     - ``railda core-table`` writes both figures at every corner from the runs it names, and
+       the text points at that table. CI writes the table again from its own runs and fails
+       when it differs from the committed one.
+     - ``test_gain_of_both_benches_by_corner`` in ``tests/test_report.py``, and the table
+       check in ``.ci/run``

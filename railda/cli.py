@@ -17,6 +17,29 @@ def _spirals(arguments):
         print(f"wrote {gds} and {schematic}")
 
 
+def _runs(arguments, *names):
+    """The run names of a table, or marks for them when the table is checked rather than written."""
+    from railda import report
+
+    if arguments.check:
+        return [report.RUN_MARK] * len(names)
+    missing = [name for name in names if not getattr(arguments, name)]
+    if missing:
+        raise ValueError("name the run that made the figures: " +
+                         ", ".join("--" + name.replace("_name", "").replace("_", "-") for name in missing))
+    return [getattr(arguments, name) for name in names]
+
+
+def _write_or_check(text, arguments):
+    from railda import report
+
+    if arguments.check:
+        report.check_generated(text, arguments.check)
+        print(f"{arguments.check}: as generated from this build")
+    else:
+        _write(text, arguments.out)
+
+
 def _write(text, out):
     if out:
         with open(out, "w") as handle:
@@ -28,7 +51,8 @@ def _write(text, out):
 def _spiral_table(arguments):
     from railda import report
 
-    _write(report.spiral_table(arguments.library, arguments.report, arguments.run_name), arguments.out)
+    run_name, = _runs(arguments, "run_name")
+    _write_or_check(report.spiral_table(arguments.library, arguments.report, run_name), arguments)
 
 
 def _spiral_fixture(arguments):
@@ -103,14 +127,16 @@ def _compare_linear(arguments):
 def _core_table(arguments):
     from railda import report
 
-    _write(report.core_tables(arguments.sized, arguments.parts, arguments.values, arguments.operating,
-                              arguments.limits, arguments.signoff_run, arguments.compare_run), arguments.out)
+    signoff_run, compare_run = _runs(arguments, "signoff_run", "compare_run")
+    _write_or_check(report.core_tables(arguments.sized, arguments.parts, arguments.values, arguments.operating,
+                                       arguments.p1db, arguments.limits, signoff_run, compare_run), arguments)
 
 
 def _line_table(arguments):
     from railda import report
 
-    _write(report.line_table(arguments.lines, arguments.run_name), arguments.out)
+    run_name, = _runs(arguments, "run_name")
+    _write_or_check(report.line_table(arguments.lines, run_name), arguments)
 
 
 def _check_oxide(arguments):
@@ -134,8 +160,9 @@ def main(argv=None):
     table = commands.add_parser("spiral-table", help="write the spiral datasheet table")
     table.add_argument("--library", default="designs/spirals.yaml")
     table.add_argument("--report", default="build/signoff/da/report.json")
-    table.add_argument("--run", required=True, dest="run_name", help="name of the run that made the report")
+    table.add_argument("--run", dest="run_name", help="name of the run that made the report")
     table.add_argument("--out")
+    table.add_argument("--check", help="compare with this committed table instead of writing; the run names may differ")
     table.set_defaults(handler=_spiral_table)
 
     fixture = commands.add_parser("spiral-fixture", help="copy the spirals' extracted capacitance to a fixture")
@@ -177,16 +204,20 @@ def main(argv=None):
     core_table.add_argument("--parts", default="build/da/core_parts.yaml")
     core_table.add_argument("--values", default="build/signoff/da/spec/values.csv")
     core_table.add_argument("--operating", default="build/compare/figures.yaml")
+    core_table.add_argument("--p1db", default="build/signoff/da/spec/p1db",
+                            help="the p1db bench's folder of the sign-off run, one folder a corner")
     core_table.add_argument("--limits", default="signoff/da.limits.toml")
-    core_table.add_argument("--signoff-run", required=True, help="name of the sign-off run")
-    core_table.add_argument("--compare-run", required=True, help="name of the compare-linear run")
+    core_table.add_argument("--signoff-run", help="name of the sign-off run")
+    core_table.add_argument("--compare-run", help="name of the compare-linear run")
     core_table.add_argument("--out", default="doc/core_table.rst")
+    core_table.add_argument("--check", help="compare with this committed table instead of writing; the run names may differ")
     core_table.set_defaults(handler=_core_table)
 
     lines = commands.add_parser("line-table", help="write the section table of a built design")
     lines.add_argument("--lines", default="build/da/lines.yaml")
-    lines.add_argument("--run", required=True, dest="run_name", help="name of the run that made the table")
+    lines.add_argument("--run", dest="run_name", help="name of the run that made the table")
     lines.add_argument("--out", default="doc/line_table.rst")
+    lines.add_argument("--check", help="compare with this committed table instead of writing; the run names may differ")
     lines.set_defaults(handler=_line_table)
 
     oxide = commands.add_parser("check-oxide", help="pi-model oxide capacitance against a sign-off report")

@@ -124,7 +124,22 @@ def corner_model(corner, build, core, parts, data, table, specification, bias, f
     if len(rows) != len(frequencies) or not np.allclose(rows[:, 0], frequencies, rtol=1e-6):
         raise ComparisonError(f"{folder}/parts.dat does not hold the {len(frequencies)} frequencies asked for")
     # wrdata writes frequency, real and imaginary part for every vector, in the deck's order
-    measured = iter([rows[:, 3 * index + 1] + 1j * rows[:, 3 * index + 2] for index in range(count)])
+    measured = [rows[:, 3 * index + 1] + 1j * rows[:, 3 * index + 2] for index in range(count)]
+    return cascade(measured, resistance, parts, data, table, specification, frequencies)
+
+
+def cascade(measured, resistance, parts, data, table, specification, frequencies=FREQUENCIES_HZ):
+    """The amplifier from the parts' admittances in the order of `parts_deck`.
+
+    Per cell y11, y21, y12, y22 and the source's output admittance; the ladder at each gate
+    node; every padding capacitor, gate line first; the two terminations.
+    """
+    expected = 3 * 5 + 3 + len(parts["padding"]) + 2
+    if len(measured) != expected:
+        raise ComparisonError(f"{len(measured)} measured parts, expected {expected}")
+    if len(parts["padding"]) != 6:
+        raise ComparisonError(f"{len(parts['padding'])} padding capacitors, expected three on each line")
+    measured = iter(measured)
     part = lambda: next(measured)
 
     cells = []

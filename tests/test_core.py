@@ -380,3 +380,23 @@ def test_tracking_feed_replicates_a_section(data, passive):
 def test_feed_target_above_supply_refused(data, passive):
     with pytest.raises(CoreError, match="must lie between 0 and the 1.2 V supply"):
         _netlist(data, {"kind": "servo", "target_v": 1.3}, passive)
+
+
+def _termination_width(text):
+    match = re.search(r"^xdrain_termination VDD dt sky130_fd_pr__res_generic_po w=(\S+) l=(\S+)$", text, re.M)
+    assert match, "no drain termination in the netlist"
+    return float(match.group(1)), float(match.group(2))
+
+
+def test_drain_termination_drawn_for_the_cells_current(data, passive):
+    # 3 cells x 500 uA x 20 / 2 fingers = 15 mA at 0.5 mA per um: 30 um wide, 44 ohm long
+    width, length = _termination_width(_netlist(data, data["feed"], passive))
+    assert width == 30.0
+    assert passive.poly_ohm(width, length) == pytest.approx(read_core(data).drain_termination_ohm, rel=1e-3)
+
+
+@pytest.mark.parametrize("reference_ua, width", [(10.0, 2.0), (33.3, 2.0), (33.4, 3.0), (60.0, 4.0)])
+def test_drain_termination_width_edges(data, passive, reference_ua, width):
+    # 3 cells x 10 x reference: 0.3 mA takes the 2 um floor, 0.999 mA needs 2 um, 1.002 mA 3 um, 1.8 mA 4 um
+    text = _netlist(changed(data, "reference_current_ua", reference_ua), data["feed"], passive)
+    assert _termination_width(text)[0] == width

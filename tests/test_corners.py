@@ -168,3 +168,49 @@ def test_comparison_that_cannot_run_fails(monkeypatch, tmp_path, capsys, error):
     (tmp_path / "pending").write_text("")
     assert cli.main(["compare-linear", "--pending", str(tmp_path / "pending"), "--work", str(tmp_path)]) == 2
     assert str(error) in capsys.readouterr().err
+
+
+# Assembly of the measured parts
+
+def _spiral(inductance_nh):
+    from types import SimpleNamespace
+    return SimpleNamespace(inductance_nh=inductance_nh, feedthrough_ff=10.0, oxide_ff=20.0,
+                           substrate_ff=30.0, substrate_ohm=400.0)
+
+
+def _assembled(monkeypatch, count=26):
+    """Parts numbered 1, 2, 3, ... in the deck's order, and the arguments the cascade receives."""
+    frequencies = FREQUENCIES
+    measured = [np.full(len(frequencies), number + 1.0, dtype=complex) for number in range(count)]
+    data = {"gate_spirals": ["a", "b", "b", "a"], "drain_spirals": ["c", "c", "c", "c"]}
+    table = {"a": _spiral(1.0), "b": _spiral(2.0), "c": _spiral(3.0)}
+    resistance = {"a": 0.5, "b": 0.7, "c": 0.9}
+    parts = {"padding": [{"name": name} for name in ("g1", "g2", "g3", "d1", "d2", "d3")]}
+    captured = {}
+    monkeypatch.setattr(corners.linear, "amplifier",
+                        lambda *arguments: captured.setdefault("arguments", arguments))
+    specification = type("Specification", (), {"z0_ohm": 50.0})()
+    corners.cascade(measured, resistance, parts, data, table, specification, frequencies)
+    return captured["arguments"]
+
+
+def test_parts_reach_their_places_in_the_cascade(monkeypatch):
+    # cells take parts 1 to 15 (y11, y21, y12, y22, source), the ladder 16 to 18, padding 19 to 24
+    # (gate line first), the terminations 25 and 26
+    _, z0, gate, drain, gate_shunt, drain_shunt, cells, gate_end, drain_start = _assembled(monkeypatch)
+    assert z0 == 50.0
+    assert [branch.inductance for branch in gate] == pytest.approx([1e-9, 2e-9, 2e-9, 1e-9])
+    assert [branch.resistance for branch in gate] == [0.5, 0.7, 0.7, 0.5]
+    assert [branch.resistance for branch in drain] == [0.9] * 4
+    assert [shunt[0].real for shunt in gate_shunt] == [16 + 19, 17 + 20, 18 + 21]
+    assert [shunt[0].real for shunt in drain_shunt] == [22, 23, 24]
+    for index, cell in enumerate(cells):
+        first = 5 * index
+        assert cell[0].real.tolist() == [[first + 1, first + 3], [first + 2, first + 4 + first + 5]]
+    assert gate_end[0] == pytest.approx(1 / 25) and drain_start[0] == pytest.approx(1 / 26)
+
+
+@pytest.mark.parametrize("count", [25, 27])
+def test_parts_of_another_count_refused(monkeypatch, count):
+    with pytest.raises(ComparisonError, match=f"{count} measured parts, expected 26"):
+        _assembled(monkeypatch, count)

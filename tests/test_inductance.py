@@ -25,6 +25,16 @@ def test_mutual_of_offset_filaments_is_smaller_and_symmetric():
     assert mutual_filaments_nh((100, 0), (160, 60), 12) == pytest.approx(shifted)
 
 
+@pytest.mark.parametrize("distance", [0.0, -12.0])
+def test_filaments_not_apart_refused(distance):
+    with pytest.raises(ValueError, match="filament distance must be positive"):
+        mutual_filaments_nh((0, 100), (0, 100), distance)
+
+
+def test_filaments_just_apart_accepted():
+    assert mutual_filaments_nh((0, 100), (0, 100), 1e-6) > mutual_filaments_nh((0, 100), (0, 100), 12)
+
+
 def test_self_term_hand_calculation():
     # L = 2 l [ln(2 l / (w + t)) + 0.50049 + (w + t) / (3 l)] nH, l = 0.01 cm, w + t = 11.26 um
     expected = 2 * 0.01 * (math.log(200 / 11.26) + 0.50049 + 11.26 / 300)

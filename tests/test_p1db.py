@@ -143,6 +143,18 @@ def test_steps_by_hand(levels, cell, source):
     assert [step["drain_max_v"] for step in rows] == pytest.approx([0.85, 0.90, 0.95], abs=1e-9)
 
 
+@pytest.mark.parametrize("count, expected", [(2.0, 2), (3.0, 3)])
+def test_sweep_of_two_steps_or_more_read(count, expected):
+    rows = p1db.steps(*waves(), {**SCHEDULE, "steps": count}, OPERATING)
+    assert [step["gain_db"] for step in rows] == pytest.approx(GAINS_DB[:expected], abs=1e-6)
+
+
+@pytest.mark.parametrize("count", [1.0, 0.0, 1.9999])
+def test_sweep_of_fewer_than_two_steps_refused(count):
+    with pytest.raises(BenchError, match="at least two whole steps"):
+        p1db.steps(*waves(), {**SCHEDULE, "steps": count}, OPERATING)
+
+
 # Garbled or missing input
 
 def drop_line(name, start):

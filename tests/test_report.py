@@ -131,7 +131,7 @@ ROWS = ("s21_min", "flatness", "s11_max", "s22_max", "gd_spread", "s21_min_4g", 
         "idd")
 
 
-def _core_inputs(tmp_path, drop_value=None, drop_operating=None, samples=30):
+def _core_inputs(tmp_path, drop_value=None, drop_operating=None, samples=30, post_log=None):
     import yaml
 
     from railda import report
@@ -145,7 +145,13 @@ def _core_inputs(tmp_path, drop_value=None, drop_operating=None, samples=30):
         lines += [f"{row},tt sample {sample},{10 + sample / 100},dB,schematic" for sample in range(1, samples + 1)]
     values = tmp_path / "values.csv"
     values.write_text("\n".join(lines) + "\n")
-    operating = {corner: {key: 0.5 for key, _, _ in report.OPERATING_ROWS} for corner in CORNERS}
+    operating = {corner: {**{key: 0.5 for key, _, _ in report.OPERATING_ROWS}, "s21_2g_db": 7.0 + index / 10}
+                 for index, corner in enumerate(CORNERS)}
+    p1db = tmp_path / "p1db"
+    for index, corner in enumerate(CORNERS):
+        (p1db / corner).mkdir(parents=True)
+        text = f"in_p1db_dbm = -6.5\nsmall_signal_gain_db = {6.95 + index / 10 + index / 1000:g}\ndrain_max_v = 0.9\n"
+        (p1db / corner / "post.log").write_text(post_log(corner, text) if post_log else text)
     if drop_operating:
         del operating[drop_operating[0]][drop_operating[1]]
     figures = tmp_path / "figures.yaml"
@@ -155,15 +161,15 @@ def _core_inputs(tmp_path, drop_value=None, drop_operating=None, samples=30):
     parts.write_text(yaml.safe_dump({"padding": [shunt], "decoupling": [],
                                      "resistors": [{"name": "gate_termination", "first": "gt", "second": "vb",
                                                     "width": 2.0, "length": 2.02}]}))
-    return values, figures, parts
+    return values, figures, parts, p1db
 
 
 def _tables(tmp_path, **changes):
     from railda.report import core_tables
 
     from conftest import ROOT
-    values, figures, parts = _core_inputs(tmp_path, **changes)
-    return core_tables(ROOT / "designs" / "da.sized.yaml", parts, values, figures,
+    values, figures, parts, p1db = _core_inputs(tmp_path, **changes)
+    return core_tables(ROOT / "designs" / "da.sized.yaml", parts, values, figures, p1db,
                        ROOT / "signoff" / "da.limits.toml", "sign-off run 4", "compare run 2")
 
 
@@ -175,11 +181,107 @@ def test_core_tables_name_their_runs(tmp_path):
     assert "``sky130_fd_pr__nfet_01v8_lvt``" in text and "gate padding1" in text
 
 
+def test_gain_of_both_benches_by_corner(tmp_path):
+    # corner i: sparam 7.0 + i / 10, p1db 6.95 + i / 10 + i / 1000, so the difference runs from
+    # -0.05 at tt to -0.044 at ff_hot
+    text = _tables(tmp_path)
+    rows = {" ".join(line.split()[:-7]): line.split()[-7:] for line in text.splitlines()
+            if line.startswith(("S21, sparam", "Lowest-drive gain", "p1db less sparam"))}
+    assert rows["S21, sparam bench (dB)"] == ["7.00", "7.10", "7.20", "7.30", "7.40", "7.50", "7.60"]
+    assert rows["Lowest-drive gain, p1db bench (dB)"] == ["6.95", "7.05", "7.15", "7.25", "7.35", "7.46", "7.56"]
+    assert rows["p1db less sparam (dB)"] == ["-0.05", "-0.05", "-0.05", "-0.05", "-0.05", "-0.04", "-0.04"]
+    assert "p1db bench's gain come from sign-off run 4" in text
+
+
 @pytest.mark.parametrize("changes, message", [
     ({"drop_value": ("flatness", "ss_hot")}, "no figure of flatness at ss_hot"),
     ({"drop_operating": ("ff_cold", "drain3_v")}, "no figure drain3_v at ff_cold"),
+    ({"drop_operating": ("tt_hot", "s21_2g_db")}, "no figure s21_2g_db at tt_hot"),
     ({"samples": 29}, "29 samples of mc_s21_2g"),
-])
+    ({"post_log": lambda corner, text: text.replace("small_signal_gain_db", "gain") if corner == "ff_hot" else text},
+     r"ff_hot/post.log: no small_signal_gain_db"),
+    ({"post_log": lambda corner, text: text + "p1db.py: no output\n" if corner == "tt" else text},
+     r"tt/post.log:4: not a figure"),
+    ({"post_log": lambda corner, text: text.replace("= 6.95", "= nan") if corner == "tt" else text},
+     r"tt/post.log:2: not a figure"),
+], ids=["row_value", "operating", "sparam_gain", "samples", "p1db_gain_missing", "post_log_garbled",
+        "p1db_gain_not_a_number"])
 def test_core_tables_refuse_a_missing_figure(tmp_path, changes, message):
     with pytest.raises(ReportError, match=message):
         _tables(tmp_path, **changes)
+
+
+def test_core_tables_refuse_a_missing_post_log(tmp_path):
+    values, figures, parts, p1db = _core_inputs(tmp_path)
+    (p1db / "ss_cold" / "post.log").unlink()
+    from railda.report import core_tables
+
+    from conftest import ROOT
+    with pytest.raises(ReportError, match="post script output not found: .*ss_cold/post.log"):
+        core_tables(ROOT / "designs" / "da.sized.yaml", parts, values, figures, p1db,
+                    ROOT / "signoff" / "da.limits.toml", "sign-off run 4", "compare run 2")
+
+
+# committed tables against the build
+
+GENERATED = "\n".join(["Table", "=====", "", "a    1.25", "b    2.50", "",
+                       f"Figures from {{}} and from {{}}.", ""])
+
+
+def _generated(*runs):
+    return GENERATED.format(*runs)
+
+
+def test_committed_table_naming_other_runs_passes(tmp_path):
+    from railda.report import RUN_MARK, check_generated
+
+    committed = tmp_path / "table.rst"
+    committed.write_text(_generated("the run of 2026-12-20", "compare run 3"))
+    check_generated(_generated(RUN_MARK, RUN_MARK), committed)
+
+
+@pytest.mark.parametrize("committed, message", [
+    (_generated("run 1", "run 2").replace("2.50", "2.51"), r"table.rst:5: 'b    2.51', generated from this build: "
+                                                           r"'b    2.50'"),
+    (_generated("run 1", "run 2").replace("1.25", "1.2"), r"table.rst:4: "),
+    (_generated("run 1", "run 2").replace("Figures from", "Figures of"), r"table.rst:7: "),
+    (_generated("run 1", ""), r"table.rst:7: "),
+    (_generated("run 1", "run 2") + "c    3.75\n", r"table.rst:8: a line past the end"),
+    ("\n".join(_generated("run 1", "run 2").splitlines()[:5]), r"ends at line 5, before the generated line ''"),
+], ids=["figure_changed", "figure_shortened", "words_changed", "run_empty", "line_added", "line_dropped"])
+def test_committed_table_unlike_the_build_fails(tmp_path, committed, message):
+    from railda.report import RUN_MARK, check_generated
+
+    path = tmp_path / "table.rst"
+    path.write_text(committed)
+    with pytest.raises(ReportError, match=message):
+        check_generated(_generated(RUN_MARK, RUN_MARK), path)
+
+
+def test_missing_committed_table_fails(tmp_path):
+    from railda.report import RUN_MARK, check_generated
+
+    with pytest.raises(ReportError, match="committed table not found"):
+        check_generated(_generated(RUN_MARK, RUN_MARK), tmp_path / "table.rst")
+
+
+def test_line_table_check_from_the_command(built, tmp_path, capsys):
+    from railda.cli import main
+
+    lines = str(built["folder"] / "lines.yaml")
+    table = tmp_path / "line_table.rst"
+    assert main(["line-table", "--lines", lines, "--run", "build 3", "--out", str(table)]) == 0
+    assert main(["line-table", "--lines", lines, "--check", str(table)]) == 0
+    assert capsys.readouterr().out == f"{table}: as generated from this build\n"
+    table.write_text(table.read_text().replace("spiral_t", "spiral_x", 1))
+    assert main(["line-table", "--lines", lines, "--check", str(table)]) == 2
+    assert "generated from this build" in capsys.readouterr().err
+
+
+def test_table_without_its_run_refused(built, tmp_path, capsys):
+    from railda.cli import main
+
+    arguments = ["core-table", "--signoff-run", "run 4", "--out", str(tmp_path / "core.rst")]
+    assert main(arguments) == 2
+    assert "name the run that made the figures: --compare-run" in capsys.readouterr().err
+    assert not (tmp_path / "core.rst").exists()

@@ -2,8 +2,8 @@ import pytest
 
 from railda import devices
 from railda.devices import DiodeCoefficients, SizingError, check_total, size_square_diode
-from railda.synthesis import (SynthesisError, check_cutoff_ratio, cutoff_hz, drain_capacitance,
-                              lay_out_lines, section_inductances)
+from railda.synthesis import (SynthesisError, check_cutoff_ratio, choose_spirals, cutoff_hz,
+                              drain_capacitance, lay_out_lines, section_inductances)
 
 
 class Model:
@@ -61,10 +61,58 @@ def test_cutoff_ratio_edges(ratio, passes):
             check_cutoff_ratio([ratio, 0.7], 0.7)
 
 
-@pytest.mark.parametrize("ratios", [[], [float("nan")], [-0.7]])
-def test_cutoff_ratio_garbled_refused(ratios):
-    with pytest.raises(SynthesisError):
+@pytest.mark.parametrize("ratios, message", [
+    ([], "no sections"), ([float("nan")], "not a positive number"), ([-0.7], "not a positive number"),
+    ([0.0], "not a positive number"), ([0.7, 0.0], "section 2: cutoff ratio 0.0 is not a positive number")])
+def test_cutoff_ratio_garbled_refused(ratios, message):
+    with pytest.raises(SynthesisError, match=message):
         check_cutoff_ratio(ratios, 0.7)
+
+
+# Choice of spirals
+
+# 1 and 2 nH, oxide 20 and 40 fF. One section of two spirals holds both ends whole, so (a, a) is
+# 2 nH and 2 nH / 50^2 = 800 fF, (a, b) 3 nH and 1200 fF, (b, b) 4 nH and 1600 fF. At r = 0.5
+# the drain line takes 800 / 0.5 = 1600 fF, and fc_d / fc_g = sqrt(L_g r / L_d) = r only at
+# L_d = 4 nH, which is (b, b).
+LIBRARY = {"a": Model(1.0, 20.0), "b": Model(2.0, 40.0)}
+
+
+def test_spirals_chosen_by_hand():
+    assert choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}]) == \
+        (["a", "a"], ["b", "b"])
+
+
+@pytest.mark.parametrize("gate_need, expected", [
+    ([500.0, 900.0], (["a", "a", "b"], ["b", "c", "d"])),
+    ([900.0, 500.0], (["b", "a", "a"], ["d", "c", "b"]))], ids=["long_second", "long_first"])
+def test_spirals_chosen_for_the_worst_section(gate_need, expected):
+    # The gate's sections of 1.5 and 2.5 nH want drain sections of 3 and 5 nH at r = 0.5. Drain
+    # (b, c, d) gives 3.25 and 4.75 nH, 3.9% and 2.6% off; (b, b, d) gives 3 and 5.5 nH, 0% and
+    # 5.4% off, the lesser sum but the greater worst, outside 5%.
+    library = {"a": Model(1.0, 0.0), "b": Model(2.0, 0.0), "c": Model(2.5, 0.0), "d": Model(3.5, 0.0)}
+    chosen = choose_spirals(50.0, 0.5, library, [{"cell_input": need} for need in gate_need],
+                            [{"cell_output": 100.0}] * 2, tolerance=0.05)
+    assert chosen == expected
+
+
+def test_section_capacitance_exactly_met_is_held():
+    # (a, a): 780 fF of devices and 20 fF of oxide are exactly its 800 fF; the drain's 1560 fF
+    # of devices and 40 fF of oxide are exactly the 1600 fF of (b, b)
+    assert choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 780.0}], [{"cell_output": 1560.0}]) == \
+        (["a", "a"], ["b", "b"])
+
+
+def test_section_capacitance_just_short_takes_the_next_spirals():
+    # 781 fF no longer fits (a, a), so the gate takes 1200 fF of (a, b) and the drain 2400 fF;
+    # L_d = 3 / 0.5 = 6 nH is outside the library, so no drain spirals come within 2%
+    with pytest.raises(SynthesisError, match="no drain spirals"):
+        choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 781.0}], [{"cell_output": 500.0}])
+
+
+def test_gate_that_no_spirals_hold_refused():
+    with pytest.raises(SynthesisError, match="no gate spirals"):
+        choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 1600.0}], [{"cell_output": 500.0}])
 
 
 # ESD totals
