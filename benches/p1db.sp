@@ -4,14 +4,13 @@ Distributed amplifier: input 1 dB compression at 2 GHz, over a drive that steps 
 * benches/p1db.py. The bias nodes and the mirror settle within a few ns. The input is DC-blocked
 * by 1 uF, as by an external bias tee. The output block is 20 pF, which recharges within a step
 * when the drain level moves under drive, as a bias tee would in the steady state of a CW
-* measurement. The reference current is an ideal source of this bench.
+* measurement. The bias cell feeds the replica; its buffer's loop is far slower than a step.
 
-.param reference_current = 500u
 .param frequency = 2e9 first_dbm = -16 step_db = 1 steps = 22 step_time = 7n settle_time = 4.5n lead_time = 10n
 
 vdd VDD 0 {vdd}
-iref VDD iref {reference_current}
-xcore g1 g2 g3 gt d1 d2 d3 dt iref VDD 0 da_core
+xbias iref vb g1 g2 g3 VDD 0 bias
+xcore g1 g2 g3 gt d1 d2 d3 dt iref vb VDD 0 da_core
 xlines in g1 g2 g3 gt dt d1 d2 d3 out 0 da_lines
 
 * EMF of amplitude sqrt(8 R P) for an available power P into R = 50 ohm
@@ -33,6 +32,9 @@ vschedule_lead schedule_lead 0 {lead_time}
 .control
 set num_threads=1
 op
+* DC current that the gate line draws from vb: the buffer's pass device less its sink
+let gate_dc_ua = (@m.xbias.xpass.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbias.xsink.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+print gate_dc_ua
 let frequency_hz = v(schedule_frequency)
 let first_dbm = v(schedule_first)
 let step_db = v(schedule_step)

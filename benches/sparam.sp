@@ -1,12 +1,11 @@
 Distributed amplifier: S-parameters from 0.1 to 6 GHz and the operating point of each cell
 * The ports are DC-blocked, as by an external bias tee, because the input sits at the gate bias.
-* The reference current is an ideal source of this bench until the bias network exists.
+* The bias cell feeds the replica and holds the gate line at the replica's gate through its buffer.
 
-.param reference_current = 500u
 
 vdd VDD 0 {vdd}
-iref VDD iref {reference_current}
-xcore g1 g2 g3 gt d1 d2 d3 dt iref VDD 0 da_core
+xbias iref vb g1 g2 g3 VDD 0 bias
+xcore g1 g2 g3 gt d1 d2 d3 dt iref vb VDD 0 da_core
 xlines in g1 g2 g3 gt dt d1 d2 d3 out 0 da_lines
 
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
@@ -17,12 +16,15 @@ cblock2 out port2 1u
 .control
 set num_threads=1
 op
+* DC current that the gate line draws from vb: the buffer's pass device less its sink
+let gate_dc_ua = (@m.xbias.xpass.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbias.xsink.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+print gate_dc_ua
 
 * cells and drain sources
-* The gate line takes no DC current, so the 1 kohm bias filter should drop nothing. ngspice
-* leaves a rounding error of tens of uA at the p diodes, whose kit model has about 1 nohm of
-* series resistance, and the replica loses that current. The drop shows its size.
-let filter_drop_mv = (v(iref) - v(xcore.vb)) * 1e3
+* The gate line takes no real DC current, but ngspice leaves a rounding error of tens of uA at
+* the diodes, whose kit models have about 1 nohm of series resistance (gate_dc_ua above). The
+* buffer holds the gate nodes' average at the replica's gate; the offset shows how well.
+let buffer_offset_mv = ((v(g1) + v(g2) + v(g3)) / 3 - v(iref)) * 1e3
 let gate1_v = v(g1)
 let gate2_v = v(g2)
 let gate3_v = v(g3)
@@ -51,7 +53,7 @@ let source3_ma = @m.xcore.xsource3.msky130_fd_pr__pfet_01v8[id] * 1e3
 let cell1_ma = @m.xcore.xcell1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let cell2_ma = @m.xcore.xcell2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let cell3_ma = @m.xcore.xcell3.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-print filter_drop_mv gate1_v gate2_v gate3_v mirror_v drain1_v drain2_v drain3_v
+print buffer_offset_mv gate1_v gate2_v gate3_v mirror_v drain1_v drain2_v drain3_v
 print cell1_gm_ms cell2_gm_ms cell3_gm_ms cell1_gds_ms cell2_gds_ms cell3_gds_ms
 print cell1_headroom_v cell2_headroom_v cell3_headroom_v
 print cell1_ma cell2_ma cell3_ma source1_ma source2_ma source3_ma

@@ -34,15 +34,17 @@ Gain cells and bias
 -------------------
 
 Each gain cell is an ``nfet_01v8_lvt`` of 20 fingers of 10 um at L = 0.18 um. The replica is
-the same device with 2 fingers, diode connected through a 1 kohm poly filter, and the
-reference current of 500 uA that enters at ``iref`` runs it at the cells' current density.
-Its gate is ``vb``, which is decoupled by 40 pF and biases the gate line through the gate
-termination, so each cell carries ten times the reference current. Until the bias network
-exists the benches feed ``iref`` from an ideal 500 uA source, the same at every corner. The
-cell current then stays below the nominal 5 mA at every corner (see the hazard below), while
-gm follows the mobility, lowest at ss and 125 C and highest at ff and -40 C (the rows "Cell 1
-current" and "Cell 1 gm" of the table "Operating point by corner" under Figures). This gives
-the spread of the gain between corners, which the bias network is meant to take out.
+the same device with 2 fingers, diode connected at ``iref``, where the bias cell's mirror feeds
+it with the reference current, 500 uA at tt by design; it runs at the cells' current density,
+so each cell carries ten times the reference current. The bias cell's buffer drives ``vb``,
+which is decoupled by 40 pF and biases the gate line through the gate termination, until the
+gate nodes sit at the replica's gate (doc/bias.rst). The reference is a constant-gm cell, so
+the cells' current rises when hot and gm is held closer than with a fixed current; its
+resistor's process corner still spreads gm between ss and ff (the rows "Cell 1 current" and
+"Cell 1 gm" of the table "Operating point by corner" under Figures).
+
+The first core's benches fed ``iref`` from an ideal 500 uA source through a 1 kohm filter.
+Until step 5a the studies below ran that way, and each names its run.
 
 We chose a 200 um cell at the shortest length rather than the 200 to 300 um cells at 0.25 um
 of the plan. ``studies/cell_sweep.py`` sizes the lines for each candidate and runs the tt
@@ -110,8 +112,11 @@ Benches
        held at that bias
      - ``cap_n_ff``, ``cap_p_ff``
    * - ``benches/supply.sp``
-     - operating point with the reference current drawn from VDD
-     - ``idd_ma``
+     - operating point, the bias cell drawn from VDD with the core
+     - ``idd_ma``, ``iref_ua``, ``iref_dev_pct``
+   * - ``benches/bias.sp``, ``benches/startup.sp``
+     - the bias cell's operating point and load, and its start-up (doc/bias.rst)
+     - ``load_shift_pct``, ``settle_us``, ``startup_share_pct``
    * - ``benches/p1db.sp``
      - transient at 2 GHz over a drive that steps up 1 dB every 7 ns, with the post script
        ``benches/p1db.py``
@@ -144,13 +149,15 @@ A hazard of the kit's diode models
 The kit's ESD diode models carry a series resistance of 0.6 nohm (p) and 0.98 nohm (n), which
 ngspice 45 keeps as an internal node. Rounding at that node leaves a phantom DC current of
 tens of uA at every gate node with a p diode, of a size and sign set by the order of the
-solve (KLU and the default solver disagree). The gate line takes no real DC current, but in
-the benches this phantom current flows through the gate termination and the bias filter, and
-the replica loses it. The sparam bench prints the filter's drop as ``filter_drop_mv``, which
-in mV is that current in uA (the row "Bias filter drop" under Figures). It keeps the cells
-below their nominal 5 mA, and every gain figure carries that loss. In a first form of the
-esdcap bench, which fed all four gate ports of the core from one node, the phantom current
-moved the measured gate bias by 10 mV. The ladder is therefore sized 1% above its total.
+solve (KLU and the default solver disagree). The gate line takes no real DC current. With the
+first core's ideal reference the phantom current ran through the gate termination and a 1 kohm
+bias filter, and the replica lost it, so the cells ran below their nominal 5 mA. The bias
+cell's buffer now holds the gate nodes at the replica's gate and supplies the phantom current
+itself, up to the designed 200 uA of either sign; every bench prints it as ``gate_dc_ua`` (the
+row "Gate line DC current" under Figures), and ``studies/diode_artifact.py`` shows the effect
+in five lines (doc/bias.rst). In a first form of the esdcap bench, which fed all four gate
+ports of the core from one node, the phantom current moved the measured gate bias by 10 mV.
+The ladder is therefore sized 1% above its total.
 
 Drain feed
 ----------
@@ -344,6 +351,8 @@ Figures
 
 .. include:: core_table.rst
 
-With the ideal reference current the schematic meets the gain, S11, ESD capacitance and
-supply rows at every corner. It misses the flatness row at ss and 125 C and ff and -40 C and
-the P1dB row at the cold corners and tt, as the two sections above explain.
+On the placed bias the schematic meets the gain, S11, ESD capacitance, supply and bias rows at
+every corner. It misses the flatness row at ss and 125 C and ff and -40 C, as "Flat gain at
+r = 0.7" explains, and the P1dB row at every corner: the constant-gm reference raises the
+cells' current when hot, and the drains fall with it (doc/bias.rst compares the first core's
+ideal reference).

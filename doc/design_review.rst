@@ -4,9 +4,9 @@ Design review
 The plan was given to reviewers who had no part in it, together with the requirements.
 Their findings R1 to R9 are those of the architecture's design review, kept here in our own
 words with the test or run that covers each. A second reading of the plan gave the cases S1
-to S3, and the second round of the architecture's review gave T1 to T5. Where the covering
-test or run is not built yet, the row says so and names the step of the order of work that
-builds it.
+to S3, the second round of the architecture's review gave T1 to T5, and its third round U1 to
+U4 (under "The bias network" below). Where the covering test or run is not built yet, the row
+says so and names the step of the order of work that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -379,3 +379,83 @@ Item G1 is a figure of the documents that had outlived its design.
        when it differs from the committed one.
      - ``test_gain_of_both_benches_by_corner`` in ``tests/test_report.py``, and the table
        check in ``.ci/run``
+
+The bias network
+----------------
+
+Rows U1 to U4 are the findings of the architecture's third review round on the bias, in our own
+words with the run or test that covers each. Rows B1 to B4 are the hazards that building the
+bias cell found. The figures are those of the local sign-off run of 2026-12-21 on the placed
+bias (core tables in doc/core.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - A constant-gm law holds gm over temperature but passes the resistor's process corner
+       into gm, and the corners pair high resistance with ss, so no single resistor meets
+       both P1dB at ff and -40 C and S21 at ss.
+     - high
+     - ``res_high_po``, whose corners spread least of the types we could size at this value
+       (``studies/bias_resistor.py``, doc/bias.rst). On the placed bias cell 1's gm runs from
+       43 mS (ss, 125 C) to 63 mS (ff, -40 C). The bias windows of the next step judge it.
+     - ``sparam`` and ``bias`` at every corner; the windows of step 5c
+   * - U2
+     - Holding gm when hot breaks the supply and drain budgets.
+     - high
+     - Acceptance checks of this step: the supply current is at most 23.67 mA at ff and
+       125 C, inside the 24 mA row. The drains fall when hot, and P1dB now misses at every
+       corner, worst -8.21 dBm at ff and 125 C, where the ideal reference met it. A reference
+       that limits its hot current is compared in step 5c. The reference current moves from
+       -41% to +42% over the corners, so ``stretch:iref_spread`` stays listed with that figure.
+     - ``supply`` and ``p1db`` at every corner
+   * - U3
+     - The kit diodes' phantom current is not bounded by 50 uA, changes sign and does not
+       shrink with a stiffer node.
+     - high
+     - The buffer holds the gate nodes' average at the replica's gate and supplies up to
+       200 uA of either sign; every bench prints ``gate_dc_ua``.
+     - ``bias_load_shift`` (at most 1.68%, ss and -40 C), ``gate_dc_load`` (-27.4 to 32.1 uA),
+       ``studies/diode_artifact.py``, ``test_load_shift_against_gm_and_the_buffer_output_resistance``
+   * - U4
+     - The ESD totals depend on ``vb``; at ff and -40 C the p total falls 0.083 fF per mV.
+     - medium
+     - ``railda size`` measures each diode at the edge of a 30 mV band either side of each
+       corner's ``vb`` on the bias cell, and ``railda build`` refuses a recorded ``vb`` outside
+       its band.
+     - ``esdcap`` at every corner on the placed bias (least 305.6 fF), and
+       ``test_build_refuses_vb_outside_its_band``
+   * - B1
+     - With the spirals' pi-models in the start-up bench, the all-zero start rang the lines at
+       GHz and held ngspice to picosecond steps: 41 ns of simulated time in 10 minutes. Three
+       copies of the circuit on three ramps in one transient stopped with a timestep too small.
+     - medium
+     - The start-up bench carries the lines at DC, 2 ohm a spiral, and runs one transient per
+       ramp in one ngspice run, the rise set by ``alterparam``.
+     - ``startup`` at every corner, about 20 s a corner
+   * - B2
+     - Without its start-up device the bench cannot print a failing figure: the share figure
+       reads a device that is gone, and at tt the transient stops near 11 us.
+     - medium
+     - None yet; the fault is planted and listed.
+     - ``da:faults:startup_removed`` in the pending list
+   * - B3
+     - The reference's PMOS mirror feeds the pair's branch some 16% more than the
+       reference's, because its diode sits at a higher source-drain voltage, and the short
+       reference pair gives gm R = 0.56 against the square law's 1.0.
+     - low
+     - None in this step: R is sized on the simulated current, 500 uA into the replica at tt.
+       A longer mirror is a candidate for step 5c.
+     - ``test_reference_current_against_its_loop``; ``miss:beta_multiplier_law``
+   * - B4
+     - The first reader of the bias decisions named a missing key of a nested table without
+       its ``bias.`` prefix (``missing key buffer.pass``).
+     - low
+     - Every table of ``bias`` is read under its full key.
+     - ``test_missing_key_named`` in ``tests/test_bias.py``

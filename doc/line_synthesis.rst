@@ -78,14 +78,14 @@ cascade within 1e-6 dB and 1e-5 degrees from 0.1 to 6 GHz, the bound that
 measured 4.2e-7 dB and 3.8e-6 degrees.
 At tt and 27 C the model gives the figures below (``build/da/linear_figures.yaml``, from the
 build named under the table above). It takes the drain at the sizing's estimate and the
-replica's own bias, so its lowest S21 lies 0.8 dB above the transistor-level bench at tt. The cascade of
+replica's own bias, so its lowest S21 lies 0.5 dB above the transistor-level bench at tt. The cascade of
 ``railda compare-linear``, built from the parts at the bench's own operating point, agrees
 with the bench within 0.05 dB (doc/core.rst). They are not sign-off figures.
 
 ============================== =======
 Figure                         Value
 ============================== =======
-Lowest S21, 0.5 to 3 GHz       8.32 dB
+Lowest S21, 0.5 to 3 GHz       8.37 dB
 S21 peak to peak               0.43 dB
 Highest S11                    -16.3 dB
 Highest S22                    -17.3 dB

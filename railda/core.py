@@ -30,9 +30,6 @@ LEAST_PLATE_UM = 1.0
 # DC current per um of width held in the drain termination's poly (mA/um)
 POLY_CURRENT_MA_PER_UM = 0.5
 
-# Resistor between the replica's drain and the decoupled bias node (ohm)
-BIAS_FILTER_OHM = 1000.0
-
 # Feed amplifier of the tracking and servo feeds: a PMOS pair with an NMOS mirror load, whose
 # output is the sources' gate. The pair sits at half the held level to leave its tail room.
 FEED_BIAS_SINK_UM = 1.0
@@ -308,8 +305,6 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd=1.2):
          "length": poly_length(core.gate_termination_ohm, gate_width, facts)},
         {"name": "drain_termination", "first": "VDD", "second": "dt", "width": drain_width,
          "length": poly_length(core.drain_termination_ohm, drain_width, facts)},
-        {"name": "bias_filter", "first": "iref", "second": "vb", "width": 1.0,
-         "length": poly_length(BIAS_FILTER_OHM, 1.0, facts)},
         {"name": "vdd_damping", "first": "VDD", "second": "vdd_damped", "width": 20.0,
          "length": poly_length(core.vdd_damping_ohm, 20.0, facts)},
     ]
@@ -332,7 +327,7 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd=1.2):
              for index in range(stages)]
     text = templates.get_template("da_core.spice.j2").render(
         stages=stages, cells=cells,
-        replica=core.replica.instance("replica", "iref", "vb", "VSS", "VSS"),
+        replica=core.replica.instance("replica", "iref", "iref", "VSS", "VSS"),
         feed=feed_groups(core, stages, vdd, facts),
         resistors=resistors, poly=POLY, mim=MIM, padding=padding, decoupling=decoupling,
         core=core, termination_current_ma=termination_current_ma,
@@ -362,7 +357,7 @@ def feed_groups(core, stages, vdd, facts):
 
     if core.feed == "fixed":
         return [("copy of the replica into the PMOS mirror",
-                 [core.replica.instance("sink", "vp", "vb", "VSS", "VSS"),
+                 [core.replica.instance("sink", "vp", "iref", "VSS", "VSS"),
                   core.mirror.instance("mirror", "vp", "vp", "VDD", "VDD")])]
 
     share = core.feed_target_v / (2 * vdd)
@@ -371,7 +366,7 @@ def feed_groups(core, stages, vdd, facts):
     sink = Transistor(N_FET, core.cell.length_um, FEED_BIAS_SINK_UM, 1)
     groups = [
         ("feed amplifier, its output on the sources' gate",
-         [sink.instance("feed_bias_sink", "feed_bias", "vb", "VSS", "VSS"),
+         [sink.instance("feed_bias_sink", "feed_bias", "iref", "VSS", "VSS"),
           FEED_BIAS.instance("feed_bias", "feed_bias", "feed_bias", "VDD", "VDD"),
           FEED_TAIL.instance("feed_tail", "feed_tail", "feed_bias", "VDD", "VDD"),
           FEED_PAIR.instance("feed_sense", "feed_load", "sense", "feed_tail", "feed_tail"),

@@ -33,7 +33,7 @@ def _header(corner, build):
     build = Path(build).resolve()
     return [*ngspice.model_lines(*corner.models), f".param vdd={corner.vdd:g}", f".temp {corner.temp:g}",
             *(f".include {build / name}" for name in
-              ("spirals_pi.spice", "da_lines.spice", "esd_ladder.spice", "da_core.spice"))]
+              ("spirals_pi.spice", "da_lines.spice", "esd_ladder.spice", "da_core.spice", "bias.spice"))]
 
 
 def run_bench(corner, build, folder, bench=BENCH):
@@ -66,7 +66,7 @@ def parts_deck(corner, build, core, parts, data, bias, frequencies=FREQUENCIES_H
             lines += part_lines
             vectors += currents
 
-    # ladder, one gate node driven at a time
+    # ladder and the bias cell's sense, one gate node driven at a time
     for index in range(1, 4):
         nodes = [f"lq{index}_{node}" for node in range(1, 4)]
         for node in range(1, 4):
@@ -74,6 +74,9 @@ def parts_deck(corner, build, core, parts, data, bias, frequencies=FREQUENCIES_H
             drive = " ac 1" if node == index else ""
             lines.append(f"vl{index}_{node} {nodes[node - 1]} 0 {level:.6g}{drive}")
         lines.append(f"xladder{index} {' '.join(nodes)} VDD 0 esd_ladder")
+        # the bias cell's sense resistors load the gate nodes too
+        lines += [f"xsense_load{index} sense_iref{index} sense_vb{index} {' '.join(nodes)} VDD 0 bias",
+                  core.replica.instance(f"sense_replica{index}", f"sense_iref{index}", f"sense_iref{index}", "0", "0")]
         vectors.append(f"-i(vl{index}_{index})")
 
     # padding capacitors as drawn
@@ -93,8 +96,10 @@ def parts_deck(corner, build, core, parts, data, bias, frequencies=FREQUENCIES_H
     for node, level in held.items():
         drive = " ac 1" if node in ("gt", "dt") else ""
         lines.append(f"vhold_{node} hold_{node} 0 {level:.6g}{drive}")
-    lines += [f"iprobe VDD hold_iref {core.reference_current_ua:g}u",
-              "xprobe hold_g1 hold_g2 hold_g3 hold_gt hold_d1 hold_d2 hold_d3 hold_dt hold_iref VDD 0 da_core"]
+    # the probe's buffer senses its own output, so that it holds vb at the replica's gate while
+    # the gate nodes are held; above its loop's bandwidth vb sees the decoupling and the pass device
+    lines += ["xprobe_bias hold_iref hold_vb hold_vb hold_vb hold_vb VDD 0 bias",
+              "xprobe hold_g1 hold_g2 hold_g3 hold_gt hold_d1 hold_d2 hold_d3 hold_dt hold_iref hold_vb VDD 0 da_core"]
     vectors += ["-i(vhold_gt)", "-i(vhold_dt)"]
 
     # spirals at DC

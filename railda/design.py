@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
+from railda import bias as reference
 from railda import core as cells
 from railda import devices, linear, ngspice, synthesis
 from railda.files import read_mapping, templates
@@ -31,6 +32,26 @@ HAND_CORE = cells.Core(
     gate_termination_ohm=34.0,
     drain_termination_ohm=44.0,
     feed="fixed",
+)
+
+# Bias cell chosen by hand: constant-gm reference with res_high_po, sized for the core's
+# reference current at tt; the buffer and its compensation from the study of doc/bias.rst
+HAND_BIAS = reference.Bias(
+    reference_fingers=1,
+    pair_ratio=4,
+    resistor_width_um=5.73,
+    resistor_length_um=2.4,
+    mirror=cells.Transistor(cells.P_FET_LVT, length_um=0.5, finger_width_um=5.0, fingers=4),
+    startup_width_um=1.0,
+    startup_length_um=0.5,
+    pull_up_ohm=200e3,
+    pair=cells.Transistor(cells.N_FET, length_um=0.5, finger_width_um=5.0, fingers=2),
+    load=cells.Transistor(cells.P_FET_LVT, length_um=1.0, finger_width_um=5.0, fingers=6),
+    tail_width_um=8.0,
+    pass_device=cells.Transistor(cells.P_FET_LVT, length_um=0.5, finger_width_um=5.0, fingers=48),
+    sink_fingers=3,
+    compensation_pf=10.0,
+    sense_ohm=60e3,
 )
 
 # The gate bias of the full core can sit some mV off the replica's own. Part of that is
@@ -83,10 +104,10 @@ def drain_levels(vdd, termination_ohm, spiral_ohms, cell_ma, source_ma):
     return levels
 
 
-def measure(core, corners, specification, work, frequencies=FREQUENCIES_HZ):
+def measure(core, bias_cell, corners, specification, work, frequencies=FREQUENCIES_HZ):
     """Bias and diode coefficients at every corner, then the cell and drain source at tt."""
     work = Path(work)
-    bias = devices.bias_points(corners, core, specification.vdd, work / "bias")
+    bias = devices.bias_points(corners, core, specification.vdd, work / "bias", bias_cell, specification.stages)
     tt = bias["tt"]
     drain_v = estimated_drain_v(core, specification)
     y, source_y = devices.device_admittances(core, _tt(corners), frequencies, work / "devices",
@@ -149,8 +170,9 @@ def size(specification_path, out_path, work="build/size"):
     """Choose diodes and spirals for a specification; write the sized design."""
     specification = read_specification(specification_path)
     corners = ngspice.read_corners(LIMITS)
-    core = HAND_CORE
-    facts = measure(core, corners, specification, work)
+    core, bias = HAND_CORE, HAND_BIAS
+    facts = measure(core, reference.bias_netlist(bias, core, read_passive_facts(), specification.stages),
+                    corners, specification, work)
     diode_sizes, least = size_diodes(specification, facts["coefficients"])
     table = spiral_table(load_library(LIBRARY), specification.band_centre_hz)
     gate_parts, drain_parts = section_parts(specification, diode_sizes, facts)
@@ -160,6 +182,7 @@ def size(specification_path, out_path, work="build/size"):
     sized = {
         "specification": str(specification_path),
         **cells.core_record(core),
+        "bias": reference.bias_record(bias),
         "bias_v": {name: {"vb": round(entry["vb"], 4), "vp": round(entry["vp"], 4)}
                    for name, entry in facts["bias"].items()},
         "diodes": diode_sizes,
@@ -173,7 +196,7 @@ def size(specification_path, out_path, work="build/size"):
     return sized
 
 
-SIZED_KEYS = {"specification", *cells.CORE_KEYS, "bias_v", "diodes", "gate_spirals", "drain_spirals",
+SIZED_KEYS = {"specification", *cells.CORE_KEYS, "bias", "bias_v", "diodes", "gate_spirals", "drain_spirals",
               "least_diode_capacitance"}
 
 
@@ -187,9 +210,25 @@ def read_sized(path):
         raise DesignError(f"{path}: unknown key {', '.join(sorted(unknown))}")
     try:
         core = cells.read_core(data, path)
-    except cells.CoreError as error:
+        reference.read_bias(data, path)
+    except (cells.CoreError, reference.BiasError) as error:
         raise DesignError(str(error)) from None
     return data, core
+
+
+def check_bias_band(sized_path, data, measured):
+    """The recorded vb of every corner must lie within the band that the diodes were sized for."""
+    recorded = data["bias_v"]
+    if not isinstance(recorded, dict):
+        raise DesignError(f"{sized_path}: bias_v must be a mapping of corners")
+    for corner, entry in measured.items():
+        value = recorded.get(corner, {}).get("vb") if isinstance(recorded.get(corner), dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{sized_path}: no recorded vb at {corner}")
+        if abs(entry["vb"] - value) > devices.BAND_V + 1e-9:
+            raise DesignError(f"{sized_path}: vb at {corner} is {entry['vb']:.4f} V on the bias of this "
+                              f"design, outside the band of {devices.BAND_V * 1e3:g} mV either side of "
+                              f"the recorded {value:.4f} V that the diodes were sized for; size it again")
 
 
 def build(sized_path, out_folder):
@@ -222,7 +261,10 @@ def build(sized_path, out_folder):
                 raise DesignError(f"{sized_path}: diode size {size!r} needs positive width_um and length_um")
 
     corners = ngspice.read_corners(LIMITS)
-    facts = measure(core, corners, specification, out / "runs")
+    bias = reference.read_bias(data, sized_path)
+    bias_cell = reference.bias_netlist(bias, core, read_passive_facts(), specification.stages)
+    facts = measure(core, bias_cell, corners, specification, out / "runs")
+    check_bias_band(sized_path, data, facts["bias"])
     least = check_diode_totals(sized_path, specification, data, facts["coefficients"])
     metal = read_metal_facts()
     capacitance = read_capacitance_facts()
@@ -239,6 +281,7 @@ def build(sized_path, out_folder):
         "# Generated by railda build: the core's padding, resistors and decoupling; do not edit.\n"
         + yaml.safe_dump(parts, sort_keys=False))
     write_lines_netlist(out / "da_lines.spice", specification, data)
+    (out / "bias.spice").write_text(bias_cell)
 
     lumped = lumped_cell_values(facts["y"], FREQUENCIES_HZ, specification.band_centre_hz, facts)
     write_line_table(out / "lines.yaml", specification, gate, drain, data)

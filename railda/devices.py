@@ -13,6 +13,8 @@ from railda.core import N_DIODE, P_DIODE
 
 # Two square test diodes separate the area and perimeter parts
 TEST_SIDES_UM = (10.0, 20.0)
+# Band of gate bias either side of each corner's vb over which the diodes hold their totals (V)
+BAND_V = 0.03
 
 
 class SizingError(ValueError):
@@ -37,29 +39,33 @@ def _groups(corners):
     return groups
 
 
-def bias_points(corners, core, vdd, folder, workers=3):
+def bias_points(corners, core, vdd, folder, bias_cell, stages=3, workers=3):
     """Bias nodes of the replica and the PMOS mirror, and the diode coefficients there, at every corner.
 
-    The reference current is the same at every corner. The n diode sits from VSS to the gate
-    node and the p diode from the gate node to VDD, so both are reverse biased, by vb and by
-    VDD less vb. One ngspice run serves each model section; its corners differ in temperature.
+    `bias_cell` is the netlist of the bias cell, which feeds the replica; its buffer holds vb,
+    here tied to its own sense inputs, at the replica's gate. The n diode sits from VSS to the
+    gate node and the p diode from the gate node to VDD, so both are reverse biased, by vb and by
+    VDD less vb. Each polarity is measured at the edge of the band of gate bias (BAND_V either
+    side of vb) where its capacitance is least: the n diode at vb + BAND_V, the p diode at
+    vb - BAND_V. One ngspice run serves each model section; its corners differ in temperature.
     """
     groups = list(_groups(corners).items())
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        parts = pool.map(lambda group: _bias_group(*group, core, vdd, folder), groups)
+        parts = pool.map(lambda group: _bias_group(*group, core, vdd, folder, bias_cell, stages), groups)
         result = {}
         for part in parts:
             result.update(part)
     return {corner.name: result[corner.name] for corner in corners}
 
 
-def _bias_group(models, members, core, vdd, folder):
+def _bias_group(models, members, core, vdd, folder, bias_cell, stages):
     process, res, cap = models
     lines = [f"Replica bias and ESD diodes, {process}", *ngspice.model_lines(process, res, cap),
+             *bias_cell.splitlines(),
              f"vdd vdd 0 {vdd}",
-             f"iref vdd vb {core.reference_current_ua:g}u",
-             core.replica.instance("replica", "vb", "vb", "0", "0"),
-             core.replica.instance("sink", "vp", "vb", "0", "0"),
+             f"xbias ref vb {' '.join(['vb'] * stages)} vdd 0 bias",
+             core.replica.instance("replica", "ref", "ref", "0", "0"),
+             core.replica.instance("sink", "vp", "ref", "0", "0"),
              core.mirror.instance("mirror", "vp", "vp", "vdd", "vdd")]
     for index, side in enumerate(TEST_SIDES_UM):
         lines += [
@@ -72,8 +78,9 @@ def _bias_group(models, members, core, vdd, folder):
     for position, corner in enumerate(members):
         lines += [f"option temp={corner.temp:g}", "op",
                   f"let vb_{position} = v(vb)", f"let vp_{position} = v(vp)",
+                  f"let n_edge_{position} = v(vb) + {BAND_V:g}", f"let p_edge_{position} = v(vb) - {BAND_V:g}",
                   f"print vb_{position} vp_{position}"]
-        lines += [f"alter v{kind}{index} dc = $&vb_{position}"
+        lines += [f"alter v{kind}{index} dc = $&{kind}_edge_{position}"
                   for kind in ("n", "p") for index in range(len(TEST_SIDES_UM))]
         lines.append("ac lin 1 1e9 1e9")
         for kind in ("n", "p"):

@@ -187,7 +187,9 @@ CORNER_ORDER = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_h
 # rows of the specification table shown by corner, with their figure format
 SPEC_ROWS = (("s21_min", "{:.2f}"), ("flatness", "{:.2f}"), ("s11_max", "{:.1f}"), ("s22_max", "{:.1f}"),
              ("gd_spread", "{:.0f}"), ("s21_min_4g", "{:.2f}"), ("esd_cap_n", "{:.1f}"),
-             ("esd_cap_p", "{:.1f}"), ("p1db", "{:.2f}"), ("idd", "{:.2f}"))
+             ("esd_cap_p", "{:.1f}"), ("p1db", "{:.2f}"), ("idd", "{:.2f}"), ("gate_dc_load", "{:.1f}"),
+             ("bias_load_shift", "{:.2f}"), ("startup_settle", "{:.4f}"), ("startup_share", "{:.1e}"),
+             ("iref_spread", "{:.1f}"))
 
 OPERATING_ROWS = (("cell1_ma", "Cell 1 current (mA)", "{:.2f}"), ("source1_ma", "Source 1 current (mA)", "{:.2f}"),
                   ("gate1_v", "Gate bias (V)", "{:.3f}"), ("mirror_v", "Mirror node (V)", "{:.3f}"),
@@ -196,7 +198,8 @@ OPERATING_ROWS = (("cell1_ma", "Cell 1 current (mA)", "{:.2f}"), ("source1_ma", 
                   ("source3_headroom_v", "Source 3 Vsd - Vdsat (V)", "{:.3f}"),
                   ("cell1_gm_ms", "Cell 1 gm (mS)", "{:.1f}"), ("cell1_gds_ms", "Cell 1 gds (mS)", "{:.2f}"),
                   ("source1_gds_ms", "Source 1 gds (mS)", "{:.2f}"),
-                  ("filter_drop_mv", "Bias filter drop (mV)", "{:.1f}"),
+                  ("gate_dc_ua", "Gate line DC current (uA)", "{:.1f}"),
+                  ("buffer_offset_mv", "Gate line - replica gate (mV)", "{:.2f}"),
                   ("cascade_s21_db", "Cascade - bench, S21 (dB)", "{:.3f}"),
                   ("cascade_s11_db", "Cascade - bench, S11 (dB)", "{:.3f}"))
 

@@ -2,7 +2,9 @@
 """Gain cell width, length and current against the tt linear model, each with its own line synthesis.
 
 Every other decision is the hand-chosen core's, and the diodes are sized at every corner as
-railda size sizes them. Run from the project's root.
+railda size sizes them. The study compares cells at the reference currents of CASES, so an
+ideal source of this study stands in for the bias cell and an ideal follower holds vb at the
+replica's gate. Run from the project's root.
 """
 
 import dataclasses
@@ -17,6 +19,12 @@ CASES = [(24, 0.25, 400.0), (20, 0.25, 500.0), (16, 0.25, 500.0), (20, 0.18, 500
          (12, 0.18, 500.0)]
 
 
+def ideal_bias(reference_ua, stages=3):
+    """A stand-in for the bias cell of the study: ideal reference current and ideal buffer."""
+    return "\n".join([f".subckt bias iref vb {' '.join(f'g{index}' for index in range(1, stages + 1))} VDD VSS",
+                      f"ireference VDD iref {reference_ua:g}u", "ebuffer vb VSS iref VSS 1", ".ends bias"])
+
+
 def main(work="build/study_cell"):
     specification = read_specification("designs/da.yaml")
     corners = ngspice.read_corners(design.LIMITS)
@@ -26,7 +34,7 @@ def main(work="build/study_cell"):
     for fingers, length, reference in CASES:
         core = dataclasses.replace(design.HAND_CORE, reference_current_ua=reference,
                                    cell=cells.Transistor(cells.N_FET, length, 10.0, fingers))
-        facts = design.measure(core, corners, specification, f"{work}/{fingers}_{length}")
+        facts = design.measure(core, ideal_bias(reference), corners, specification, f"{work}/{fingers}_{length}")
         sizes, _ = design.size_diodes(specification, facts["coefficients"])
         gate_parts, drain_parts = design.section_parts(specification, sizes, facts)
         try:

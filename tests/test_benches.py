@@ -13,12 +13,23 @@ BENCHES = sorted((ROOT / "benches").glob("*.sp"))
 SIZED = ROOT / "designs" / "da.sized.yaml"
 
 
-def test_benches_state_the_sized_reference_current():
+def test_benches_place_the_bias_cell():
+    # no ideal reference current is left in a bench; the stated design value is the sized one
     _, core = read_sized(SIZED)
-    assert len(BENCHES) == 4
+    assert [bench.stem for bench in BENCHES] == ["bias", "esdcap", "p1db", "sparam", "startup", "supply"]
     for bench in BENCHES:
-        found = re.findall(r"^\.param reference_current = ([0-9.]+)u$", bench.read_text(), re.MULTILINE)
-        assert found == [f"{core.reference_current_ua:g}"], bench.name
+        text = bench.read_text()
+        assert not re.search(r"^i\w* VDD iref ", text, re.MULTILINE), bench.name
+        assert re.search(r"^xbias \S+ vb g1 g2 g3 VDD 0 bias$", text, re.MULTILINE), bench.name
+        found = re.findall(r"^\.param design_reference = ([0-9.]+)u$", text, re.MULTILINE)
+        assert found == ([f"{core.reference_current_ua:g}"] if bench.stem in ("startup", "supply") else []), \
+            bench.name
+
+
+def test_benches_print_the_gate_line_current():
+    for bench in BENCHES:
+        if bench.stem != "startup":
+            assert "print gate_dc_ua" in bench.read_text(), bench.name
 
 
 def test_benches_begin_with_a_title():

@@ -266,9 +266,49 @@ def test_r_inverted_patch_does_what_its_comment_says(built, tmp_path):
 
     # the linear-model figures that the design review quotes
     assert built["figures"]["s21_ripple_db"] == pytest.approx(0.43, abs=0.005)
-    assert built["figures"]["s21_min_db"] == pytest.approx(8.32, abs=0.005)
+    assert built["figures"]["s21_min_db"] == pytest.approx(8.37, abs=0.005)
     network = design.linear_model(specification, data, built["table"], gate, drain, built["facts"]["y"],
                                   built["facts"]["source_y"])
     figures = linear.figures(network, [0.5e9, 3e9], 4e9)
     assert figures["s21_ripple_db"] == pytest.approx(1.23, abs=0.005)
-    assert figures["s21_min_db"] == pytest.approx(8.61, abs=0.005)
+    assert figures["s21_min_db"] == pytest.approx(8.66, abs=0.005)
+
+
+# The band of gate bias that the diodes were sized for
+
+def _band_case(recorded_vb, measured_vb):
+    from railda.design import check_bias_band
+
+    data = {"bias_v": {"tt": {"vb": recorded_vb, "vp": 0.25}, "ff_cold": {"vb": 0.73, "vp": 0.2}}}
+    check_bias_band("sized.yaml", data, {"tt": {"vb": measured_vb}, "ff_cold": {"vb": 0.73}})
+
+
+@pytest.mark.parametrize("measured", [0.7201, 0.7799, 0.75])
+def test_vb_inside_its_band_accepted(measured):
+    _band_case(0.75, measured)
+
+
+@pytest.mark.parametrize("measured", [0.7199, 0.7801])
+def test_build_refuses_vb_outside_its_band(measured):
+    from railda.design import DesignError
+
+    with pytest.raises(DesignError, match=r"vb at tt is 0\.7\d+ V .* outside the band of 30 mV .* recorded 0\.7500 V"):
+        _band_case(0.75, measured)
+
+
+@pytest.mark.parametrize("recorded, message", [(None, "no recorded vb at tt"), ("0.75", "no recorded vb at tt"),
+                                               (True, "no recorded vb at tt")])
+def test_garbled_recorded_vb_refused(recorded, message):
+    from railda.design import DesignError
+
+    with pytest.raises(DesignError, match=message):
+        _band_case(recorded, 0.75)
+
+
+def test_band_judged_at_every_corner():
+    from railda.design import DesignError, check_bias_band
+
+    data = {"bias_v": {"tt": {"vb": 0.75}, "ff_cold": {"vb": 0.73}}}
+    for measured in ({"tt": {"vb": 0.75}, "ff_cold": {"vb": 0.77}}, {"tt": {"vb": 0.71}, "ff_cold": {"vb": 0.73}}):
+        with pytest.raises(DesignError, match="outside the band"):
+            check_bias_band("sized.yaml", data, measured)

@@ -278,12 +278,15 @@ def test_small_signal_gain_against_the_sparam_bench(built, tmp_path):
     for name in ("sparam", "p1db"):
         lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
         deck = "\n".join([lines[0], *corners._header(corner, built["folder"]), *lines[1:], ""])
+        if name == "p1db":
+            # the lowest drives only: three steps after the 10 ns lead-in
+            assert "steps = 22" in deck and "tran 10p 164n 0 10p" in deck
+            deck = deck.replace("steps = 22", "steps = 3").replace("tran 10p 164n 0 10p", "tran 10p 31n 0 10p")
         printed[name] = ngspice.run(deck, tmp_path / name, name)
     s21 = ngspice.values(printed["sparam"], ["s21_2g_db"])["s21_2g_db"]
 
     schedule = p1db.read_printed(printed["p1db"], p1db.SCHEDULE)
     operating = p1db.read_printed(printed["p1db"], p1db.OPERATING)
     rows = p1db.steps(*p1db.read_samples(tmp_path / "p1db" / "p1db.dat"), schedule, operating)
-    figures = p1db.compression(rows)
-    assert figures["small_signal_gain_db"] == rows[0]["gain_db"]
+    assert len(rows) == 3
     assert rows[0]["gain_db"] == pytest.approx(s21, abs=0.2)

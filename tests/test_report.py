@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -128,7 +129,7 @@ def test_oxide_check_without_report_fails(tmp_path):
 
 CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 ROWS = ("s21_min", "flatness", "s11_max", "s22_max", "gd_spread", "s21_min_4g", "esd_cap_n", "esd_cap_p", "p1db",
-        "idd")
+        "idd", "gate_dc_load", "bias_load_shift", "startup_settle", "startup_share", "iref_spread")
 
 
 def _core_inputs(tmp_path, drop_value=None, drop_operating=None, samples=30, post_log=None):
@@ -176,7 +177,8 @@ def _tables(tmp_path, **changes):
 def test_core_tables_name_their_runs(tmp_path):
     text = _tables(tmp_path)
     assert "sign-off run 4" in text and "compare run 2" in text
-    assert "s21_min    dB   >= 4" in text
+    assert re.search(r"^s21_min +dB +>= 4 ", text, re.M)
+    assert re.search(r"^bias_load_shift +% +<= 5 ", text, re.M)
     assert "between 10.01 and 10.30 dB" in text
     assert "``sky130_fd_pr__nfet_01v8_lvt``" in text and "gate padding1" in text
 

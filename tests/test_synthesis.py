@@ -160,10 +160,11 @@ def test_diode_area_and_perimeter_split():
 
 
 def test_n_diode_against_model_card_hand_calculation(built):
-    # tt, 27 C, reverse by the replica's vb: cj / (1 + V / pb)^mj = 1.35 fF/um2 / (1 + vb / 0.729)^0.44,
-    # which is 0.9900 fF/um2 at vb = 0.7464 V
+    # tt, 27 C, reverse by the replica's vb and the 30 mV band above it, where the n diode's
+    # capacitance is least: cj / (1 + V / pb)^mj = 1.35 fF/um2 / (1 + V / 0.729)^0.44, which is
+    # 0.9808 fF/um2 at V = 0.7478 + 0.03 V
     vb = built["facts"]["bias"]["tt"]["vb"]
-    assert vb == pytest.approx(0.7464, abs=5e-4)
-    expected = 1.35 / (1 + vb / 0.729) ** 0.44
-    assert 1.35 / (1 + 0.7464 / 0.729) ** 0.44 == pytest.approx(0.9900, abs=1e-4)
+    assert vb == pytest.approx(0.7478, abs=5e-4)
+    expected = 1.35 / (1 + (vb + devices.BAND_V) / 0.729) ** 0.44
+    assert 1.35 / (1 + 0.7778 / 0.729) ** 0.44 == pytest.approx(0.9808, abs=1e-4)
     assert built["facts"]["coefficients"]["tt"]["n"].area == pytest.approx(expected, rel=0.01)

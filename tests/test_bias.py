@@ -1,0 +1,184 @@
+import copy
+import math
+import re
+
+import pytest
+import yaml
+
+from railda import bias as reference
+from railda import corners, ngspice
+from railda.bias import BiasError, bias_netlist, bias_record, read_bias, replica_mirror_fingers
+from railda.core import read_core
+from railda.design import HAND_BIAS, HAND_CORE
+from railda.kit import read_passive_facts
+
+from conftest import ROOT, expect_figure, miss_mark
+
+SIZED = ROOT / "designs" / "da.sized.yaml"
+
+
+@pytest.fixture
+def data():
+    return {"bias": yaml.safe_load(SIZED.read_text())["bias"]}
+
+
+def changed(data, key, value):
+    data = copy.deepcopy(data)
+    *tables, name = key.split(".")
+    table = data
+    for part in tables:
+        table = table[part]
+    table[name] = value
+    return data
+
+
+def removed(data, key):
+    data = copy.deepcopy(data)
+    *tables, name = key.split(".")
+    table = data
+    for part in tables:
+        table = table[part]
+    del table[name]
+    return data
+
+
+# Reading the decisions
+
+def test_record_reads_back(data):
+    assert bias_record(read_bias(data)) == data["bias"]
+    assert read_bias(data) == HAND_BIAS
+
+
+@pytest.mark.parametrize("key", ["bias", "bias.reference", "bias.resistor", "bias.mirror", "bias.startup",
+                                 "bias.buffer", "bias.buffer.pass", "bias.buffer.pass.fingers",
+                                 "bias.startup.pull_up_ohm", "bias.reference.pair_ratio"])
+def test_missing_key_named(data, key):
+    with pytest.raises(BiasError, match=f"missing key {re.escape(key)}$"):
+        read_bias(removed(data, key))
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("bias.resistor.length_um", "long", "bias.resistor.length_um must be a number"),
+    ("bias.resistor.length_um", -2.4, "bias.resistor.length_um must be positive"),
+    ("bias.reference.pair_ratio", 4.5, "bias.reference.pair_ratio must be a whole number"),
+    ("bias.buffer.sink_fingers", 0, "bias.buffer.sink_fingers must be a whole number"),
+    ("bias.buffer.compensation_pf", None, "bias.buffer.compensation_pf must be a number"),
+    ("bias.mirror.length_um", 0.34, "bias.mirror.length_um = 0.34 is below the 0.35 um"),
+    ("bias.buffer.pass", [1, 2], "bias.buffer.pass must be a mapping"),
+    ("bias.resistor.width_um", 5.74, "5.74 is not one of the widths"),
+    ("bias.resistor.width_um", 5.72, "5.72 is not one of the widths"),
+    ("bias.startup.width_um", 2.0, "is not a size that sky130_fd_pr__nfet_03v3_nvt has a model for"),
+])
+def test_garbled_key_named(data, key, value, message):
+    with pytest.raises(BiasError, match=re.escape(message)):
+        read_bias(changed(data, key, value))
+
+
+def test_unknown_key_named(data):
+    with pytest.raises(BiasError, match="unknown key bias.buffer.cascode"):
+        read_bias(changed(data, "bias.buffer.cascode", True))
+    with pytest.raises(BiasError, match="unknown key bias.clamp"):
+        read_bias(changed(data, "bias.clamp", {}))
+
+
+def test_kit_widths_of_the_resistor_accepted(data):
+    for width in reference.HIGH_PO_WIDTHS_UM:
+        assert read_bias(changed(data, "bias.resistor.width_um", width)).resistor_width_um == width
+
+
+# The netlist
+
+def test_replica_branch_runs_at_the_reference_density():
+    # 4 mirror fingers feed 1 reference finger, so the 2-finger replica takes 8
+    assert replica_mirror_fingers(HAND_BIAS, HAND_CORE) == 8
+    three = HAND_BIAS.__class__(**{**HAND_BIAS.__dict__, "reference_fingers": 3})
+    with pytest.raises(BiasError, match="no whole number of mirror fingers"):
+        replica_mirror_fingers(three, HAND_CORE)
+
+
+def test_netlist_of_the_hand_bias():
+    text = bias_netlist(HAND_BIAS, HAND_CORE, read_passive_facts())
+    assert re.search(r"^\.subckt bias iref vb g1 g2 g3 VDD VSS$", text, re.M)
+    # 250 uA: 500 uA into the 2-finger replica, over 2 fingers to 1
+    assert "carries 250 uA at tt by design" in text
+    assert re.search(r"^xreference ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0\.18 nf=1 ", text, re.M)
+    assert re.search(r"^xpair pa ng rs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0\.18 nf=4 ", text, re.M)
+    assert re.search(r"^xresistor rs VSS VSS sky130_fd_pr__res_high_po w=5\.73 l=2\.4$", text, re.M)
+    assert re.search(r"^xmirror_replica iref pa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0\.5 nf=8 ", text, re.M)
+    assert re.search(r"^xstartup VDD su ng VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0\.5$", text, re.M)
+    for index in (1, 2, 3):
+        assert re.search(rf"^xsense{index} g{index} sensed VSS sky130_fd_pr__res_xhigh_po ", text, re.M)
+    # every device is a kit device
+    for line in text.splitlines():
+        if line and line[0] not in "*.":
+            assert line.startswith("x") and "sky130_fd_pr__" in line, line
+
+
+# Against hand calculations at tt
+
+def _tt():
+    return next(corner for corner in ngspice.read_corners(ROOT / "signoff" / "da.limits.toml") if corner.name == "tt")
+
+
+def _reference_at_tt(tmp_path):
+    facts = read_passive_facts()
+    text = bias_netlist(HAND_BIAS, HAND_CORE, facts)
+    lines = ["beta multiplier", *ngspice.model_lines("tt"), *text.splitlines(), "vdd VDD 0 1.2",
+             "xbias iref vb vb vb vb VDD 0 bias", HAND_CORE.replica.instance("replica", "iref", "iref", "0", "0"),
+             "vohm ohm 0 0.1", "xohm ohm 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.4",
+             ".control", "set num_threads=1", "op",
+             "let gm_ms = @m.xbias.xreference.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3",
+             "let id_ua = @m.xbias.xreference.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6",
+             "let pair_ua = @m.xbias.xpair.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6",
+             "let vgs_reference = v(xbias.ng)",
+             "let vgs_pair = v(xbias.ng) - v(xbias.rs)",
+             "let ohm = -0.1 / i(vohm)", "print gm_ms id_ua pair_ua vgs_reference vgs_pair ohm",
+             ".endc", ".end", ""]
+    names = ["gm_ms", "id_ua", "pair_ua", "vgs_reference", "vgs_pair", "ohm"]
+    return ngspice.values(ngspice.run("\n".join(lines), tmp_path, "beta"), names)
+
+
+def test_reference_current_against_its_loop(tmp_path):
+    # The resistor carries the pair's current and drops the difference of the two gate-source
+    # voltages: I = (Vgs1 - Vgs2) / R. A resistor read at twice its value misses by far more
+    # than 5%. The PMOS mirror feeds the pair's branch some 16% more than the reference's,
+    # because its diode sits at a higher source-drain voltage (doc/bias.rst).
+    printed = _reference_at_tt(tmp_path)
+    assert 1.05 < printed["pair_ua"] / printed["id_ua"] < 1.25
+    hand_ua = (printed["vgs_reference"] - printed["vgs_pair"]) / printed["ohm"] * 1e6
+    assert printed["pair_ua"] == pytest.approx(hand_ua, rel=0.05)
+    assert printed["id_ua"] == pytest.approx(250, rel=0.1)
+
+
+@miss_mark("miss:beta_multiplier_law")
+def test_reference_current_against_the_beta_multiplier_law(tmp_path):
+    # In strong inversion the pair of ratio K holds gm R = 2 (1 - 1/sqrt K) = 1 at K = 4.
+    printed = _reference_at_tt(tmp_path)
+    law = 2 * (1 - 1 / math.sqrt(HAND_BIAS.pair_ratio))
+    product = printed["gm_ms"] * 1e-3 * printed["ohm"]
+    expect_figure(abs(product / law - 1) <= 0.3, f"gm R = {product:.3f} against {law:.3f} of the square law")
+
+
+def test_load_shift_against_gm_and_the_buffer_output_resistance(built, tmp_path):
+    # The bias bench at tt: the change of the cells' current is their gm times the change of
+    # the gate nodes' level, which is the load times the gate line's DC resistance as the
+    # buffer leaves it. Both are read from the bench's own operating points.
+    corner = _tt()
+    bench = (ROOT / "benches" / "bias.sp").read_text().splitlines()
+    extra = ["let level = (v(g1) + v(g2) + v(g3)) / 3", "print level"]
+    body = []
+    for line in bench[1:]:
+        body.append(line)
+        if line == "op":
+            body += extra
+    deck = "\n".join([bench[0], *corners._header(corner, built["folder"]), *body, ""])
+    text = ngspice.run(deck, tmp_path, "bias")
+    levels = [float(value) for value in re.findall(r"^level = (\S+)$", text, re.M)]
+    printed = ngspice.values(text, ["cell1_gm_ms", "cell1_ma", "cell2_ma", "cell3_ma", "load_shift_pct",
+                                    "drawn_pct", "pushed_pct"])
+    assert len(levels) == 3
+    resistance = max(abs(levels[1] - levels[0]), abs(levels[2] - levels[0])) / 200e-6
+    cells = printed["cell1_ma"] + printed["cell2_ma"] + printed["cell3_ma"]
+    hand = 3 * printed["cell1_gm_ms"] * resistance * 200e-6 / cells * 100
+    assert printed["load_shift_pct"] == pytest.approx(hand, rel=0.25)
+    assert printed["load_shift_pct"] == max(printed["drawn_pct"], printed["pushed_pct"])

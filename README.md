@@ -27,6 +27,12 @@ corners through `signoff`, and `railda compare-linear` holds the linear model to
 bench at every corner. The studies of the drain feed and of the gain's tilt at r = 0.7 are
 in `studies/`. The cells are not drawn yet. See [doc/core.rst](doc/core.rst).
 
+The bias cell `bias` feeds the core's replica from a constant-gm reference (the cells' device
+at their density over a `res_high_po` resistor), with a native start-up device, and its
+buffer holds the gate line at the replica's gate against the kit diodes' phantom DC current.
+Every bench places it; the `bias` and `startup` benches measure its load shift and its
+start-up. See [doc/bias.rst](doc/bias.rst).
+
 ## Set-up
 
 On a fresh machine these two commands do all the set-up:
@@ -82,7 +88,7 @@ under which nothing fails, so each stretch row is listed under a key of its own
 |---|---|
 | `railda spirals` | `build/spirals/spiral_tNpM.gds` and `.spice` for each library spiral |
 | `railda size designs/da.yaml --out FILE` | diode sizes and turn counts of both lines (the sized design) |
-| `railda build designs/da.sized.yaml --out build/da` | padding, `spirals_pi.spice`, `lines.yaml`, `da_ideal.spice`, the linear model's Touchstone files and figures; refuses diodes whose total falls below the specification's at any corner |
+| `railda build designs/da.sized.yaml --out build/da` | padding, the cells `esd_ladder`, `da_core` and `bias`, `spirals_pi.spice`, `lines.yaml`, `da_ideal.spice`, the linear model's Touchstone files and figures; refuses diodes whose total falls below the specification's at any corner, and a recorded `vb` outside the 30 mV band that the diodes were sized for |
 | `railda check-lines NETLIST --specification SPEC` | each section's fc_d / fc_g against r, within 2% |
 | `railda check-ladder NETLIST --specification SPEC` | the emitted `esd_ladder`'s diode areas against the split: falling from section 1, or equal |
 | `railda compare-linear` | the linear model from the core's parts against the `sparam` bench at every corner, within 0.3 dB on S21 and 1 dB on S11 |
