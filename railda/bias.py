@@ -104,10 +104,7 @@ def read_bias(data, path="sized design"):
 
 def bias_record(bias):
     """The bias decisions as the sized design writes them."""
-    def transistor(device):
-        return {"length_um": device.length_um, "finger_width_um": device.finger_width_um,
-                "fingers": device.fingers}
-
+    transistor = cells.transistor_record
     return {
         "reference": {"fingers": bias.reference_fingers, "pair_ratio": bias.pair_ratio},
         "resistor": {"width_um": bias.resistor_width_um, "length_um": bias.resistor_length_um},
@@ -135,7 +132,6 @@ def bias_netlist(bias, core, facts, stages=3):
     """The bias cell, ports iref vb g1 .. gN VDD VSS."""
     cell = core.cell
     reference = cell.with_fingers(bias.reference_fingers)
-    device = cells.Transistor(cells.N_FET, cell.length_um, cell.finger_width_um, 1)
 
     def sized(width_um):
         return cells.Transistor(cells.N_FET, cell.length_um, width_um, 1)
@@ -161,7 +157,7 @@ def bias_netlist(bias, core, facts, stages=3):
                    bias.load.instance("load_diode", "load", "load", "VDD", "VDD"),
                    bias.load.instance("load_mirror", "drive", "load", "VDD", "VDD"),
                    bias.pass_device.instance("pass", "vb", "drive", "VDD", "VDD"),
-                   device.with_fingers(bias.sink_fingers).instance("sink", "vb", "ng", "VSS", "VSS"),
+                   cell.with_fingers(bias.sink_fingers).instance("sink", "vb", "ng", "VSS", "VSS"),
                    f"xcompensation drive vb {cells.MIM} w={side:g} l={side:g}" + (f" m={count}" if count > 1 else ""),
                    *(f"xsense{index} g{index} sensed VSS {cells.HIGH_POLY} w={cells.HIGH_POLY_WIDTH_UM:g} "
                      f"l={cells.high_poly_length(bias.sense_ohm, facts):g}" for index in range(1, stages + 1))],

@@ -223,12 +223,14 @@ def read_core(data, path="sized design"):
     )
 
 
+def transistor_record(device):
+    """A transistor as the sized design writes it."""
+    return {"length_um": device.length_um, "finger_width_um": device.finger_width_um, "fingers": device.fingers}
+
+
 def core_record(core):
     """The core decisions as the sized design writes them."""
-    def transistor(device):
-        return {"length_um": device.length_um, "finger_width_um": device.finger_width_um,
-                "fingers": device.fingers}
-
+    transistor = transistor_record
     feed = {"kind": core.feed} if core.feed == "fixed" else {"kind": core.feed, "target_v": core.feed_target_v}
     return {
         "cell": transistor(core.cell),

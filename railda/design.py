@@ -222,7 +222,8 @@ def check_bias_band(sized_path, data, measured):
     if not isinstance(recorded, dict):
         raise DesignError(f"{sized_path}: bias_v must be a mapping of corners")
     for corner, entry in measured.items():
-        value = recorded.get(corner, {}).get("vb") if isinstance(recorded.get(corner), dict) else None
+        entry_recorded = recorded.get(corner)
+        value = entry_recorded.get("vb") if isinstance(entry_recorded, dict) else None
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise DesignError(f"{sized_path}: no recorded vb at {corner}")
         if abs(entry["vb"] - value) > devices.BAND_V + 1e-9:

@@ -345,13 +345,17 @@ def core_tables(sized_path, parts_path, values_path, operating_path, p1db_path, 
               f"{min(samples['mc_s21_2g']):.2f} and {max(samples['mc_s21_2g']):.2f} dB and the supply current "
               f"between {min(samples['mc_idd']):.2f} and {max(samples['mc_idd']):.2f} mA.", ""]
 
+    def by_corner(key):
+        values = []
+        for corner in CORNER_ORDER:
+            value = operating[corner].get(key) if isinstance(operating[corner], dict) else None
+            if not isinstance(value, (int, float)):
+                raise ReportError(f"{operating_path}: no figure {key} at {corner}")
+            values.append(value)
+        return values
+
     # gain at 2 GHz of both benches
-    sparam_gain = []
-    for corner in CORNER_ORDER:
-        value = operating[corner].get("s21_2g_db") if isinstance(operating[corner], dict) else None
-        if not isinstance(value, (int, float)):
-            raise ReportError(f"{operating_path}: no figure s21_2g_db at {corner}")
-        sparam_gain.append(value)
+    sparam_gain = by_corner("s21_2g_db")
     p1db_gain = [read_post_log(Path(p1db_path) / corner / "post.log", ["small_signal_gain_db"])
                  ["small_signal_gain_db"] for corner in CORNER_ORDER]
     body = [("S21, sparam bench (dB)", *(f"{value:.2f}" for value in sparam_gain)),
@@ -363,13 +367,7 @@ def core_tables(sized_path, parts_path, values_path, operating_path, p1db_path, 
     # operating point
     body = []
     for key, label, form in OPERATING_ROWS:
-        figures = []
-        for corner in CORNER_ORDER:
-            value = operating[corner].get(key) if isinstance(operating[corner], dict) else None
-            if not isinstance(value, (int, float)):
-                raise ReportError(f"{operating_path}: no figure {key} at {corner}")
-            figures.append(form.format(value))
-        body.append((label, *figures))
+        body.append((label, *(form.format(value) for value in by_corner(key))))
     lines += ["Operating point by corner", "-------------------------", "",
               *rst_table(("Figure", *CORNER_ORDER), body), ""]
 
