@@ -170,7 +170,9 @@ Benches
        the bench, one operating point each
      - ``iref_ua``, the cells' current and gm, ``buffer_offset_mv``, ``load_shift_pct``
    * - ``benches/startup.sp``
-     - one transient from all nodes at 0 V (uic) for each VDD ramp of 10 ns, 1 us and 100 us
+     - one transient from all nodes at 0 V (uic) for each VDD ramp of 10 ns, 1 us and 100 us,
+       and one with VDD at its top from the start and the reference held in its zero-current
+       state (the mirrors' gates and the nodes behind off PMOS devices at VDD)
      - ``settle_us``, ``startup_share_pct``
    * - ``benches/supply.sp``
      - operating point
@@ -179,16 +181,32 @@ Benches
 
 The start-up bench carries the lines at DC only, as 2 ohm for each spiral: with the pi-models
 in place the all-zero start rings the spirals at GHz and held ngspice to picosecond steps, 41 ns
-of simulated time in 10 minutes. Each transient ends 10 us after VDD tops, the longest
-settling the row allows. The planted fault ``startup_removed`` (the start-up group dropped
-from the template) is run by ``signoff`` but is not caught: the bench reads the start-up
-device's current, which the faulted netlist does not have, and at tt the transient stops with
-a timestep too small near 11 us, when the reference starts by leakage; at ff and 125 C the
-reference starts without the device. It stands as ``da:faults:startup_removed`` in the
-pending list.
+of simulated time in 10 minutes. The ports are blocked at DC by 1 uF to 50 ohm, as in the other
+benches. Each transient ends 10 us after VDD tops, the longest settling the row allows. The
+share of the start-up device is read at ``ng`` as the reference device's current less its
+mirror's, so that a netlist without the device prints it too. What else flows at ``ng``, the
+junction and gate currents of the devices there, is left in the figure: the local sign-off run
+of 2026-12-21 prints -0.0007% to +0.0037% (tt_cold), where the device's own current read
+directly gave 4.5e-5% at most (ff_hot) in the run of the previous bench.
 
-The bias bench does not run the 30 mismatch samples: ``signoff`` runs samples for the rows that
-ask for them, and no bias row does. The supply bench's samples give ``mc_idd``.
+In weak inversion the reference's loop gain is about K = 4, so the ramps alone release it
+without its start-up device at most corners: the leakage and the ramp's coupling are enough.
+The fourth run starts from the zero-current state at the top of VDD, as a supply dip can leave
+it, and there the start-up device is what releases the reference. The planted fault
+``startup_removed`` (the start-up group dropped from the template) is caught by
+``spec:startup_settle``; in the checks of 2026-12-21 made with ``signoff sim`` on a copy
+with the patch applied, the reference without its device stayed off in the held run at tt,
+tt_cold, ss_cold and ff_cold (1000 us printed) and on every ramp at ss_cold, and started by
+itself at the hot corners within 0.09 us (ff_hot) to 1.21 us (ss_hot). With the device, the
+same bench settles within 1.95 us at every corner (ss_cold, held run).
+
+The bias bench runs the 30 mismatch samples at tt for the project row ``mc_bias_load_shift``
+(``signoff/da.toml``), which holds ``load_shift_pct`` of every sample to the 5% of
+``bias_load_shift``. The row is ``stretch``: the specification has no such row, so it gates
+nothing, and is printed with every run. In the local sign-off run of 2026-12-21 the 30 samples
+shift the cells' current by 0.75 to 1.01%. A ``signoff sim`` of the bias bench over the same
+samples on the same day gave a reference current of 458 to 576 uA and a buffer offset of
+-6.1 to 8.1 mV.
 
 Figures
 -------

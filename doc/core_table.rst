@@ -33,25 +33,25 @@ vdd decoupling            ``sky130_fd_pr__cap_mim_m3_1``     25.67  25.67       
 Figures by corner
 -----------------
 
-=============== ==== ======================= ======= ======= ======= ======= ======= ======= =======
-Row             Unit Limit                   tt      tt_cold tt_hot  ss_cold ss_hot  ff_cold ff_hot
-=============== ==== ======================= ======= ======= ======= ======= ======= ======= =======
-s21_min         dB   >= 4                    7.87    7.87    6.39    7.16    5.01    7.55    6.70
-flatness        dB   <= 2                    0.38    1.15    0.83    0.78    2.48    2.74    1.01
-s11_max         dB   <= -10                  -16.3   -16.4   -16.4   -15.2   -15.3   -17.9   -17.8
-s22_max         dB   <= -10 (stretch)        -17.2   -16.9   -17.8   -15.8   -16.5   -15.9   -16.6
-gd_spread       ps   <= 20 (stretch)         96      109     76      91      71      135     100
-s21_min_4g      dB   >= 4 (stretch)          6.34    7.35    4.34    4.96    2.03    7.55    6.43
-esd_cap_n       fF   >= 300                  375.0   364.0   387.0   416.0   442.4   305.7   324.7
-esd_cap_p       fF   >= 300                  350.4   329.6   371.1   351.9   396.4   305.6   344.2
-p1db            dBm  >= -6                   -7.10   -6.97   -7.36   -6.37   -6.99   -7.79   -8.21
-idd             mA   <= 24                   16.92   12.99   20.13   10.49   17.17   16.20   23.67
-gate_dc_load    uA   >= -200, <= 200         -14.2   32.1    29.4    -27.4   -12.0   19.9    -25.3
-bias_load_shift %    <= 5                    0.94    1.13    0.97    1.68    1.01    0.89    1.22
-startup_settle  us   <= 10                   0.0010  0.0013  0.0006  0.0022  0.0007  0.0011  0.0003
-startup_share   %    <= 1                    1.9e-08 3.7e-11 1.0e-05 6.5e-11 2.0e-06 2.1e-10 4.5e-05
-iref_spread     %    >= -10, <= 10 (stretch) -0.0    -26.2   20.7    -41.1   2.6     -6.0    42.1
-=============== ==== ======================= ======= ======= ======= ======= ======= ======= =======
+=============== ==== ======================= ======== ======= ======== ======= ======== ======= =======
+Row             Unit Limit                   tt       tt_cold tt_hot   ss_cold ss_hot   ff_cold ff_hot
+=============== ==== ======================= ======== ======= ======== ======= ======== ======= =======
+s21_min         dB   >= 4                    7.87     7.87    6.39     7.16    5.01     7.55    6.70
+flatness        dB   <= 2                    0.38     1.15    0.83     0.78    2.48     2.74    1.01
+s11_max         dB   <= -10                  -16.3    -16.4   -16.4    -15.2   -15.3    -17.9   -17.8
+s22_max         dB   <= -10 (stretch)        -17.2    -16.9   -17.8    -15.8   -16.5    -15.9   -16.6
+gd_spread       ps   <= 20 (stretch)         96       109     76       91      71       135     100
+s21_min_4g      dB   >= 4 (stretch)          6.34     7.35    4.34     4.96    2.03     7.55    6.43
+esd_cap_n       fF   >= 300                  375.0    364.0   387.0    416.0   442.4    305.7   324.7
+esd_cap_p       fF   >= 300                  350.4    329.6   371.1    351.9   396.4    305.6   344.2
+p1db            dBm  >= -6                   -7.10    -6.97   -7.36    -6.37   -6.99    -7.79   -8.21
+idd             mA   <= 24                   16.92    12.99   20.13    10.49   17.17    16.20   23.67
+gate_dc_load    uA   >= -200, <= 200         -14.2    32.1    29.4     -27.4   -12.0    19.9    -25.3
+bias_load_shift %    <= 5                    0.94     1.13    0.97     1.68    1.01     0.89    1.22
+startup_settle  us   <= 10                   0.0056   0.0066  0.0047   1.9480  0.0061   0.0056  0.0037
+startup_share   %    <= 1                    -7.0e-04 3.7e-03 -3.7e-05 1.2e-03 -3.2e-04 3.5e-04 1.0e-05
+iref_spread     %    >= -10, <= 10 (stretch) -0.0     -26.2   20.7     -41.1   2.6      -6.0    42.1
+=============== ==== ======================= ======== ======= ======== ======= ======== ======= =======
 
 Over 30 mismatch samples at tt, S21 at 2 GHz lies between 7.82 and 8.52 dB and the supply current between 15.52 and 20.13 mA.
 

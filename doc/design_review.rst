@@ -384,7 +384,7 @@ The bias network
 ----------------
 
 Rows U1 to U4 are the findings of the architecture's third review round on the bias, in our own
-words with the run or test that covers each. Rows B1 to B4 are the hazards that building the
+words with the run or test that covers each. Rows B1 to B5 are the hazards that building the
 bias cell found. The figures are those of the local sign-off run of 2026-12-21 on the placed
 bias (core tables in doc/core.rst).
 
@@ -440,11 +440,17 @@ bias (core tables in doc/core.rst).
        ramp in one ngspice run, the rise set by ``alterparam``.
      - ``startup`` at every corner, about 20 s a corner
    * - B2
-     - Without its start-up device the bench cannot print a failing figure: the share figure
-       reads a device that is gone, and at tt the transient stops near 11 us.
+     - Without its start-up device the bench printed no figure: the share figure read a device
+       that is gone, and the 100 us ramp stopped with a timestep too small at tt. The gate line
+       floats while the bias is off, and there the kit's diode artifact (U3) leaves ngspice no
+       step it can converge on; the design with its start-up device is held by the buffer early
+       in the ramp.
      - medium
-     - None yet; the fault is planted and listed.
-     - ``da:faults:startup_removed`` in the pending list
+     - The share is read at ``ng`` as the reference device's current less its mirror's, and
+       the start-up bench places the ports as the other benches do: a 1 uF DC block to 50 ohm
+       at the input and the output.
+     - ``startup_removed``, caught by ``spec:startup_settle`` (1000 us at tt, tt_cold, ss_cold
+       and ff_cold); ``test_startup_bench_reads_no_startup_device``
    * - B3
      - The reference's PMOS mirror feeds the pair's branch some 16% more than the
        reference's, because its diode sits at a higher source-drain voltage, and the short
@@ -459,3 +465,14 @@ bias (core tables in doc/core.rst).
      - low
      - Every table of ``bias`` is read under its full key.
      - ``test_missing_key_named`` in ``tests/test_bias.py``
+   * - B5
+     - In weak inversion the reference's loop gain is about K = 4, so on every ramp but those of
+       ss and -40 C the reference without its start-up device left its zero-current state by
+       itself, within 0.003 us (ff, 125 C) to 5.9 us (tt, -40 C): ramps alone do not show what
+       the start-up device is for.
+     - medium
+     - A fourth run of the start-up bench holds VDD at its top from the start with the
+       mirrors' gates at VDD, the zero-current state a supply dip can leave. The design
+       starts from it within 1.95 us at every corner; without its start-up device the
+       reference stays off at tt and at -40 C.
+     - ``startup`` at every corner; ``test_startup_bench_holds_nodes_that_exist``

@@ -126,3 +126,41 @@ def test_series_resistance_at_temperature_against_ngspice(tmp_path):
                       "let ohm = -0.01 / i(vdrive)", "print ohm", ".endc", ".end", ""])
     ohm = ngspice.values(ngspice.run(deck, tmp_path, "coil"), ["ohm"])["ohm"]
     assert model.series_ohm(read_metal_resistors("high"), 125.0) == pytest.approx(ohm, rel=2e-3)
+
+
+def _subcircuit_nodes(netlist, name):
+    """Every node of the subcircuit's devices and ports, by name."""
+    text = netlist.read_text()
+    body = re.search(rf"^\.subckt {name} (.*?)^\.ends", text, re.MULTILINE | re.DOTALL).group(1)
+    nodes = set()
+    for line in body.splitlines():
+        words = line.split()
+        if words and not line.startswith("*"):
+            nodes.update(word for word in words if "=" not in word)
+    return nodes
+
+
+def test_startup_bench_holds_nodes_that_exist(built):
+    # the held run starts these nodes at VDD; a renamed node would leave the reference unheld
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    held = re.findall(r"v\(([\w.]+)\)=\{hold \* vdd\}", re.search(r"^\.ic (.*)$", text, re.MULTILINE).group(1))
+    assert len(held) >= 6
+    folder = built["folder"]
+    cells = {"xbias": _subcircuit_nodes(folder / "bias.spice", "bias"),
+             "xcore": _subcircuit_nodes(folder / "da_core.spice", "da_core")}
+    for node in held:
+        if "." in node:
+            instance, inner = node.split(".")
+            assert inner in cells[instance], node
+        else:
+            assert re.search(rf"^xcore .*\b{node}\b", text, re.MULTILINE), node
+
+
+def test_startup_bench_reads_no_startup_device():
+    # the share is read at ng from the reference and its mirror, so a netlist without the
+    # start-up device still prints every figure
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    control = text.split(".control", 1)[1]
+    assert "xstartup" not in control
+    assert control.count("tran ") == 4
+    assert "alterparam hold = 1" in control
