@@ -340,11 +340,55 @@ used. With the ideal reference current the ripple stays above the row at ss and 
 (2.58 dB) and ff and -40 C (2.67 dB) in the bench. Like P1dB, it depends on the gain spread
 that the bias network is to narrow.
 
-We did not compare m-derived or symmetric half sections at the line ends, nor other
-placements of the two cutoffs, which would change the turn counts. Each m-derived half
-section needs one more spiral from the grid at every port and termination, and the grid's
-steps already set the end spirals (0.73 nH and 2.25 nH on the gate line). They are the next
-remedies to try if the bias network leaves a tilt.
+Line ends and terminations on the bench
+---------------------------------------
+
+The gain does not tilt one way. On the placed bias the sparam bench falls from 7.49 dB at
+0.5 GHz to 5.03 dB at 2.25 GHz at ss and 125 C, rises from 7.55 dB to 10.28 dB at 3 GHz at ff
+and -40 C, and stays within 0.4 dB at tt. A change that moves every corner's slope alike trades
+one of those corners against the other, so the flatness row can be met only by a change that
+narrows the spread between them: less of the spirals' resistance, or a compensation that moves
+with it. The kit's met5 moves from -40% (ff, -40 C) to +58% (ss, 125 C) of its tt value, and the
+compensation that today's lines carry, terminations below 50 ohm, would have to fall where the
+spirals' resistance rises. ``studies/termination_resistors.py`` (run on 2026-12-21) gives each
+resistor type at the seven corners, in percent of its tt value:
+
+.. include:: termination_table.rst
+
+No kit resistor falls where met5 rises: every type rises at ss and 125 C and falls at ff and
+-40 C, as the spirals do. ``res_generic_po``, which the terminations are drawn in today, rises
+28% at ss and 125 C; ``res_high_po`` 18% and ``res_xhigh_po`` 15%, and ``res_xhigh_po`` does not
+move with temperature. ``res_high_po`` is the type that helps most and still can carry the drain
+termination's current in a few strips.
+
+``studies/line_end_bench.py`` (run on 2026-12-21) takes the build of this design and changes
+its line ends or its terminations, then runs the sparam bench at the seven corners for each
+variant. The m-derived half section at an end is a series spiral of m L / 2 and, at the port or
+termination, a shunt arm of a spiral of (1 - m^2) / (2 m) L and a MIM of m C / 2, L and C being
+those of the end section, each spiral the library's nearest; "merged" joins the series arm with
+the end spiral into the library's nearest to (1 + m) L / 2. "Symmetric half sections" replaces
+each end spiral by the library's nearest to half its section's inductance. In this study the
+padding is left as built, so the end sections' impedance moves with the changed spirals; it is
+no new synthesis. The terminations of ``res_high_po`` are parallel strips 5.73 um wide, four at
+the gate and six at the drain, at the stated ohms at tt.
+
+.. include:: line_end_table.rst
+
+Three attempts are recorded there. The m-derived half sections at m = 0.5, 0.6 and 0.7 make the
+ripple worse at every m and placement (4.43 dB and more at ss and 125 C at all four ends, 2.78 dB
+at the terminations alone) and cost up to 4 dB of the lowest S21: on the half-turn grid each
+adds a spiral of 0.7 to 3.1 nH with its resistance, and the shunt arm's spiral lies far from its
+value (the library's steps are 0.31, 0.73, 1.06, 1.69, 2.25 and 3.12 nH). Terminations of
+``res_high_po`` at today's 34 and 44 ohm lower the worst ripple from 2.74 to 2.50 dB, and 34 and
+48 ohm to 2.31 dB. Symmetric ends with ``res_high_po`` terminations of 32 and 44 ohm give the
+least worst ripple found, 2.18 dB at ff and -40 C with 2.08 dB at ss and 125 C, at a lowest S21
+of 4.46 dB and S11 of -11.7 dB. No variant meets 2 dB at every corner, so the flatness row stays
+in the pending list with that best figure.
+
+Not built in this step yet: the line ends as decisions of the sized design (synthesis, linear
+model, ideal netlist and templates), a synthesis that pads the symmetric ends to Z0 and holds
+r, the terminations of ``res_high_po`` in the core's template, and other placements of the gate
+cutoff. Each of these is a change to the design that the study only approximates.
 
 Figures
 -------
