@@ -379,16 +379,33 @@ ripple worse at every m and placement (4.43 dB and more at ss and 125 C at all f
 at the terminations alone) and cost up to 4 dB of the lowest S21: on the half-turn grid each
 adds a spiral of 0.7 to 3.1 nH with its resistance, and the shunt arm's spiral lies far from its
 value (the library's steps are 0.31, 0.73, 1.06, 1.69, 2.25 and 3.12 nH). Terminations of
-``res_high_po`` at today's 34 and 44 ohm lower the worst ripple from 2.74 to 2.50 dB, and 34 and
-48 ohm to 2.31 dB. Symmetric ends with ``res_high_po`` terminations of 32 and 44 ohm give the
-least worst ripple found, 2.18 dB at ff and -40 C with 2.08 dB at ss and 125 C, at a lowest S21
-of 4.46 dB and S11 of -11.7 dB. No variant meets 2 dB at every corner, so the flatness row stays
-in the pending list with that best figure.
+``res_high_po`` lower the worst ripple from 2.74 dB to 2.50 dB at today's 34 and 44 ohm and to
+2.31 dB at 34 and 48 ohm, the least of the ten pairs run. Symmetric ends with ``res_high_po``
+terminations of 32 and 44 ohm give the least worst ripple found, 2.18 dB at ff and -40 C with
+2.08 dB at ss and 125 C, at a lowest S21 of 4.46 dB and S11 of -11.7 dB. No variant meets 2 dB
+at every corner, so the flatness row stays in the pending list with that best figure.
 
-Not built in this step yet: the line ends as decisions of the sized design (synthesis, linear
-model, ideal netlist and templates), a synthesis that pads the symmetric ends to Z0 and holds
-r, the terminations of ``res_high_po`` in the core's template, and other placements of the gate
-cutoff. Each of these is a change to the design that the study only approximates.
+The placement of the gate cutoff: ``choose_spirals`` takes a share of the highest gate cutoff
+(``cutoff_scale``) and returns, of all pairs of spiral sets whose cutoff ratio lies within 2% of
+r, the one whose gate line's lowest section cutoff lies nearest that share.
+``studies/cutoff_placement.py`` (run on 2026-12-21) builds each placement from a copy of the
+sized design and runs the sparam bench at the seven corners:
+
+.. include:: cutoff_table.rst
+
+On the half-turn grid only four pairs of spiral sets hold r = 0.7 within 2% for these sections,
+and their gate lines' lowest cutoffs are 6.09 GHz (today's and its mirror) and 4.72 GHz, so the
+grid gives two placements, not three. The lower one needs 3-turn spirals on most sections and
+is worse on every figure: 3.65 dB of ripple and 3.45 dB of lowest S21 at ss and 125 C.
+
+None of these is built into the default design in this step. The best variant, symmetric ends
+with ``res_high_po`` terminations, is the bench run of a copy whose padding was not made again,
+so its end sections are off Z0; it still misses the row; and a higher drain termination lowers
+the drains, where P1dB already misses at every corner. The next change is a synthesis that pads
+symmetric ends to Z0 and holds r, with terminations of ``res_high_po``, judged on flatness and
+P1dB together. Not built yet: the line ends as decisions of the sized design (synthesis, linear
+model, ideal netlist and templates) and the terminations of ``res_high_po`` in the core's
+template.
 
 Figures
 -------

@@ -106,13 +106,19 @@ def cutoff_ratios(gate, drain):
     return [d.cutoff_hz / g.cutoff_hz for g, d in zip(gate, drain)]
 
 
-def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO_TOLERANCE):
+def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO_TOLERANCE, cutoff_scale=1.0):
     """Turn counts for both lines, searched over the library.
 
-    The gate line takes the least capacitance that holds its devices, so its cutoff is the
-    highest the grid allows. The drain line then takes the spirals whose cutoff ratio lies
-    closest to r with padding that is not negative.
+    At cutoff_scale 1 the gate line takes the least capacitance that holds its devices, so its
+    cutoff is the highest the grid allows. For each gate choice the drain line takes the spirals
+    whose cutoff ratio lies closest to r with padding that is not negative. Below 1 the pair is
+    taken, of all whose ratio lies within the tolerance, whose gate line's lowest section cutoff
+    lies nearest that share of the highest such cutoff among them, the lesser gate capacitance
+    first on a tie.
     """
+    if isinstance(cutoff_scale, bool) or not isinstance(cutoff_scale, (int, float)) \
+            or not 0 < cutoff_scale <= 1:
+        raise SynthesisError(f"cutoff scale must lie above 0 and at most 1, got {cutoff_scale!r}")
     names = list(spiral_table)
     values = np.array([spiral_table[name].inductance_nh for name in names])
     oxide = np.array([spiral_table[name].oxide_ff for name in names])
@@ -140,6 +146,7 @@ def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO
     if not order:
         raise SynthesisError("no gate spirals in the library hold the section capacitance")
 
+    matched = []
     for gate_index in order:
         drain_c = drain_capacitance(gate_c[gate_index], r)
         fits = np.all(drain_c >= drain_need + drain_oxide, axis=1)
@@ -147,9 +154,17 @@ def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO
         worst = np.where(fits, error.max(axis=1), np.inf)
         best = int(np.argmin(worst))
         if worst[best] <= tolerance:
-            return ([names[i] for i in combos[gate_index]], [names[i] for i in combos[best]])
-    raise SynthesisError(f"no drain spirals in the library bring the cutoff ratio within "
-                         f"{tolerance:.0%} of r = {r}")
+            if cutoff_scale == 1:
+                return ([names[i] for i in combos[gate_index]], [names[i] for i in combos[best]])
+            matched.append((gate_index, best))
+    if not matched:
+        raise SynthesisError(f"no drain spirals in the library bring the cutoff ratio within "
+                             f"{tolerance:.0%} of r = {r}")
+    # a section's cutoff at Z0 is z0 / (pi L); the line's is its lowest section's
+    lowest = z0 / (np.pi * gate_l.max(axis=1) * 1e-9)
+    target = cutoff_scale * max(lowest[gate_index] for gate_index, _ in matched)
+    gate_index, drain_index = min(matched, key=lambda pair: abs(lowest[pair[0]] - target))
+    return ([names[i] for i in combos[gate_index]], [names[i] for i in combos[drain_index]])
 
 
 def check_cutoff_ratio(ratios, r, tolerance=RATIO_TOLERANCE):

@@ -181,7 +181,8 @@ def main(work="build/studies/line_end_bench", workers=6):
     variants = [("whole end spirals (today)", base, [])]
     core_text = (BUILD / "da_core.spice").read_text()
     symmetric, symmetric_added = symmetric_ends(base, list(ENDS), sections, table)
-    for gate_ohm, drain_ohm in ((34, 44), (38, 44), (34, 48), (38, 48), (42, 48)):
+    for gate_ohm, drain_ohm in ((34, 44), (38, 44), (34, 48), (38, 48), (42, 48), (32, 48), (36, 46),
+                                (36, 48), (34, 50), (32, 50)):
         variants.append((f"terminations of res_high_po, {gate_ohm} and {drain_ohm} ohm", base,
                          [], high_poly_terminations(core_text, gate_ohm, drain_ohm)))
     for gate_ohm, drain_ohm in ((34, 44), (38, 48), (42, 48), (30, 44), (32, 44), (32, 42), (30, 40), (34, 40)):

@@ -168,3 +168,45 @@ def test_n_diode_against_model_card_hand_calculation(built):
     expected = 1.35 / (1 + (vb + devices.BAND_V) / 0.729) ** 0.44
     assert 1.35 / (1 + 0.7778 / 0.729) ** 0.44 == pytest.approx(0.9808, abs=1e-4)
     assert built["facts"]["coefficients"]["tt"]["n"].area == pytest.approx(expected, rel=0.01)
+
+
+# Placement of the gate cutoff
+
+def test_cutoff_scale_one_keeps_the_least_capacitance():
+    assert choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}],
+                          cutoff_scale=1.0) == (["a", "a"], ["b", "b"])
+
+
+def test_cutoff_scale_by_hand():
+    # one section's cutoff is 50 / (pi L): (a, a) 2 nH 7.96 GHz, (a, b) and (b, a) 3 nH 5.31 GHz,
+    # (b, b) 4 nH 3.98 GHz. Half of 7.96 GHz is (b, b); 0.7 of it, 5.57 GHz, is (a, b), the first
+    # of the tie. At r = 1 the drain takes the gate's inductance.
+    assert choose_spirals(50.0, 1.0, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}],
+                          cutoff_scale=0.5) == (["b", "b"], ["b", "b"])
+    assert choose_spirals(50.0, 1.0, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}],
+                          cutoff_scale=0.7) == (["a", "b"], ["a", "b"])
+
+
+@pytest.mark.parametrize("names", [("a", "b", "c"), ("c", "b", "a")])
+def test_cutoff_scale_takes_the_nearest_in_either_order(names):
+    # 0.6 of 7.96 GHz is 4.77 GHz: 3.5 nH (4.55 GHz) lies nearer than 3 nH (5.31 GHz), so a
+    # 1 nH and a 2.5 nH spiral, in whichever order the library lists them
+    models = {"a": Model(1.0, 0.0), "b": Model(2.0, 0.0), "c": Model(2.5, 0.0)}
+    library = {name: models[name] for name in names}
+    gate, drain = choose_spirals(50.0, 1.0, library, [{"cell_input": 500.0}], [{"cell_output": 500.0}],
+                                 cutoff_scale=0.6)
+    assert sorted(gate) == ["a", "c"]
+    assert sum(library[name].inductance_nh for name in drain) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.5, 1.0001, float("nan"), True, "0.5", None])
+def test_cutoff_scale_garbled_refused(scale):
+    with pytest.raises(SynthesisError, match="cutoff scale"):
+        choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}], cutoff_scale=scale)
+
+
+def test_cutoff_scale_passes_over_gates_without_a_drain_match():
+    # at r = 0.5 only (a, a) finds drain spirals, (b, b) at 4 nH; half its cutoff would be the
+    # gate (b, b), whose drain would need 8 nH, so (a, a) stays
+    assert choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}],
+                          cutoff_scale=0.5) == (["a", "a"], ["b", "b"])
