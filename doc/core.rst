@@ -396,12 +396,14 @@ sized design and runs the sparam bench at the seven corners:
 On the half-turn grid only four pairs of spiral sets hold r = 0.7 within 2% for these sections,
 and their gate lines' lowest cutoffs are 6.09 GHz (today's and its mirror) and 4.72 GHz, so the
 grid gives two placements, not three. The lower one needs 3-turn spirals on most sections and
-is worse on every figure: 3.65 dB of ripple and 3.45 dB of lowest S21 at ss and 125 C.
+is worse on every figure but the delay spread: 3.65 dB of ripple and 3.45 dB of lowest S21
+at ss and 125 C.
 
 None of these is built into the default design in this step. The best variant, symmetric ends
 with ``res_high_po`` terminations, is the bench run of a copy whose padding was not made again,
-so its end sections are off Z0; it still misses the row; and a higher drain termination lowers
-the drains, where P1dB already misses at every corner. The next change is a synthesis that pads
+so its end sections are off Z0, and it still misses the row. The best pair with today's ends
+raises the drain termination to 48 ohm, which lowers the drains, where P1dB already misses at
+every corner. The next change is a synthesis that pads
 symmetric ends to Z0 and holds r, with terminations of ``res_high_po``, judged on flatness and
 P1dB together. Not built yet: the line ends as decisions of the sized design (synthesis, linear
 model, ideal netlist and templates) and the terminations of ``res_high_po`` in the core's
