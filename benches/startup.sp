@@ -15,8 +15,9 @@ Bias cell: start-up from the zero-current state on VDD ramps of 10 ns, 1 us and 
 * the all-zero start and holds the solver to picosecond steps, while the bias settles in
 * microseconds. The ports are blocked at DC as in the other benches; without them the gate line
 * floats while the bias is off, and the kit's diode artifact stopped the 100 us ramp of a
-* reference without its start-up device with a timestep too small at tt. Each transient ends 10 us after VDD tops, the longest settling the row allows,
-* so a reference that has not started by then ends below half its design value.
+* reference without its start-up device with a timestep too small at tt. Each transient ends
+* 10 us after VDD tops, the longest settling the row allows, so a reference that has not
+* started by then ends below half its design value.
 
 .param rise = 10n
 .param hold = 0
@@ -126,7 +127,7 @@ let last = length(time) - 1
 let current = i(vsense)
 let final = current[last]
 let outside = time * (abs(current - final) gt 0.01 * abs(final))
-let settle = max((vecmax(outside) - 0) * 1e6, 0)
+let settle = max(vecmax(outside) * 1e6, 0)
 if final < 0.5 * design[last]
   let settle = 1000
 end

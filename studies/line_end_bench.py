@@ -146,6 +146,30 @@ def high_poly_terminations(core_text, gate_ohm=34.0, drain_ohm=44.0):
     return "\n".join(out) + "\n"
 
 
+def bench_at_corners(build, folder, corner_list, workers):
+    """The sparam bench's printed figures of a build at every corner: {corner: figures}."""
+    def one(corner):
+        printed, _ = corners.run_bench(corner, build, Path(folder) / corner.name)
+        return corner.name, printed
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(one, corner_list))
+
+
+# the summary over the corners: figure, the worse of two values, format
+SUMMARY = (("s21_ripple_db", max, "{:.2f}"), ("s21_min_db", min, "{:.2f}"), ("s11_max_db", max, "{:.1f}"),
+           ("s22_max_db", max, "{:.1f}"), ("gd_spread_ps", max, "{:.0f}"))
+
+
+def worst_cells(results):
+    """Each summary figure's worst value over the corners, as 'value (corner)'."""
+    cells = []
+    for key, pick, form in SUMMARY:
+        corner = pick(results, key=lambda name: results[name][key])
+        cells.append(f"{form.format(results[corner][key])} ({corner})")
+    return cells
+
+
 def run_variant(name, lines_text, work, corner_list, workers, core_text=None):
     folder = Path(work) / name.replace(" ", "_").replace(",", "").replace("=", "")
     build = folder / "build"
@@ -155,18 +179,7 @@ def run_variant(name, lines_text, work, corner_list, workers, core_text=None):
     (build / "da_lines.spice").write_text(lines_text)
     if core_text is not None:
         (build / "da_core.spice").write_text(core_text)
-
-    def one(corner):
-        printed, _ = corners.run_bench(corner, build, folder / corner.name)
-        return corner.name, printed
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return dict(pool.map(one, corner_list))
-
-
-def worst(results, key, pick):
-    corner = pick(results, key=lambda name: results[name][key])
-    return results[corner][key], corner
+    return bench_at_corners(build, folder, corner_list, workers)
 
 
 def main(work="build/studies/line_end_bench", workers=6):
@@ -189,8 +202,7 @@ def main(work="build/studies/line_end_bench", workers=6):
     for gate_ohm, drain_ohm in ((34, 44), (38, 48), (42, 48), (30, 44), (32, 44), (32, 42), (30, 40), (34, 40)):
         variants.append((f"symmetric half sections, terminations of res_high_po, {gate_ohm} and {drain_ohm} ohm",
                          symmetric, symmetric_added, high_poly_terminations(core_text, gate_ohm, drain_ohm)))
-    text, added = symmetric_ends(base, list(ENDS), sections, table)
-    variants.append(("symmetric half sections at all four ends", text, added))
+    variants.append(("symmetric half sections at all four ends", symmetric, symmetric_added))
     for m in (0.5, 0.6, 0.7):
         text, added = add_half_sections(base, list(ENDS), m, sections, table, facts, merged=True)
         variants.append((f"m-derived m={m} merged with the end spiral at all four ends", text, added))
@@ -208,18 +220,12 @@ def main(work="build/studies/line_end_bench", workers=6):
         for line in added:
             print(f"  {name}: {line}")
         results = run_variant(name, text, work, corner_list, workers, *core_text)
-        ripple = worst(results, "s21_ripple_db", max)
-        s21 = worst(results, "s21_min_db", min)
-        s11 = worst(results, "s11_max_db", max)
-        s22 = worst(results, "s22_max_db", max)
-        delay = worst(results, "gd_spread_ps", max)
-        print(f"{name} | {ripple[0]:.2f} ({ripple[1]}) | {s21[0]:.2f} ({s21[1]}) | {s11[0]:.1f} ({s11[1]}) | "
-              f"{s22[0]:.1f} ({s22[1]}) | {delay[0]:.0f} ({delay[1]})")
+        cells = worst_cells(results)
+        print(" | ".join([name, *cells]))
         print("  ripple by corner: " + ", ".join(f"{corner} {results[corner]['s21_ripple_db']:.2f}"
                                                for corner in results), flush=True)
-        rows.append((name, f"{ripple[0]:.2f} ({ripple[1]})", f"{results['ss_hot']['s21_ripple_db']:.2f}",
-                     f"{results['ff_cold']['s21_ripple_db']:.2f}", f"{s21[0]:.2f} ({s21[1]})",
-                     f"{s11[0]:.1f} ({s11[1]})", f"{s22[0]:.1f} ({s22[1]})", f"{delay[0]:.0f} ({delay[1]})"))
+        rows.append((name, cells[0], f"{results['ss_hot']['s21_ripple_db']:.2f}",
+                     f"{results['ff_cold']['s21_ripple_db']:.2f}", *cells[1:]))
     header = ("Variant", "Worst ripple (dB)", "ss_hot", "ff_cold", "Lowest S21 (dB)", "Highest S11 (dB)",
               "Highest S22 (dB)", "Widest delay spread (ps)")
     Path(work).mkdir(parents=True, exist_ok=True)
