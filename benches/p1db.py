@@ -3,9 +3,12 @@
 
 For each step of the drive, the FFT of the output over the step's last whole periods gives
 the output power at the fundamental, and the gain is that power less the available input
-power. The input P1dB is where the gain has fallen 1 dB below its value at the lowest
-drive, interpolated between steps. At that drive the script also reports the least
-Vds - Vdsat of the gain cells and of the drain sources, and the highest drain voltage.
+power. The input P1dB is where the gain has fallen 1 dB below the small-signal gain of the
+deck's ac analysis, interpolated between steps. The low step's gain must agree with the
+small-signal gain, so that an offset between the FFT and the ac analysis cannot pass into
+P1dB. At that drive the script also reports the least Vds - Vdsat of the gain cells and of
+the drain sources, the least gate voltage less the cells' threshold, each cell's gate swing
+and the highest drain voltage.
 """
 
 import argparse
@@ -20,9 +23,17 @@ from railda.ngspice import NgspiceError, read_table
 
 LOAD_OHM = 50.0
 STAGES = 3
-SCHEDULE = ("frequency_hz", "first_dbm", "step_db", "steps", "step_time_s", "settle_time_s", "lead_time_s")
+
+# Largest difference between the low step's gain and the small-signal gain. The local runs of
+# 2026-12-21 gave -0.128 dB (tt_cold) to +0.058 dB (ss_cold) on the kit's devices.
+LOW_STEP_TOLERANCE_DB = 0.15
+
+SCHEDULE = ("frequency_hz", "low_dbm", "first_dbm", "step_db", "steps", "step_time_s", "settle_time_s",
+            "lead_time_s")
 OPERATING = (*(f"cell{index}_vdsat_v" for index in range(1, STAGES + 1)),
+             *(f"cell{index}_vth_v" for index in range(1, STAGES + 1)),
              *(f"source{index}_vdsat_v" for index in range(1, STAGES + 1)), "supply_v")
+SMALL_SIGNAL = ("small_signal_gain_db",)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -49,8 +60,8 @@ def read_printed(text, names):
     return found
 
 
-def read_samples(path, columns=2 * (1 + STAGES)):
-    """Time and the output and drain voltages, as written by wrdata on a uniform grid."""
+def read_samples(path, columns=2 * (1 + 2 * STAGES)):
+    """Time and the output, drain and gate voltages, as written by wrdata on a uniform grid."""
     try:
         rows = read_table(path, columns)
     except NgspiceError as error:
@@ -86,12 +97,22 @@ def power_dbm(amplitude, ohm=LOAD_OHM):
     return 10 * np.log10(amplitude ** 2 / (2 * ohm) / 1e-3)
 
 
+def level_dbm(schedule, index):
+    """Available power of step `index`: the low step, then the sweep from first_dbm."""
+    if index == 0:
+        return schedule["low_dbm"]
+    return schedule["first_dbm"] + (index - 1) * schedule["step_db"]
+
+
 def steps(times, voltages, schedule, operating):
-    """Input power, gain and headroom of every step of the drive."""
+    """Input power, gain, headroom and gate swing of every step of the drive."""
     sample_time = times[1] - times[0]
     count = int(round(schedule["steps"]))
-    if count < 2 or abs(schedule["steps"] - count) > 1e-9:
-        raise BenchError(f"the schedule needs at least two whole steps, got {schedule['steps']!r}")
+    if count < 3 or abs(schedule["steps"] - count) > 1e-9:
+        raise BenchError(f"the schedule needs the low step and at least two more, got {schedule['steps']!r} steps")
+    if not schedule["low_dbm"] < schedule["first_dbm"]:
+        raise BenchError(f"the low step ({schedule['low_dbm']:g} dBm) must lie below the sweep's first level "
+                         f"({schedule['first_dbm']:g} dBm)")
     per_step = schedule["step_time_s"] / sample_time
     settle = schedule["settle_time_s"] / sample_time
     lead = schedule["lead_time_s"] / sample_time
@@ -105,30 +126,47 @@ def steps(times, voltages, schedule, operating):
     for index in range(count):
         window = slice(lead + index * per_step + settle, lead + (index + 1) * per_step)
         output = fundamental(voltages[window, 0], sample_time, schedule["frequency_hz"])
-        drains = voltages[window, 1:]
-        input_dbm = schedule["first_dbm"] + index * schedule["step_db"]
+        drains = voltages[window, 1:1 + STAGES]
+        gates = voltages[window, 1 + STAGES:1 + 2 * STAGES]
+        input_dbm = level_dbm(schedule, index)
         cells = [drains[:, stage].min() - operating[f"cell{stage + 1}_vdsat_v"] for stage in range(STAGES)]
         sources = [operating["supply_v"] - drains[:, stage].max() - operating[f"source{stage + 1}_vdsat_v"]
                    for stage in range(STAGES)]
-        result.append({"input_dbm": input_dbm, "gain_db": power_dbm(output) - input_dbm,
-                       "cell_headroom_v": min(cells), "source_headroom_v": min(sources),
-                       "drain_max_v": float(drains.max())})
+        overdrive = [gates[:, stage].min() - operating[f"cell{stage + 1}_vth_v"] for stage in range(STAGES)]
+        row = {"input_dbm": input_dbm, "gain_db": power_dbm(output) - input_dbm,
+               "cell_headroom_v": min(cells), "source_headroom_v": min(sources), "gate_headroom_v": min(overdrive),
+               "drain_max_v": float(drains.max())}
+        for stage in range(STAGES):
+            row[f"gate{stage + 1}_swing_v"] = float(gates[:, stage].max() - gates[:, stage].min()) / 2
+        result.append(row)
     return result
 
 
-def compression(rows):
-    """Input P1dB, and every other figure of the rows interpolated at that drive."""
-    small_signal = rows[0]["gain_db"]
+def compression(rows, small_signal, tolerance=LOW_STEP_TOLERANCE_DB):
+    """Input P1dB against the small-signal gain, and every other figure of the rows at that drive.
+
+    rows[0] is the low step, whose gain must lie within `tolerance` of the small-signal gain;
+    the compression point is sought between the steps of the sweep that follows it.
+    """
+    low, sweep = rows[0], rows[1:]
+    offset = low["gain_db"] - small_signal
+    if not abs(offset) <= tolerance:
+        raise BenchError(f"the gain at the low step ({low['input_dbm']:g} dBm) is {low['gain_db']:.3f} dB, "
+                         f"{offset:+.3f} dB from the small-signal gain of {small_signal:.3f} dB, "
+                         f"outside {tolerance:g} dB")
     target = small_signal - 1
-    for before, after in zip(rows, rows[1:]):
+    if sweep[0]["gain_db"] <= target:
+        raise BenchError(f"the gain at the sweep's first level ({sweep[0]['input_dbm']:g} dBm) is already "
+                         f"{small_signal - sweep[0]['gain_db']:.2f} dB below the small-signal gain")
+    for before, after in zip(sweep, sweep[1:]):
         if after["gain_db"] <= target:
             share = (before["gain_db"] - target) / (before["gain_db"] - after["gain_db"])
             at = {key: before[key] + share * (after[key] - before[key]) for key in before}
             return {"in_p1db_dbm": at["input_dbm"], "small_signal_gain_db": small_signal,
-                    "cell_headroom_v": at["cell_headroom_v"], "source_headroom_v": at["source_headroom_v"],
-                    "drain_max_v": at["drain_max_v"]}
-    raise BenchError(f"the gain never falls 1 dB below its {small_signal:.2f} dB inside the sweep, "
-                     f"which ends at {rows[-1]['input_dbm']:g} dBm")
+                    "low_step_gain_db": low["gain_db"],
+                    **{key: value for key, value in at.items() if key not in ("input_dbm", "gain_db")}}
+    raise BenchError(f"the gain never falls 1 dB below the small-signal {small_signal:.2f} dB inside the sweep, "
+                     f"which ends at {sweep[-1]['input_dbm']:g} dBm")
 
 
 def main(argv=None):
@@ -144,8 +182,9 @@ def main(argv=None):
         text = log.read_text(errors="replace")
         schedule = read_printed(text, SCHEDULE)
         operating = read_printed(text, OPERATING)
+        small_signal = read_printed(text, SMALL_SIGNAL)["small_signal_gain_db"]
         times, voltages = read_samples(folder / "p1db.dat")
-        figures = compression(steps(times, voltages, schedule, operating))
+        figures = compression(steps(times, voltages, schedule, operating), small_signal)
     except BenchError as error:
         print(f"p1db.py: {error}", file=sys.stderr)
         return 1

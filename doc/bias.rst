@@ -116,7 +116,7 @@ ff_cold  31.7              0.30             123
 ff_hot   24.6              0.16             152
 ======== ================= ================ ==================
 
-(run on 2026-12-21). The loop is far slower than a 7 ns step of the P1dB bench, so under drive
+(run on 2026-12-21). The loop is far slower than a 5 ns step of the P1dB bench, so under drive
 the gate line's DC level is the undriven one.
 
 **Start-up.** With the reference off, ``ng`` is at 0 V and ``su`` at VDD, so the native device
@@ -166,9 +166,10 @@ Benches
      - What it runs
      - Figures
    * - ``benches/bias.sp``
-     - operating point, then 200 uA drawn from and pushed into ``g1`` by an ideal source of
-       the bench, one operating point each
-     - ``iref_ua``, the cells' current and gm, ``buffer_offset_mv``, ``load_shift_pct``
+     - operating point, then 200 uA drawn from and pushed into ``g1``, and then into ``g3``,
+       by an ideal source of the bench, one operating point each
+     - ``iref_ua``, the cells' current and gm, ``buffer_offset_mv``, ``load_shift_pct``, the
+       largest change of any one cell's current in the four cases
    * - ``benches/startup.sp``
      - one transient from all nodes at 0 V (uic) for each VDD ramp of 10 ns, 1 us and 100 us,
        and one with VDD at its top from the start and the reference held in its zero-current
@@ -216,7 +217,9 @@ sign-off run named there. The table below sets the placed bias beside the first 
 500 uA reference. The ideal rows are those of the core tables at commit 68268ae (the local
 sign-off and compare-linear runs of 2026-12-21 on the ideal reference), the bias rows those of
 the local runs of 2026-12-21 on this design; both were copied from the generated tables by a
-script, not retyped.
+script, not retyped. Both P1dB rows were read against the P1dB bench's step at -16 dBm, before
+the repairs of the third review; against the small-signal gain of the bench's own deck the
+placed bias gives -6.89 to -8.63 dBm (doc/core.rst, Figures).
 
 ============================= ===== ======= ====== ======= ====== ======= ======
 Figure                        tt    tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot

@@ -118,24 +118,90 @@ Benches
      - the bias cell's operating point and load, and its start-up (doc/bias.rst)
      - ``load_shift_pct``, ``settle_us``, ``startup_share_pct``
    * - ``benches/p1db.sp``
-     - transient at 2 GHz over a drive that steps up 1 dB every 7 ns, with the post script
-       ``benches/p1db.py``
-     - ``in_p1db_dbm``, and the least headroom of the cells and sources and the highest drain
-       voltage at that drive
+     - ac analysis at 2 GHz, then a transient at 2 GHz over a low step at -20 dBm and a drive
+       that steps up 1 dB every 5 ns from -14 dBm, with the post script ``benches/p1db.py``
+     - ``in_p1db_dbm`` against the ac gain, the low step's gain, and at that drive the least
+       headroom of the cells' drains, their gates and the sources, each gate's swing and the
+       highest drain voltage
 
-``benches/p1db.sp`` drives the amplifier at 2 GHz from a 50 ohm source whose available power
-rises in 1 dB steps from -16 dBm to +5 dBm inside one transient. Each step lasts 7 ns, and its
-last 2.5 ns (five periods) are measured after 4.5 ns of settling, which the bias and mirror
-nodes need. The post script ``benches/p1db.py`` takes the FFT of the output over each step's
-window, gives the gain as the output power at the fundamental, V^2 / 2R, less the available
-power, and interpolates the input at which the gain has fallen 1 dB below its value at the
-lowest drive. At that drive it also reports the least Vds - Vdsat of the cells and of the
-sources, with the Vdsat of the operating point, and the highest drain voltage. The output's DC
-block is 20 pF, so that it recharges within a step when the drain level moves under drive as
-a bias tee's would in a CW measurement; 1 uF there left the output off its steady state and
-put P1dB 0.7 dB high at tt. The table "Gain at 2 GHz by corner" under Figures gives the
-lowest-drive gain beside S21 at 2 GHz of the sparam bench at every corner, and
-``test_small_signal_gain_against_the_sparam_bench`` holds the two within 0.2 dB at tt.
+``benches/p1db.sp`` drives the amplifier at 2 GHz from a 50 ohm source. It first runs an ac
+analysis of the same deck and source at 2 GHz, and the transducer gain there,
+20 log |2 v(port2)| for a 1 V source, is the small-signal gain that P1dB is read against. The
+transient then holds the source's available power at -20 dBm for the 2 ns lead-in and the
+first step, and from the second step raises it in 1 dB steps from -14 dBm to -1 dBm. Each
+step lasts 5 ns, and its last 2 ns (four periods) are measured after 3 ns of settling. The
+post script ``benches/p1db.py`` takes the FFT of the output over each step's window, gives
+the gain as the output power at the fundamental, V^2 / 2R, less the available power, and
+interpolates the input at which the gain has fallen 1 dB below the small-signal gain. The
+output's DC block is 20 pF, so that it recharges within a step when the drain level moves
+under drive as a bias tee's would in a CW measurement; 1 uF there left the output off its
+steady state and put P1dB 0.7 dB high at tt.
+
+Because the reference no longer comes from the transient, an offset between the FFT and the ac
+analysis would pass into P1dB at about three times its size. The low step guards against it:
+the post script fails when the low step's gain lies more than 0.15 dB from the ac gain. The
+tolerance comes from the scatter at every corner in the table below, -0.128 dB (tt and -40 C)
+to +0.058 dB (ss and -40 C). The step sits at -20 dBm rather than near -30 dBm, because the kit
+diodes' series resistance of about 1 nohm leaves ngspice an internal node whose current it
+resolves only coarsely. At -30 dBm the diodes' charging current is a few tens of uA, and the
+transient's gain came out 0.37 dB under the ac gain at tt, where a copy with ``rs_int = 0`` on
+the six diodes lies 0.018 dB under it. At -20 dBm the copy shows the gain 0.05 to 0.07 dB
+compressed at every corner, so the rest of the scatter on the kit's devices is the diodes'
+artifact. Higher up the artifact fades, and P1dB on the kit's devices lies within 0.07 dB of
+the copy's at every corner. A copy with ``rs_int = 0`` is a study copy only, because netgen
+reports the parameter as a property error against any layout.
+
+At the P1dB drive the post script also reports three headrooms, with the operating point's
+Vdsat and threshold of each device: the least Vds - Vdsat of the cells (the drain side), the
+least gate voltage less the cells' threshold (the gate side), and the least Vsd - Vdsat of
+the sources. It also gives each cell's gate swing, half the peak-to-peak voltage over the
+step's window, and the highest drain voltage. The table "At the P1dB drive by corner" under
+Figures names the side with the least headroom at each corner. At ff and 125 C, ss and 125 C
+and tt and 125 C the drains swing down to Vdsat or below it first, while the gates keep 0.14
+to 0.20 V above threshold. At tt and -40 C, ss and -40 C and ff and -40 C
+the gate troughs reach the threshold first (0.038 V under it at ss and -40 C) while the
+drains keep 0.06 to 0.10 V. At tt both sides keep 0.02 to 0.06 V. The gate swing is not
+the incident 0.158 V of -6 dBm: ``g1`` carries the incident wave times the magnitude of
+1 + S11, and the gates further down the line carry less.
+
+The bench's cost is counted in Newton iterations on the kit's devices. The previous bench
+(commit 94e8ac3: 22 steps of 7 ns from -16 dBm after a 10 ns lead-in, default options) took
+2,863,169 iterations at tt, 25 a time point. Nearly all of them come from the diodes' internal
+nodes: a copy with ``rs_int = 0`` runs the new schedule with a sixth of the points and a
+sixtieth of the iterations. Three levers were tried: the schedule, ``vntol`` and the
+integration. The schedule (5 ns steps from -14 dBm, whose P1dB lies 0.005 dB from that of 7 ns
+steps) halves the simulated time. A looser ``vntol`` cuts the iterations a time point. The
+default of 1 uV can hold back only nodes near 0 V, the output port among them, because
+elsewhere 1e-3 of the node's voltage is far larger, and while the diodes' current is resolved
+coarsely those nodes rarely meet it. 0.1 mV takes the iterations of the same schedule from
+1,467,397 to 214,050. It adds 0.1 mV to each node's tolerance of 1e-3 of its voltage, so it
+matters most at nodes near ground. The deck sets it for itself. In the ``[spice]`` table of
+``signoff/da.toml``, which applies to every bench, it kept the bias bench's operating point at
+ss and -40 C from converging with 200 uA pushed into a gate node: gmin and source stepping
+failed, and ngspice's transient fallback settled with ``g1`` at -0.28 V and every cell off.
+Gear integration did not help, and in the review's runs a larger ``abstol`` (1e-9 and 1e-8)
+made the bench slower. The bench takes 214,050 iterations at tt, 7.5% of the previous bench's,
+and its P1dB lies 0.051 dB from the previous bench's steps read against the same ac gain.
+
+.. include:: p1db_variants_table.rst
+
+.. include:: p1db_corners_table.rst
+
+Both tables come from ``python3 studies/transient_cost.py`` run on 2026-12-21, five runs at a
+time on an 8-core machine whose other cores ran CI, so the seconds are those of a loaded
+machine and the iterations are the budget. The transient benches that ``signoff run`` simulates at every corner cost, at
+tt:
+
+.. include:: transient_table.rst
+
+``railda compare-p1db`` holds the bench to a second simulation of our own at tt: one transient
+from the operating point at each of five levels within 1 dB of the bench's P1dB, 40 ns at
+10 ps each, the output's fundamental fitted by least squares over the last 30 periods, and
+P1dB interpolated against the ac gain of the same deck. It fails when the two differ by more
+than 0.15 dB. On 2026-12-21 it gave -7.644 dBm at tt against the bench's -7.636 dBm. CI runs it
+after ``signoff run``. ``test_small_signal_gain_against_the_sparam_bench`` holds the ac gain
+within 0.1 dB of the sparam bench's S21 at 2 GHz at tt (0.04 dB apart, from the different
+output block) and the low step within the tolerance.
 
 ``railda compare-linear`` runs the sparam bench at every corner with our own ngspice runs,
 then measures each part of the core at that bench's operating point (cells and sources as
@@ -221,9 +287,11 @@ than at their optima.
 The worst P1dB lies at a cold corner for every feed (ss and -40 C for the chosen one) and
 the best at a hot corner, -5.8 dBm for the fixed feed and -4.8 dBm for the servo. With the
 ideal reference current the cells carry the same current at every corner, so at -40 C they
-have 2.5 to 3 dB more gain and reach the same drain swing at a lower input. The least
-headroom at P1dB is that of the cells, near zero at every corner, so the cells' drain swing
-sets compression, and a feed can only move the balance between the cells and the sources. We
+have 2.5 to 3 dB more gain and reach the same drain swing at a lower input. Of the drains and
+the sources, the cells' drains have the least headroom at P1dB, near zero at every corner, and
+a feed can only move the balance between the two. That bench did not measure the gate side.
+On the placed bias the gates reach their threshold first at the three cold corners (The P1dB
+bench, above), so the drain swing alone does not set compression there. We
 keep the fixed feed with the 8-finger mirror: it has the best worst-corner headroom and the
 highest S21 at ff and 125 C, its worst P1dB lies within 0.2 dB of the best, and it needs no
 amplifier. Its P1dB misses the row at tt, tt and -40 C, ss and -40 C and ff and -40 C, by up
@@ -416,6 +484,7 @@ Figures
 
 On the placed bias the schematic meets the gain, S11, ESD capacitance, supply and bias rows at
 every corner. It misses the flatness row at ss and 125 C and ff and -40 C, as "Flat gain at
-r = 0.7" explains, and the P1dB row at every corner: the constant-gm reference raises the
-cells' current when hot, and the drains fall with it (doc/bias.rst compares the first core's
-ideal reference).
+r = 0.7" explains, and the P1dB row at every corner. At the hot corners the drains reach
+Vdsat first, because the constant-gm reference raises the cells' current when hot and the
+drains fall with it (doc/bias.rst compares the first core's ideal reference). At the cold
+corners the gate troughs reach the cells' threshold first.

@@ -135,7 +135,9 @@ says so and names the step of the order of work that builds it.
      - The ``p1db`` bench runs on the schematic with the real sources at every corner and
        reports the least headroom of the cells and of the sources at the P1dB drive. The
        highest drain voltage under drive is 1.03 V at ff and -40 C, so no drain reaches VDD.
-       The cells, not the sources, set compression at every corner (doc/core.rst).
+       Of the drains and the sources, the cells' drains reach Vdsat first at every corner.
+       On the placed bias the bench also reports the gate side, and at the three cold corners
+       the gates reach their threshold before the drains reach Vdsat (doc/core.rst).
    * - T1
      - Stretch rows listed under ``stretch:`` keys were said to fail the lock check and hold up
        a release.
@@ -366,9 +368,10 @@ Item G1 is a figure of the documents that had outlived its design.
      - ``count < 2`` to ``count < 3`` refuses a P1dB sweep of exactly two steps, the least
        from which a compression can be read.
      - low
-     - Sweeps of two and three steps are read, one and fewer are refused.
-     - ``test_sweep_of_two_steps_or_more_read`` and
-       ``test_sweep_of_fewer_than_two_steps_refused`` in ``tests/test_p1db.py``
+     - Sweeps of two and three steps were read, one and fewer refused. Since the third review
+       the first step is the low step, so three steps are the least and two are refused.
+     - ``test_four_steps_read``, ``test_steps_by_hand`` (three steps) and
+       ``test_sweep_of_fewer_than_three_steps_refused`` in ``tests/test_p1db.py``
    * - G1
      - doc/core.rst gave the P1dB bench's lowest-drive gain at tt as 7.41 dB against 7.44 dB
        of S21 at 2 GHz, figures of an earlier core. The landed core gives 7.77 dB in the
@@ -476,3 +479,138 @@ bias (core tables in doc/core.rst).
        starts from it within 1.95 us at every corner; without its start-up device the
        reference stays off at tt and at -40 C.
      - ``startup`` at every corner; ``test_startup_bench_holds_nodes_that_exist``
+
+Repairs after the third review
+------------------------------
+
+A third review of the work up to 94e8ac3 reran the P1dB figures of the placed bias with a
+steady-state drive, timed the P1dB bench and drew 24 random single-line mutants over railda/
+and benches/ (seed 20261222). Rows N1 to N6 are its items and M8 to M12 the mutants that lived.
+Rows V1, V3, V4 and V5 are the findings of the architecture's fourth review round that these
+items take up (V2 comes with the cell options of step 7). The figures are those of the local
+sign-off run of 2026-12-21 and of ``studies/transient_cost.py`` run the same day
+(doc/core.rst, The P1dB bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - The P1dB bench read its reference gain from its lowest step, -16 dBm, where the gain
+       is already 0.10 to 0.14 dB compressed, so P1dB came out 0.3 to 0.7 dB high.
+     - high
+     - The deck runs an ac analysis of itself at 2 GHz and P1dB is read against that gain. A
+       low step at -20 dBm must lie within 0.15 dB of it, a tolerance set from the scatter of
+       -0.128 to +0.058 dB at the seven corners. On the placed bias P1dB is now -6.89 dBm
+       (ss and -40 C) to -8.63 dBm (ff and 125 C).
+     - ``test_reference_is_the_small_signal_gain_not_the_low_step``,
+       ``test_bench_tolerance_edges`` and ``test_low_step_just_past_the_tolerance_refused`` in
+       ``tests/test_p1db.py``; ``railda compare-p1db`` in CI, -7.644 dBm in the steady state
+       against -7.636 dBm on the bench at tt; ``tests/test_compression.py``
+   * - N2
+     - The P1dB bench took 2,863,169 Newton iterations at tt, 25 a time point, almost all of
+       them for the kit diodes' internal nodes.
+     - medium
+     - 5 ns steps from -14 dBm after the low step, and ``vntol`` of 0.1 mV in the deck: 214,050
+       iterations at tt, 7.5% of before, at a P1dB 0.051 dB from the previous bench's steps
+       read against the same ac gain. In the ``[spice]`` table the same option kept the bias
+       bench's operating point at ss and -40 C from converging, so the deck sets it alone.
+     - ``studies/transient_cost.py`` and the tables of doc/core.rst, The P1dB bench
+   * - N3
+     - doc/core.rst said that the cells' drain swing sets compression at every corner, but
+       the bench measured only the drains and the sources.
+     - medium
+     - The bench prints the gate side (the least gate voltage less the cells' threshold) and
+       each gate's swing at the P1dB drive. The drains bind at the three hot corners, the
+       gates at the three cold ones, and at tt the drains keep 0.024 V and the gates 0.058 V.
+     - ``test_steps_by_hand``, ``test_binding_side_in_every_order`` and
+       ``test_side_with_least_headroom_by_corner``; the row "Least headroom" of the core table
+   * - N4
+     - Five mutants lived; M8 to M12 below.
+     - low
+     - A case for each, or the reason that none can exist.
+     - M8 to M12
+   * - N5
+     - The bias bench loaded ``g1`` alone and reported the change of the three cells' summed
+       current, which hides a change at one end of the line.
+     - medium
+     - The bench loads ``g1`` and ``g3`` in turn, both signs, and reports the largest change
+       of any one cell. The figure runs from 2.04% (ff and -40 C) to 3.47% (ss and -40 C),
+       where the summed one had been 1.68% at most; at tt and at ss and -40 C the worst case
+       is cell 1 with 200 uA pushed into ``g1``.
+     - ``test_load_shift_against_gm_and_the_gate_levels`` in ``tests/test_bias.py``
+   * - N6
+     - A specification with ``vdd: 1.2`` and then ``vdd: 1.8`` sized at 1.8 V without a word;
+       the YAML reader keeps the last value.
+     - medium
+     - Every YAML input is read by a loader that refuses a key given twice in one mapping and
+       names the key and both lines.
+     - ``test_key_given_twice_refused`` in ``tests/test_specification.py``;
+       ``test_sized_design_key_given_twice_refused`` (top level and nested) in
+       ``tests/test_design.py``
+   * - M8
+     - ``"index": index + 1`` to ``index + 2`` in ``core_netlist``. The key was read by no
+       template; a change of the numbers in the instance names would leave the benches'
+       probes of ``xcell1`` without a device, and no test held the names.
+     - low
+     - The unused key is gone. The emitted cells and sources are held to 1 to 3 on the nodes
+       of their own section.
+     - ``test_cells_and_sources_numbered_from_one`` in ``tests/test_core.py``
+   * - M9
+     - ``+`` to ``-`` where the lumped cell adds its drain source's output conductance.
+     - low
+     - A case by hand: 2 mS of the cell and 3 mS of the source give 5 mS.
+     - ``test_lumped_cell_adds_its_source_conductance`` in ``tests/test_design.py``
+   * - M10
+     - ``TARGET_OHM * (1 - share)`` to ``(1 + share)`` in the feed amplifier's target divider.
+     - low
+     - The emitted divider of the servo and tracking feeds is held to half the target level
+       from the resistors' lengths.
+     - ``test_feed_target_divider_gives_half_the_target`` in ``tests/test_core.py``
+   * - M11
+     - ``enumerate(..., 1)`` to ``2`` numbers the core table's diode rows from 2.
+     - low
+     - The rows are held to n1 to n3 and p1 to p3 with the sized widths in order.
+     - ``test_ladder_rows_numbered_from_section_one`` in ``tests/test_report.py``
+   * - M12
+     - ``@dataclass(frozen=True)`` to ``frozen=False`` on ``PiModel``.
+     - none
+     - No case: no code assigns to a pi-model or hashes one, so the mutant changes no result.
+       It stands as ``miss:mutant_pimodel_frozen`` in the pending list.
+     - The pending list
+   * - V1
+     - A buffer that held ``vb`` alone would leave the load's drop across the termination and
+       spirals outside its loop, 14 to 20% of the cells' current at tt and -40 C.
+     - high
+     - The buffer senses the gate nodes. With the load at either end, both signs, the cells'
+       current moves by 3.47% at most (ss and -40 C), and 1.98 to 2.42% over the 30 mismatch
+       samples at tt.
+     - N5; the ``bias_load_shift`` and ``mc_bias_load_shift`` rows
+   * - V3
+     - Read against the ac analysis, an offset between the transient's FFT and the analysis
+       passes into P1dB at about three times its size.
+     - medium
+     - The low step and its tolerance of N1. At -30 dBm the kit diodes' artifact put the low
+       step 0.37 dB under the ac gain at tt, so the step sits at -20 dBm; an offset below
+       0.15 dB passes unseen, and ``railda compare-p1db`` bounds the bench at tt from outside.
+     - N1
+   * - V4
+     - The plan's seven minutes for a whole run was stale: the P1dB bench alone took 34
+       CPU-minutes over seven corners.
+     - medium
+     - N2. At tt the transient benches now take 214,050 (p1db) and 15,126 (startup) Newton
+       iterations, about 1.6 million over the seven corners.
+     - The transient table of doc/core.rst, The P1dB bench
+   * - V5
+     - The gate swing at ``g1`` is the incident wave times the magnitude of 1 + S11, not the
+       0.158 V of -6 dBm.
+     - low
+     - The bench prints each gate's swing at the P1dB drive: ``g1`` swings 0.119 to 0.138 V at
+       the corners' P1dB of -6.89 to -8.63 dBm, and the gates down the line less.
+     - ``test_small_signal_gain_against_the_sparam_bench`` holds ``g1``'s swing at -14 dBm
+       within the incident wave times 1 plus or minus the largest magnitude of S11

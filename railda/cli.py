@@ -124,6 +124,15 @@ def _compare_linear(arguments):
                          f"{corners.S11_LIMIT_DB} dB on S11 at {', '.join(misses)}")
 
 
+def _compare_p1db(arguments):
+    from railda import compression
+    from railda.report import pending_keys
+
+    post = arguments.post or f"build/signoff/da/spec/p1db/{arguments.corner}/post.log"
+    print(compression.compare(post, arguments.corner, arguments.build, arguments.work,
+                              pending_keys(arguments.pending), compression.bench_options(arguments.bench)))
+
+
 def _core_table(arguments):
     from railda import report
 
@@ -198,6 +207,15 @@ def main(argv=None):
     comparing.add_argument("--work", default="build/compare")
     comparing.add_argument("--pending", default="signoff/pending")
     comparing.set_defaults(handler=_compare_linear)
+
+    steady = commands.add_parser("compare-p1db", help="P1dB of the sign-off run's bench against a steady-state drive")
+    steady.add_argument("--corner", default="tt")
+    steady.add_argument("--post", help="the bench's post script output (default: the sign-off run's at the corner)")
+    steady.add_argument("--build", default="build/da")
+    steady.add_argument("--work", default="build/compare_p1db")
+    steady.add_argument("--bench", default="benches/p1db.sp", help="the P1dB bench, for its simulator options")
+    steady.add_argument("--pending", default="signoff/pending")
+    steady.set_defaults(handler=_compare_p1db)
 
     core_table = commands.add_parser("core-table", help="write the core's device and corner tables")
     core_table.add_argument("--sized", default="designs/da.sized.yaml")

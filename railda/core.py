@@ -323,8 +323,7 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd=1.2):
         {"name": "vdd_decoupling", "top": "VDD", "bottom": "VSS",
          **_plates(core.vdd_decoupling_pf * 1e3 * (1 - core.vdd_damped_share), facts)},
     ]
-    cells = [{"index": index + 1,
-              "cell": core.cell.instance(f"cell{index + 1}", f"d{index + 1}", f"g{index + 1}", "VSS", "VSS"),
+    cells = [{"cell": core.cell.instance(f"cell{index + 1}", f"d{index + 1}", f"g{index + 1}", "VSS", "VSS"),
               "source": core.source.instance(f"source{index + 1}", f"d{index + 1}", "vp", "VDD", "VDD")}
              for index in range(stages)]
     text = templates.get_template("da_core.spice.j2").render(

@@ -159,26 +159,40 @@ def test_reference_current_against_the_beta_multiplier_law(tmp_path):
     expect_figure(abs(product / law - 1) <= 0.3, f"gm R = {product:.3f} against {law:.3f} of the square law")
 
 
-def test_load_shift_against_gm_and_the_buffer_output_resistance(built, tmp_path):
-    # The bias bench at tt: the change of the cells' current is their gm times the change of
-    # the gate nodes' level, which is the load times the gate line's DC resistance as the
-    # buffer leaves it. Both are read from the bench's own operating points.
+def test_load_shift_against_gm_and_the_gate_levels(built, tmp_path):
+    # The bias bench at tt, loaded at g1 and at g3 in turn, both signs. Each cell's current
+    # changes by its gm times the change of its own gate node's level; the bench's figure is
+    # the largest change of any one cell in any case, which a sum of the cells would hide.
     corner = _tt()
     bench = (ROOT / "benches" / "bias.sp").read_text().splitlines()
-    extra = ["let level = (v(g1) + v(g2) + v(g3)) / 3", "print level"]
+    probe = ["print v(g1) v(g2) v(g3)"] + [
+        f"print @m.xcore.xcell{index}.msky130_fd_pr__nfet_01v8_lvt[{part}]" for index in (1, 2, 3) for part in ("id", "gm")]
     body = []
     for line in bench[1:]:
         body.append(line)
-        if line == "op":
-            body += extra
+        if line.strip() == "op":
+            body += probe
     deck = "\n".join([bench[0], *corners._header(corner, built["folder"]), *body, ""])
     text = ngspice.run(deck, tmp_path, "bias")
-    levels = [float(value) for value in re.findall(r"^level = (\S+)$", text, re.M)]
-    printed = ngspice.values(text, ["cell1_gm_ms", "cell1_ma", "cell2_ma", "cell3_ma", "load_shift_pct",
-                                    "drawn_pct", "pushed_pct"])
-    assert len(levels) == 3
-    resistance = max(abs(levels[1] - levels[0]), abs(levels[2] - levels[0])) / 200e-6
-    cells = printed["cell1_ma"] + printed["cell2_ma"] + printed["cell3_ma"]
-    hand = 3 * printed["cell1_gm_ms"] * resistance * 200e-6 / cells * 100
-    assert printed["load_shift_pct"] == pytest.approx(hand, rel=0.25)
-    assert printed["load_shift_pct"] == max(printed["drawn_pct"], printed["pushed_pct"])
+
+    def series(name):
+        return [float(value) for value in re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)]
+
+    levels = [series(f"v(g{index})") for index in (1, 2, 3)]
+    currents = [series(f"@m.xcore.xcell{index}.msky130_fd_pr__nfet_01v8_lvt[id]") for index in (1, 2, 3)]
+    gms = [series(f"@m.xcore.xcell{index}.msky130_fd_pr__nfet_01v8_lvt[gm]") for index in (1, 2, 3)]
+    assert all(len(values) == 5 for values in levels + currents + gms)
+
+    measured = [[abs(currents[cell][case] / currents[cell][0] - 1) * 100 for cell in range(3)]
+                for case in range(1, 5)]
+    hand = [[gms[cell][0] * abs(levels[cell][case] - levels[cell][0]) / currents[cell][0] * 100
+             for cell in range(3)] for case in range(1, 5)]
+    figure = ngspice.values(text, ["load_shift_pct"])["load_shift_pct"]
+    # the unloaded currents pass through the deck as six-digit variables
+    assert figure == pytest.approx(max(map(max, measured)), rel=1e-4)
+    assert figure == pytest.approx(max(map(max, hand)), rel=0.25)
+
+    # the load at g1 moves cell 1 most
+    assert measured[0][0] > measured[0][1] > measured[0][2]
+    # the worst case is not the last one, so the running maximum is exercised
+    assert max(measured[3]) < figure

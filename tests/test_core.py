@@ -377,6 +377,30 @@ def test_tracking_feed_replicates_a_section(data, passive):
                                                           rel=1e-3)
 
 
+@pytest.mark.parametrize("feed", [{"kind": "servo", "target_v": 0.75}, {"kind": "tracking", "target_v": 0.6}])
+def test_feed_target_divider_gives_half_the_target(data, passive, feed):
+    # the pair sits at half the held level: 0.375 V and 0.3 V out of 1.2 V
+    text = _netlist(data, feed, passive)
+    ohm = {}
+    for name in ("target_top", "target_bottom"):
+        match = re.search(rf"^x{name} \S+ \S+ VSS sky130_fd_pr__res_xhigh_po w=(\S+) l=(\S+)$", text, re.M)
+        assert match, f"no {name} in the netlist"
+        ohm[name] = passive.high_poly_ohm(float(match.group(1)), float(match.group(2)))
+    assert re.search(r"^xtarget_top VDD target ", text, re.M) and re.search(r"^xtarget_bottom target VSS ", text, re.M)
+    level = 1.2 * ohm["target_bottom"] / (ohm["target_top"] + ohm["target_bottom"])
+    assert level == pytest.approx(feed["target_v"] / 2, abs=1e-3)
+
+
+@pytest.mark.parametrize("feed", [{"kind": "fixed"}, {"kind": "servo", "target_v": 0.75}])
+def test_cells_and_sources_numbered_from_one(data, passive, feed):
+    # the benches probe xcell1 to xcell3 and xsource1 to xsource3 on the nodes of their own section
+    text = _netlist(data, feed, passive)
+    cells = re.findall(r"^xcell(\d+) d(\d+) g(\d+) VSS VSS ", text, re.M)
+    sources = re.findall(r"^xsource(\d+) d(\d+) vp VDD VDD ", text, re.M)
+    assert cells == [(str(index),) * 3 for index in (1, 2, 3)]
+    assert sources == [(str(index),) * 2 for index in (1, 2, 3)]
+
+
 def test_feed_target_above_supply_refused(data, passive):
     with pytest.raises(CoreError, match="must lie between 0 and the 1.2 V supply"):
         _netlist(data, {"kind": "servo", "target_v": 1.3}, passive)

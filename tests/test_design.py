@@ -187,6 +187,34 @@ def test_sized_design_missing_key_refused(tmp_path):
         read_sized(path)
 
 
+@pytest.mark.parametrize("key, indent", [("reference_current_ua", ""), ("gate_ohm", "  ")],
+                         ids=["top_level", "nested"])
+def test_sized_design_key_given_twice_refused(tmp_path, key, indent):
+    from railda.design import DesignError
+    lines = SIZED.read_text().splitlines()
+    first = next(number for number, line in enumerate(lines) if line.startswith(f"{indent}{key}:"))
+    lines.insert(first + 1, f"{indent}{key}: 1")
+    path = tmp_path / "twice.sized.yaml"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DesignError, match=rf"key '{key}' is given twice, on lines {first + 1} and {first + 2}"):
+        read_sized(path)
+
+
+def test_lumped_cell_adds_its_source_conductance():
+    # at the band centre (1.75 GHz): gm 40 mS, the cell's gds 2 mS and the source's 3 mS give 5 mS
+    from railda.design import lumped_cell_values
+    frequencies = np.array([1.0e9, 1.75e9, 2.5e9])
+    y = np.zeros((3, 2, 2), dtype=complex)
+    y[:, 1, 0] = [30e-3, 40e-3, 50e-3]
+    y[:, 1, 1] = [1e-3 + 1e-3j, 2e-3 + 2e-3j, 9e-3]
+    source_y = np.array([7e-3, 3e-3 + 1e-3j, 7e-3])
+    values = lumped_cell_values(y, frequencies, 1.75e9, {"input_ff": 110.0, "output_ff": 90.0, "source_y": source_y})
+    assert values["transconductance"] == pytest.approx(40e-3)
+    assert values["output_conductance"] == pytest.approx(5e-3)
+    assert values["input_capacitance"] == pytest.approx(110e-15)
+    assert values["output_capacitance"] == pytest.approx(90e-15)
+
+
 def test_group_delay_hand_calculation():
     # matched T section, L = 1 nH and C = 400 fF on 50 ohm: near DC the phase of S21 is
     # -w (L / Z0 + C Z0) / 2, so the delay is (20 ps + 20 ps) / 2 = 20 ps

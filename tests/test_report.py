@@ -151,7 +151,10 @@ def _core_inputs(tmp_path, drop_value=None, drop_operating=None, samples=30, pos
     p1db = tmp_path / "p1db"
     for index, corner in enumerate(CORNERS):
         (p1db / corner).mkdir(parents=True)
-        text = f"in_p1db_dbm = -6.5\nsmall_signal_gain_db = {6.95 + index / 10 + index / 1000:g}\ndrain_max_v = 0.9\n"
+        text = (f"in_p1db_dbm = -6.5\nsmall_signal_gain_db = {6.95 + index / 10 + index / 1000:g}\n"
+                f"low_step_gain_db = {6.95 + index / 10 - 0.02:g}\ncell_headroom_v = 0.05\n"
+                f"source_headroom_v = 0.1\ngate_headroom_v = {0.08 - index / 100:g}\ndrain_max_v = 0.9\n"
+                "gate1_swing_v = 0.13\ngate2_swing_v = 0.12\ngate3_swing_v = 0.11\n")
         (p1db / corner / "post.log").write_text(post_log(corner, text) if post_log else text)
     if drop_operating:
         del operating[drop_operating[0]][drop_operating[1]]
@@ -183,16 +186,49 @@ def test_core_tables_name_their_runs(tmp_path):
     assert "``sky130_fd_pr__nfet_01v8_lvt``" in text and "gate padding1" in text
 
 
+def test_ladder_rows_numbered_from_section_one(tmp_path):
+    # section 1 of the decreasing split has the largest diodes; the rows keep the netlist's numbers
+    import yaml
+
+    from conftest import ROOT
+    diodes = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())["diodes"]
+    text = _tables(tmp_path)
+    for kind in ("n", "p"):
+        rows = [line.split() for line in text.splitlines() if line.startswith(f"ladder {kind}")]
+        assert [words[1] for words in rows] == [f"{kind}1", f"{kind}2", f"{kind}3"]
+        assert [float(words[3]) for words in rows] == [size["width_um"] for size in diodes[kind]]
+
+
 def test_gain_of_both_benches_by_corner(tmp_path):
-    # corner i: sparam 7.0 + i / 10, p1db 6.95 + i / 10 + i / 1000, so the difference runs from
-    # -0.05 at tt to -0.044 at ff_hot
+    # corner i: sparam 7.0 + i / 10, p1db ac 6.95 + i / 10 + i / 1000, so the difference runs from
+    # -0.05 at tt to -0.044 at ff_hot; the low step lies 0.02 + i / 1000 under the ac gain
     text = _tables(tmp_path)
     rows = {" ".join(line.split()[:-7]): line.split()[-7:] for line in text.splitlines()
-            if line.startswith(("S21, sparam", "Lowest-drive gain", "p1db less sparam"))}
+            if line.startswith(("S21, sparam", "ac gain", "p1db ac less", "Low step less"))}
     assert rows["S21, sparam bench (dB)"] == ["7.00", "7.10", "7.20", "7.30", "7.40", "7.50", "7.60"]
-    assert rows["Lowest-drive gain, p1db bench (dB)"] == ["6.95", "7.05", "7.15", "7.25", "7.35", "7.46", "7.56"]
-    assert rows["p1db less sparam (dB)"] == ["-0.05", "-0.05", "-0.05", "-0.05", "-0.05", "-0.04", "-0.04"]
-    assert "p1db bench's gain come from sign-off run 4" in text
+    assert rows["ac gain, p1db bench (dB)"] == ["6.95", "7.05", "7.15", "7.25", "7.35", "7.46", "7.56"]
+    assert rows["p1db ac less sparam (dB)"] == ["-0.05", "-0.05", "-0.05", "-0.05", "-0.05", "-0.04", "-0.04"]
+    assert rows["Low step less ac, p1db bench (dB)"] == ["-0.020", "-0.021", "-0.022", "-0.023", "-0.024",
+                                                        "-0.025", "-0.026"]
+    assert "those of the p1db bench come from sign-off run 4" in text
+
+
+def test_side_with_least_headroom_by_corner(tmp_path):
+    # the gate side's headroom falls 10 mV a corner from 0.08 V, below the drains' 0.05 V from ss_cold on
+    text = _tables(tmp_path)
+    line = next(line for line in text.splitlines() if line.startswith("Least headroom"))
+    assert line.split()[-7:] == ["drain", "drain", "drain", "drain", "gate", "gate", "gate"]
+    gate = next(line for line in text.splitlines() if line.startswith("Gate side"))
+    assert gate.split()[-7:] == ["0.080", "0.070", "0.060", "0.050", "0.040", "0.030", "0.020"]
+
+
+@pytest.mark.parametrize("drain, gate, source, side", [
+    (0.02, 0.05, 0.10, "drain"), (0.05, 0.02, 0.10, "gate"), (0.10, 0.05, 0.02, "source"),
+    (-0.01, 0.03, 0.2, "drain"), (0.03, -0.01, 0.2, "gate"),
+])
+def test_binding_side_in_every_order(drain, gate, source, side):
+    from railda.report import binding_side
+    assert binding_side({"cell_headroom_v": drain, "gate_headroom_v": gate, "source_headroom_v": source}) == side
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -203,11 +239,13 @@ def test_gain_of_both_benches_by_corner(tmp_path):
     ({"post_log": lambda corner, text: text.replace("small_signal_gain_db", "gain") if corner == "ff_hot" else text},
      r"ff_hot/post.log: no small_signal_gain_db"),
     ({"post_log": lambda corner, text: text + "p1db.py: no output\n" if corner == "tt" else text},
-     r"tt/post.log:4: not a figure"),
-    ({"post_log": lambda corner, text: text.replace("= 6.95", "= nan") if corner == "tt" else text},
+     r"tt/post.log:11: not a figure"),
+    ({"post_log": lambda corner, text: text.replace("= 6.95", "= nan", 1) if corner == "tt" else text},
      r"tt/post.log:2: not a figure"),
+    ({"post_log": lambda corner, text: text.replace("gate_headroom_v", "gate_v") if corner == "ss_hot" else text},
+     r"ss_hot/post.log: no gate_headroom_v"),
 ], ids=["row_value", "operating", "sparam_gain", "samples", "p1db_gain_missing", "post_log_garbled",
-        "p1db_gain_not_a_number"])
+        "p1db_gain_not_a_number", "gate_side_missing"])
 def test_core_tables_refuse_a_missing_figure(tmp_path, changes, message):
     with pytest.raises(ReportError, match=message):
         _tables(tmp_path, **changes)

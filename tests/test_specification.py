@@ -90,6 +90,22 @@ def test_garbled_file_refused(tmp_path):
         read_specification(path)
 
 
+def test_key_given_twice_refused(tmp_path):
+    # the second vdd would otherwise size the design at 1.8 V without a word
+    path = tmp_path / "da.yaml"
+    text = (ROOT / "designs" / "da.yaml").read_text()
+    assert text.count("vdd: 1.2") == 1
+    path.write_text(text + "vdd: 1.8\n")
+    line = text.splitlines().index("vdd: 1.2") + 1
+    with pytest.raises(SpecificationError, match=rf"key 'vdd' is given twice, on lines {line} and {line + 1}"):
+        read_specification(path)
+
+
+def test_key_given_once_in_two_mappings_accepted(tmp_path):
+    from railda.files import load_yaml
+    assert load_yaml("first: {vdd: 1.2}\nsecond: {vdd: 1.8}\n") == {"first": {"vdd": 1.2}, "second": {"vdd": 1.8}}
+
+
 def test_missing_file_refused(tmp_path):
     with pytest.raises(SpecificationError, match="not found"):
         read_specification(tmp_path / "absent.yaml")

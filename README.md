@@ -50,8 +50,9 @@ CI runs `.ci/run`. It first runs `scripts/check_tools`, then installs what it us
 `make test`, builds every layout and netlist from source, sizes the default design again into
 `build/` and runs `signoff run signoff/da.toml` whole. `signoff` then checks that the sizing
 gives the committed `designs/da.sized.yaml` again. Last, `railda check-oxide` holds the
-pi-models to that run's extraction and `railda compare-linear` holds the linear model to the
-`sparam` bench at every corner. Then each generated table of `doc/` is written again from
+pi-models to that run's extraction, `railda compare-linear` holds the linear model to the
+`sparam` bench at every corner, and `railda compare-p1db` holds that run's P1dB at tt to a
+steady-state drive of our own. Then each generated table of `doc/` is written again from
 these runs and compared with the committed one, so that a table cannot outlive its design.
 
 ## Tools
@@ -92,6 +93,7 @@ under which nothing fails, so each stretch row is listed under a key of its own
 | `railda check-lines NETLIST --specification SPEC` | each section's fc_d / fc_g against r, within 2% |
 | `railda check-ladder NETLIST --specification SPEC` | the emitted `esd_ladder`'s diode areas against the split: falling from section 1, or equal |
 | `railda compare-linear` | the linear model from the core's parts against the `sparam` bench at every corner, within 0.3 dB on S21 and 1 dB on S11 |
+| `railda compare-p1db` | the `p1db` bench's P1dB at tt in the last sign-off run against one transient a drive level from the operating point, within 0.15 dB |
 | `railda check-oxide` | each pi-model's oxide capacitance against the extracted one of the last sign-off run, within 25% |
 | `railda spiral-table`, `railda line-table`, `railda core-table`, `railda spiral-fixture` | generated tables in `doc/` and the capacitance fixture; with `--check FILE` a table is compared with the committed one, line by line, and the first line that differs is named |
 | `make signoff` | sizes into `build/`, builds and draws the default design and runs `signoff run signoff/da.toml` |
