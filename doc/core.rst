@@ -75,13 +75,20 @@ Terminations and decoupling
 Both terminations are ``res_generic_po``, 48.2 ohm per square at the typical corner, so they
 follow the resistance corner by about 15%. The gate termination is 34 ohm and the drain
 termination 44 ohm rather than Z0, because the lower values flatten the gain (see "Flat gain
-at r = 0.7" below). The drain termination carries DC current.
-The kit gives no current limit for poly or for its contacts. The kit's technology LEF for
-the high-density cells gives 0.36 mA per mcon cut at a junction temperature of 90 C, and a
-row of cuts across the resistor head at the 0.36 um mcon pitch carries 1.0 mA per um of
-width. We hold the poly to half of that, 0.5 mA per um, and draw it for the cells' whole
-current of 15 mA, because the sources fall short of k at the cold corners. That makes it
-30 um wide.
+at r = 0.7" below). The type is a decision of the sized design (``terminations.kind``):
+``generic``, or parallel strips 5.73 um wide and at least 1 um long of ``res_high_po``
+(``high``) or ``res_xhigh_po`` (``xhigh``), whose ohms come from the kit's model of a strip, its
+heads and body on their effective widths (``railda.core.termination_strips``). Each emitted
+termination of every type is held to its ohms within 1% by ngspice at tt
+(``test_terminations_against_ngspice``). The types are compared under "Line ends and
+terminations on the bench".
+
+The drain termination carries DC current. The kit gives no current limit for poly or for its
+contacts. The kit's technology LEF for the high-density cells gives 0.36 mA per mcon cut at a
+junction temperature of 90 C, and a row of cuts across the resistor head at the 0.36 um mcon
+pitch carries 1.0 mA per um of width. We hold the poly to half of that, 0.5 mA per um, and
+draw it for the cells' whole current of 15 mA, because the sources fall short of k at the cold
+corners. That makes it 30 um wide, or six strips of 5.73 um.
 
 VDD carries 40 pF, 36 pF of it behind 5 ohm of poly, as the supply study with the bond wire
 asked (``studies/vdd_bondwire.sp``). The ``vb`` node carries 40 pF to VSS. All capacitors are
@@ -424,58 +431,58 @@ resistor type at the seven corners, in percent of its tt value:
 .. include:: termination_table.rst
 
 No kit resistor falls where met5 rises: every type rises at ss and 125 C and falls at ff and
--40 C, as the spirals do. ``res_generic_po``, which the terminations are drawn in today, rises
-28% at ss and 125 C; ``res_high_po`` 18% and ``res_xhigh_po`` 15%, and ``res_xhigh_po`` does not
-move with temperature. ``res_high_po`` is the type that helps most and still can carry the drain
-termination's current in a few strips.
+-40 C, as the spirals do. The direction that helps is the opposite one, ohms that fall when hot
+and at the high-resistance corner, because the low end of the band follows the terminations and
+the top follows the spirals' loss. The kit's types differ in how far they go the wrong way:
+``res_generic_po``, which the terminations are drawn in today, rises 28% at ss and 125 C,
+``res_high_po`` 18% and ``res_xhigh_po`` 15%, and ``res_xhigh_po`` does not move with
+temperature at tt. At ff and -40 C they fall by 18%, 16% and 15%.
 
-``studies/line_end_bench.py`` (run on 2026-12-21) takes the build of this design and changes
-its line ends or its terminations, then runs the sparam bench at the seven corners for each
-variant. The m-derived half section at an end is a series spiral of m L / 2 and, at the port or
-termination, a shunt arm of a spiral of (1 - m^2) / (2 m) L and a MIM of m C / 2, L and C being
-those of the end section, each spiral the library's nearest; "merged" joins the series arm with
-the end spiral into the library's nearest to (1 + m) L / 2. "Symmetric half sections" replaces
-each end spiral by the library's nearest to half its section's inductance. In this study the
-padding is left as built, so the end sections' impedance moves with the changed spirals; it is
-no new synthesis. The terminations of ``res_high_po`` are parallel strips 5.73 um wide, four at
-the gate and six at the drain, at the stated ohms at tt.
+``studies/line_end_bench.py`` (run on 2026-12-21) builds each variant from a copy of the sized
+design with ``railda build``, so the synthesis pads it to Z0, holds r and derives any half
+section, and runs the sparam bench at the seven corners. Every variant shares the design's cells
+and bias. The variants are the four pairs of lines that the grid allows within 2% of r (the two
+placements of the gate cutoff, see doc/line_synthesis.rst), symmetric ends, m-derived half
+sections at m = 0.5, 0.6 and 0.7 at all four ends and at m = 0.6 at either pair of ends, and
+terminations of the three poly types at gate and drain values from 30 to 40 and from 40 to 50
+ohm. A variant whose operating point no 1.2 V circuit can reach (a drain above VDD or a gate
+below ground, at any corner) is listed with that state in place of its figures.
 
 .. include:: line_end_table.rst
 
-Three attempts are recorded there. The m-derived half sections at m = 0.5, 0.6 and 0.7 make the
-ripple worse at every m and placement (4.43 dB and more at ss and 125 C at all four ends, 2.78 dB
-at the terminations alone) and cost up to 4 dB of the lowest S21: on the half-turn grid each
-adds a spiral of 0.7 to 3.1 nH with its resistance, and the shunt arm's spiral lies far from its
-value (the library's steps are 0.31, 0.73, 1.06, 1.69, 2.25 and 3.12 nH). Terminations of
-``res_high_po`` lower the worst ripple from 2.74 dB to 2.50 dB at today's 34 and 44 ohm and to
-2.31 dB at 34 and 48 ohm, the least of the ten pairs run. Symmetric ends with ``res_high_po``
-terminations of 32 and 44 ohm give the least worst ripple found, 2.18 dB at ff and -40 C with
-2.08 dB at ss and 125 C, at a lowest S21 of 4.46 dB and S11 of -11.7 dB. No variant meets 2 dB
-at every corner, so the flatness row stays in the pending list with that best figure.
+Three attempts are recorded there, none of which meets 2 dB at every corner.
 
-The placement of the gate cutoff: ``choose_spirals`` takes a share of the highest gate cutoff
-(``cutoff_scale``) and returns, of all pairs of spiral sets whose cutoff ratio lies within 2% of
-r, the one whose gate line's lowest section cutoff lies nearest that share.
-``studies/cutoff_placement.py`` (run on 2026-12-21) builds each placement from a copy of the
-sized design and runs the sparam bench at the seven corners:
+* The line pairs: today's lines are the best of the four. The mirror image and the two pairs of
+  the lower placement (4.72 GHz) raise the worst ripple to 3.65 to 6.01 dB at ss and 125 C and
+  lose up to 4.1 dB of the lowest S21, because they carry 3-turn spirals on most sections.
+* The line ends: no pair of lines holds r within 2% with even one symmetric end. The m-derived
+  half sections make the ripple worse at every m (4.68 dB and more at ss and 125 C at all four
+  ends, 2.78 dB at the terminations alone) and cost up to 3.8 dB of the lowest S21. Each adds two
+  spirals with their resistance, and the library's steps (0.31, 0.73, 1.06, 1.69, 2.25 and
+  3.12 nH) leave the arm's spiral far from its value.
+* The terminations: ``res_generic_po`` finds no pair below 2.68 dB (34 and 48 ohm).
+  ``res_high_po`` gives 2.33 dB at 34 and 48 ohm and ``res_xhigh_po`` 2.10 dB at 36 and 48 ohm,
+  the least worst ripple found, 2.10 dB at both ss and 125 C and ff and -40 C. Two of the
+  neighbouring ``res_xhigh_po`` pairs (32 and 44, 37 and 50 ohm) put the sparam bench's operating
+  point at ss and 125 C in a false state with the drains at 1.8 to 4.0 V, and half sections at
+  the terminations with 36 and 48 ohm put it there at tt. The kit models the type's body with a
+  voltage coefficient that grows as the strip shortens; strips of 4 um or more kept the three
+  pairs out of those states but lost the gain in flatness (2.29 dB at 36 and 48 ohm).
 
-.. include:: cutoff_table.rst
-
-On the half-turn grid only four pairs of spiral sets hold r = 0.7 within 2% for these sections,
-and their gate lines' lowest cutoffs are 6.09 GHz (today's and its mirror) and 4.72 GHz, so the
-grid gives two placements, not three. The lower one needs 3-turn spirals on most sections and
-is worse on every figure but the delay spread: 3.65 dB of ripple and 3.45 dB of lowest S21
-at ss and 125 C.
-
-None of these is built into the default design in this step. The best variant, symmetric ends
-with ``res_high_po`` terminations, is the bench run of a copy whose padding was not made again,
-so its end sections are off Z0, and it still misses the row. The best pair with today's ends
-raises the drain termination to 48 ohm, which lowers the drains, where P1dB already misses at
-every corner. The next change is a synthesis that pads
-symmetric ends to Z0 and holds r, with terminations of ``res_high_po``, judged on flatness and
-P1dB together. Not built yet: the line ends as decisions of the sized design (synthesis, linear
-model, ideal netlist and templates) and the terminations of ``res_high_po`` in the core's
-template.
+We keep today's lines and terminations. ``res_xhigh_po`` at 36 and 48 ohm has the best figure,
+but its neighbours fall into false states, so its operating point cannot be trusted without a
+check of every bench's state. ``res_high_po`` at 34 and 48 ohm was built into the default
+design and run through ``signoff run`` locally on 2026-12-21: its flatness was 2.33 dB at ff and
+-40 C, and the bias bench's operating point at ss and -40 C with 200 uA pushed into ``g1`` fell
+into a false state with ``g1`` at -0.28 V, every cell off and the buffer's pass device at 6.6 mA,
+so the met ``bias_load_shift`` row read 100%. A DC sweep of that load on the same build reached
+200 uA without the jump in steps of 2 and 5 uA, and with it in steps of 8 and 10 uA, and in steps
+of 4 uA the cells' current alternated between solutions 10% apart: the kit diodes' phantom
+current, tens of uA of either sign, adds to the bench's load there. On the default design the
+same sweep alternates between solutions up to 2.8% apart in cell 1's current in steps of 2 uA,
+so the bench's figure at ss and -40 C carries that much of the solve; it stands in the pending
+list as ``miss:bias_load_shift_solve``. The flatness row stays in the pending list with the
+best figure of 2.10 dB.
 
 Figures
 -------

@@ -614,3 +614,53 @@ sign-off run of 2026-12-21 and of ``studies/transient_cost.py`` run the same day
        the corners' P1dB of -6.89 to -8.63 dBm, and the gates down the line less.
      - ``test_small_signal_gain_against_the_sparam_bench`` holds ``g1``'s swing at -14 dBm
        within the incident wave times 1 plus or minus the largest magnitude of S11
+
+Flat gain over the corners
+--------------------------
+
+Building the line ends, the cutoff placements and the termination types into the synthesis and
+comparing them on the sparam bench at every corner found these cases. The figures are those of
+``studies/line_end_bench.py`` and of a local sign-off run, both of 2026-12-21 (doc/core.rst,
+Line ends and terminations on the bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - A symmetric end, its spiral the library's nearest to half its neighbour, leaves no pair
+       of lines within 2% of r on the half-turn grid, even at one end of one line; the earlier
+       study's symmetric ends were copies whose padding was not made again.
+     - medium
+     - The synthesis takes symmetric ends as a constraint and refuses a design it cannot hold
+       to r, with its message.
+     - ``test_symmetric_end_takes_half_its_neighbour``, ``test_symmetric_end_off_its_partner_refused``;
+       the study's symmetric row
+   * - L2
+     - Terminations of ``res_xhigh_po`` in strips of about 1 um put the sparam bench's operating
+       point into states that no 1.2 V circuit can reach (drains at 1.8 to 4.0 V at ss and
+       125 C, or at -3.07 V at tt) for three of the variants run.
+     - high
+     - The study lists a variant whose drains lie above VDD or whose gates lie below ground with
+       that state instead of its figures. The type is not built into the default design.
+     - ``false_states`` in ``studies/line_end_bench.py``
+   * - L3
+     - With ``res_high_po`` terminations of 34 and 48 ohm the bias bench's operating point at
+       ss and -40 C with 200 uA pushed into ``g1`` fell into a false state, and the met
+       ``bias_load_shift`` row read 100%. On the default design a sweep of the same load
+       alternates between solutions up to 2.8% apart.
+     - high
+     - Today's terminations stay. The bench's resolution at that corner stands as
+       ``miss:bias_load_shift_solve``.
+     - The pending list
+   * - L4
+     - With half sections at the line ends, the ideal netlist's nine digits left the cascade
+       1.5e-6 dB from ngspice at an S11 null near -50 dB.
+     - low
+     - The ideal netlist carries 15 digits.
+     - ``test_ideal_netlist_with_half_sections_matches_cascade``

@@ -41,6 +41,56 @@ Padding is derived by ``railda build`` from the decisions in ``designs/da.sized.
 change to the synthesis reaches the built netlist without sizing again. The drain capacitance
 includes the PMOS drain sources' output capacitance.
 
+Line ends
+---------
+
+Each of the four line ends, the gate's port and termination and the drain's termination and
+port, is a decision of the sized design (``line_ends``), of one of three kinds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - At the end
+   * - ``whole``
+     - the end spiral as the synthesis chooses it, its whole inductance in the end section
+       (the default design)
+   * - ``symmetric``
+     - the end spiral is the library's nearest to half its neighbour's inductance, so that the
+       end section is a whole section cut at the middle of its series arm
+   * - ``m_derived``
+     - an m-derived half section (the reference paper on distributed ESD protection, section
+       II-A) between the end spiral and the port or termination: a series spiral of m L / 2,
+       and at the outer node a shunt arm of a spiral of (1 - m^2) / (2 m) L and a MIM of
+       m C / 2, L and C being those of the end section; m lies from 0.3 to 0.9
+
+A symmetric end constrains the synthesis, which then takes only end spirals of half their
+neighbour. For the default design's sections no pair of lines holds r within 2% with even one
+symmetric end, so such a design is refused with the synthesis's message.
+
+The half sections are derived by ``railda build`` from the end sections, as the padding is.
+Each spiral is the library's nearest to its value, and the MIM is drawn as the padding is. In
+``da_lines`` the end spiral then starts at the node ``OUTER_half``, the series spiral joins that
+node to the outer node, and the arm runs from the outer node to ``OUTER_arm``, where the MIM
+returns it to ground. The MIM sits in ``da_lines`` beside the spirals, because it belongs to the
+lines that ``da_top`` places around the core; ``da_top`` is not drawn yet, so no layout holds
+it. The linear model and the ideal netlist carry the half sections, and ``railda check-lines``
+reads them: it prints each half section's series and arm inductance and its arm capacitance,
+and computes the sections' cutoff ratios without them. ``railda compare-linear`` refuses a
+design with half sections, because its deck measures none.
+
+Placement of the cutoffs
+------------------------
+
+``choose_spirals`` takes a share of the highest gate cutoff (``cutoff_scale``) and returns, of
+all pairs of lines whose cutoff ratio lies within 2% of r, the one whose gate line's lowest
+section cutoff lies nearest that share. For the default design's sections the half-turn grid
+holds four such pairs only (``studies/line_end_bench.py`` lists them). Their lowest gate
+cutoffs are 6.09 GHz (today's pair and its mirror image) and 4.72 GHz (two pairs), so the
+placement takes two values. A third would need spirals off the half-turn grid, or a looser
+ratio than the 2% that ``railda check-lines`` holds. The reference paper met the same limit
+and left its m-derived half sections out of the design on its grid of turns.
+
 ESD diodes
 ----------
 
@@ -72,10 +122,12 @@ Linear model
 the cell's and drain source's measured Y parameters, the diodes as capacitors, the padding and
 the core's terminations of 34 and 44 ohm, as a cascade of two-line ABCD sections. The same
 design with the cell reduced to its input capacitance, transconductance, output conductance
-and output capacitance is written as an ideal-L netlist, and ngspice's ``.sp`` of that netlist agrees with the
-cascade within 1e-6 dB and 1e-5 degrees from 0.1 to 6 GHz, the bound that
-``test_ideal_netlist_matches_cascade`` holds. A run of the same comparison on 2026-12-20
-measured 4.2e-7 dB and 3.8e-6 degrees.
+and output capacitance is written as an ideal-L netlist, and ngspice's ``.sp`` of that netlist
+agrees with the cascade within 1e-6 dB and 1e-5 degrees from 0.1 to 6 GHz, the bound that
+``test_ideal_netlist_matches_cascade`` holds, and with half sections at all four ends or at
+either pair of them, ``test_ideal_netlist_with_half_sections_matches_cascade``. The netlist
+carries its values to 15 digits: in a run of that test on 2026-12-21 with nine digits, an S11
+null near -50 dB left the two 1.5e-6 dB apart.
 At tt and 27 C the model gives the figures below (``build/da/linear_figures.yaml``, from the
 build named under the table above). It takes the drain at the sizing's estimate and the
 replica's own bias, so its lowest S21 lies 0.5 dB above the transistor-level bench at tt. The cascade of

@@ -91,6 +91,9 @@ def _check_lines(arguments):
     ratios, worst = linecheck.check(arguments.netlist, r)
     for index, ratio in enumerate(ratios, 1):
         print(f"section {index}: fc_d / fc_g = {ratio:.4f}")
+    for node, (series, arm, capacitance) in linecheck.half_sections(arguments.netlist).items():
+        print(f"half section at {node}: series {series * 1e9:.3f} nH, arm {arm * 1e9:.3f} nH "
+              f"and {capacitance * 1e15:.1f} fF")
     print(f"cutoff ratio within {worst:.2%} of r = {r}")
 
 

@@ -20,6 +20,13 @@ MODEL_RANGE = {N_FET: (0.15, 0.42), P_FET: (0.15, 0.42), P_FET_LVT: (0.35, 0.42)
 
 FEEDS = ("fixed", "tracking", "servo")
 
+# Termination types: the kit device, its strips' width (um) and whether it has a body terminal
+HIGH_PO = "sky130_fd_pr__res_high_po"
+TERMINATIONS = {"generic": (POLY, None, False), "high": (HIGH_PO, 5.73, True), "xhigh": (HIGH_POLY, 5.73, True)}
+
+# Least strip length of the high and extra-high poly terminations (um)
+LEAST_STRIP_UM = 1.0
+
 # Source or drain strip beside each finger (um)
 DIFFUSION_UM = 0.29
 
@@ -103,6 +110,7 @@ class Core:
     vdd_damped_share: float
     gate_termination_ohm: float = 50.0
     drain_termination_ohm: float = 50.0
+    termination_kind: str = "generic"
     feed: str = "fixed"
     feed_target_v: float = 0.0
 
@@ -204,7 +212,10 @@ def read_core(data, path="sized design"):
     if replica > cell.fingers:
         raise CoreError(f"{path}: replica.fingers = {replica} exceeds the cell's {cell.fingers}")
     feed, target = _feed(data, path)
-    terminations = _table(data, "terminations", path, ("gate_ohm", "drain_ohm"))
+    terminations = _table(data, "terminations", path, ("kind", "gate_ohm", "drain_ohm"))
+    if terminations["kind"] not in TERMINATIONS:
+        raise CoreError(f"{path}: terminations.kind must be one of {', '.join(TERMINATIONS)}, "
+                        f"got {terminations['kind']!r}")
     return Core(
         cell=cell,
         replica_fingers=replica,
@@ -218,6 +229,7 @@ def read_core(data, path="sized design"):
         vdd_damped_share=share,
         gate_termination_ohm=_number(terminations["gate_ohm"], "terminations.gate_ohm", path),
         drain_termination_ohm=_number(terminations["drain_ohm"], "terminations.drain_ohm", path),
+        termination_kind=terminations["kind"],
         feed=feed,
         feed_target_v=target,
     )
@@ -241,7 +253,8 @@ def core_record(core):
         "decoupling": {"vb_pf": core.vb_decoupling_pf, "vp_pf": core.vp_decoupling_pf,
                        "vdd_pf": core.vdd_decoupling_pf,
                        "vdd_damping_ohm": core.vdd_damping_ohm, "vdd_damped_share": core.vdd_damped_share},
-        "terminations": {"gate_ohm": core.gate_termination_ohm, "drain_ohm": core.drain_termination_ohm},
+        "terminations": {"kind": core.termination_kind, "gate_ohm": core.gate_termination_ohm,
+                         "drain_ohm": core.drain_termination_ohm},
         "feed": feed,
     }
 
@@ -269,6 +282,28 @@ def poly_length(target_ohm, width, facts, grid_um=0.01):
         raise CoreError(f"resistor target must be positive, got {target_ohm!r} ohm")
     length = target_ohm * (width - facts.poly_narrowing_um) / facts.poly_ohm_per_square
     return round(max(grid_um, round(length / grid_um) * grid_um), 2)
+
+
+def termination_strips(kind, target_ohm, least_strips, facts, grid_um=0.01):
+    """Width, length and count of parallel strips of high or extra-high poly for `target_ohm` at tt.
+
+    The count is the least from least_strips whose strips are at least LEAST_STRIP_UM long.
+    """
+    device, width, _ = TERMINATIONS[kind]
+    if not target_ohm > 0:
+        raise CoreError(f"resistor target must be positive, got {target_ohm!r} ohm")
+    for count in range(max(1, least_strips), 200):
+        strip = target_ohm * count
+        if kind == "high":
+            effective = width - 0.001
+            length = (strip - facts.high_po_head_ohm / (effective + 0.1558)) * effective / facts.high_po_ohm_per_square \
+                - 0.247
+        else:
+            length = (strip - facts.high_poly_ohm(width, 0.0592)) * (width - 0.056) / facts.high_poly_ohm_per_square \
+                + 0.0592
+        if length >= LEAST_STRIP_UM:
+            return width, round(round(length / grid_um) * grid_um, 2), count
+    raise CoreError(f"{target_ohm:g} ohm of {device} needs more than 200 strips")
 
 
 # Netlists
@@ -300,19 +335,29 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd=1.2):
 
     # The sources fall short of k at the cold corners, so the width is drawn for the cells' whole current.
     termination_current_ma = stages * core.cell_current_ma
-    drain_width = max(2.0, math.ceil(termination_current_ma / POLY_CURRENT_MA_PER_UM))
-    gate_width = 2.0
-    resistors = [
-        {"name": "gate_termination", "first": "gt", "second": "vb", "width": gate_width,
-         "length": poly_length(core.gate_termination_ohm, gate_width, facts)},
-        {"name": "drain_termination", "first": "VDD", "second": "dt", "width": drain_width,
-         "length": poly_length(core.drain_termination_ohm, drain_width, facts)},
-        {"name": "vdd_damping", "first": "VDD", "second": "vdd_damped", "width": 20.0,
-         "length": poly_length(core.vdd_damping_ohm, 20.0, facts)},
-    ]
+
+    def generic(name, first, second, ohm, width):
+        return {"name": name, "first": first, "second": second, "device": POLY, "body": False, "width": width,
+                "length": poly_length(ohm, width, facts), "count": 1}
+
+    if core.termination_kind == "generic":
+        drain_width = max(2.0, math.ceil(termination_current_ma / POLY_CURRENT_MA_PER_UM))
+        terminations = [generic("gate_termination", "gt", "vb", core.gate_termination_ohm, 2.0),
+                        generic("drain_termination", "VDD", "dt", core.drain_termination_ohm, drain_width)]
+    else:
+        device, width, body = TERMINATIONS[core.termination_kind]
+        drain_strips = math.ceil(termination_current_ma / (POLY_CURRENT_MA_PER_UM * width))
+        terminations = []
+        for name, first, second, ohm, least in (("gate_termination", "gt", "vb", core.gate_termination_ohm, 1),
+                                                ("drain_termination", "VDD", "dt", core.drain_termination_ohm,
+                                                 drain_strips)):
+            strip_width, length, count = termination_strips(core.termination_kind, ohm, least, facts)
+            terminations.append({"name": name, "first": first, "second": second, "device": device, "body": body,
+                                 "width": strip_width, "length": length, "count": count})
+    resistors = [*terminations, generic("vdd_damping", "VDD", "vdd_damped", core.vdd_damping_ohm, 20.0)]
     if core.feed == "tracking":
-        resistors.append({"name": "termination_replica", "first": "VDD", "second": "replica_d", "width": 1.0,
-                          "length": poly_length(core.drain_termination_ohm * stages * core.source.fingers, 1.0, facts)})
+        resistors.append(generic("termination_replica", "VDD", "replica_d",
+                                 core.drain_termination_ohm * stages * core.source.fingers, 1.0))
     decoupling = [
         {"name": "vb_decoupling", "top": "vb", "bottom": "VSS",
          **_plates(core.vb_decoupling_pf * 1e3, facts)},
@@ -330,7 +375,7 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd=1.2):
         stages=stages, cells=cells,
         replica=core.replica.instance("replica", "iref", "iref", "VSS", "VSS"),
         feed=feed_groups(core, stages, vdd, facts),
-        resistors=resistors, poly=POLY, mim=MIM, padding=padding, decoupling=decoupling,
+        resistors=resistors, mim=MIM, padding=padding, decoupling=decoupling,
         core=core, termination_current_ma=termination_current_ma,
         current_per_um=POLY_CURRENT_MA_PER_UM, number=lambda value: f"{value:.6g}")
     return text, {"padding": padding, "resistors": resistors, "decoupling": decoupling,

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from railda import devices, linear, ngspice
+from railda import devices, linear, ngspice, synthesis
 from railda.design import FREQUENCIES_HZ, LIBRARY, LIMITS, read_sized, spiral_table
 from railda.files import read_mapping
 from railda.specification import read_specification
@@ -193,6 +193,11 @@ def compare(sized_path, build, work, corners=None, workers=2):
     specification = read_specification(data["specification"])
     if specification.stages != 3:
         raise ComparisonError(f"the sparam bench has three stages, the design {specification.stages}")
+    halves = [name for name, end in synthesis.read_line_ends(data["line_ends"], sized_path).items()
+              if end.kind == "m_derived"]
+    if halves:
+        raise ComparisonError(f"the cascade of measured parts has no m-derived half sections, which "
+                              f"{', '.join(halves)} carry")
     parts = read_mapping(Path(build) / "core_parts.yaml", "core parts of a build", ComparisonError)
     if not isinstance(parts.get("padding"), list) or len(parts["padding"]) != 6:
         raise ComparisonError(f"{build}/core_parts.yaml: padding must list six capacitors")

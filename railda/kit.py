@@ -161,6 +161,8 @@ class PassiveFacts:
     poly_ohm_per_square: float
     poly_narrowing_um: float
     high_poly_ohm_per_square: float = 2000.0
+    high_po_ohm_per_square: float = 325.0
+    high_po_head_ohm: float = 345.8312
 
     def mim_ff(self, width, length):
         return self.mim_ff_per_um2 * (width + self.mim_growth_um) * (length + self.mim_growth_um)
@@ -173,6 +175,13 @@ class PassiveFacts:
         width_effective = width - 0.056
         return (self.high_poly_ohm_per_square * (length - 0.0592) / width_effective
                 + 2 * 188.2 / (width_effective + 1.41))
+
+
+    def high_po_ohm(self, width, length):
+        """One strip of res_high_po: its head and its body, each on the model's own effective size."""
+        width_effective = width - 0.001
+        return (self.high_po_head_ohm / (width_effective + 0.1558)
+                + self.high_po_ohm_per_square * (length + 0.247) / width_effective)
 
 
 # a SPICE number, and a cornered one: {base+corner_factor*term}
@@ -207,8 +216,12 @@ def read_passive_facts(folder=None):
                            r"\+\s*poly_dw\s*=\s*" + NUMBER + r"u\s*$")
     high = _parameter(folder / "parameters_res_nom.spice", "sw_sky130_fd_pr__res_xhigh_po_rs",
                       r"\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{" + NUMBER + r"\+corner_factor")
+    high_po = _parameter(folder / "parameters_res_nom.spice", "sw_sky130_fd_pr__res_high_po_rs",
+                         r"\.param\s+sw_sky130_fd_pr__res_high_po_rs\s*=\s*\{" + NUMBER + r"\+corner_factor")
+    head = _parameter(folder / "models_resistors.spice", "rhead_ps", r"\+\s*rhead_ps\s*=\s*" + NUMBER + r"\s*$")
     facts = PassiveFacts(mim_ff_per_um2=area * 1e15, mim_growth_um=growth * 1e6,
-                         poly_ohm_per_square=sheet, poly_narrowing_um=-narrowing, high_poly_ohm_per_square=high)
+                         poly_ohm_per_square=sheet, poly_narrowing_um=-narrowing, high_poly_ohm_per_square=high,
+                         high_po_ohm_per_square=high_po, high_po_head_ohm=head)
     if not (0.5 < facts.mim_ff_per_um2 < 5 and 0 <= facts.mim_growth_um < 1
             and 10 < facts.poly_ohm_per_square < 200 and 0 <= facts.poly_narrowing_um < 1):
         raise KitError(f"{folder}: MIM or poly parameters out of range: {facts}")

@@ -141,13 +141,30 @@ def terminate(z, gate_end_ohm, drain_start_ohm):
     return z_kept - z_across @ np.linalg.solve(z_loaded, z_back)
 
 
+def half_section_abcd(omega, series, arm, arm_capacitance, outer_first):
+    """ABCD of an m-derived half section: a series spiral and, at the outer node, a shunt arm.
+
+    The arm is a spiral to a capacitor to ground. outer_first puts the outer node (port or
+    termination) on the left, as at the start of a line.
+    """
+    spiral = arm.abcd(omega)
+    load = 1j * omega * arm_capacitance
+    arm_admittance = (spiral[:, 1, 0] + spiral[:, 1, 1] * load) / (spiral[:, 0, 0] + spiral[:, 0, 1] * load)
+    parts = [shunt_abcd(arm_admittance), series.abcd(omega)]
+    if not outer_first:
+        parts.reverse()
+    return parts[0] @ parts[1]
+
+
 def amplifier(frequency_hz, z0, gate_spirals, drain_spirals, gate_shunt, drain_shunt, cells,
-              gate_end_ohm, drain_start_ohm):
+              gate_end_ohm, drain_start_ohm, gate_ends=(None, None), drain_ends=(None, None)):
     """Two-port (input, output) of the whole amplifier.
 
     gate_spirals and drain_spirals hold SpiralBranch objects, one more than there are cells.
     gate_shunt and drain_shunt hold the node admittances besides the cells, per section.
-    cells holds each cell's 2x2 Y matrix over frequency.
+    cells holds each cell's 2x2 Y matrix over frequency. gate_ends and drain_ends hold the ABCD
+    over frequency of what sits between each line's first and last spiral and its outer node
+    (the gate's port and termination, the drain's termination and port), or None.
     """
     sections = len(cells)
     if not len(gate_spirals) == len(drain_spirals) == sections + 1:
@@ -157,7 +174,14 @@ def amplifier(frequency_hz, z0, gate_spirals, drain_spirals, gate_shunt, drain_s
     frequency = skrf.Frequency.from_f(np.asarray(frequency_hz), unit="hz")
     omega = 2 * np.pi * frequency.f
 
-    stages = []
+    def ends(position):
+        gate, drain = gate_ends[position], drain_ends[position]
+        if gate is None and drain is None:
+            return []
+        identity = np.broadcast_to(np.eye(2, dtype=complex), (len(omega), 2, 2))
+        return [two_line_spirals(identity if gate is None else gate, identity if drain is None else drain)]
+
+    stages = ends(0)
     for index in range(sections + 1):
         stages.append(two_line_spirals(gate_spirals[index].abcd(omega), drain_spirals[index].abcd(omega)))
         if index < sections:
@@ -165,6 +189,7 @@ def amplifier(frequency_hz, z0, gate_spirals, drain_spirals, gate_shunt, drain_s
             admittance[:, 0, 0] += gate_shunt[index]
             admittance[:, 1, 1] += drain_shunt[index]
             stages.append(two_line_shunt(admittance))
+    stages += ends(1)
     z = terminate(four_port_z(cascade(stages)), gate_end_ohm, drain_start_ohm)
     return skrf.Network(frequency=frequency, s=skrf.network.z2s(z, z0), z0=z0)
 

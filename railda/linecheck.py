@@ -106,25 +106,67 @@ def _spirals(elements, nodes, everything):
     return spirals
 
 
+def _outer_nodes(elements, stages):
+    """The nodes of both lines, with the middle and arm nodes of any m-derived half section."""
+    present = {node for _, *nodes, _ in elements for node in nodes}
+    outer = [line_nodes(line, stages)[position] for line in ("gate", "drain") for position in (0, -1)]
+    found = set(line_nodes("gate", stages) + line_nodes("drain", stages))
+    for node in outer:
+        middle, arm = f"{node}_half", f"{node}_arm"
+        if (middle in present) != (arm in present):
+            raise NetlistError(f"the half section at {node} has {'no arm' if middle in present else 'no series arm'}")
+        found |= {middle, arm} & present
+    return found
+
+
+def _shunt_capacitance(elements, node, everything):
+    # shunt capacitors only: a capacitor across two line nodes is a feed-through
+    return sum(value for name, first, second, value in elements
+               if name[0].upper() == "C" and node in (first, second) and not {first, second} <= everything)
+
+
 def sections(path, line):
-    """Section inductance (H) and capacitance (F) at each inner node of one line."""
+    """Section inductance (H) and capacitance (F) at each inner node of one line.
+
+    The end spiral of a line whose end carries an m-derived half section starts at the half
+    section's middle node; the half section itself belongs to no section.
+    """
     elements = read_elements(path)
     stages = _stages(elements)
+    everything = _outer_nodes(elements, stages)
     nodes = line_nodes(line, stages)
-    everything = set(line_nodes("gate", stages) + line_nodes("drain", stages))
+    nodes = [f"{node}_half" if f"{node}_half" in everything else node for node in nodes]
     spirals = _spirals(elements, nodes, everything)
     result = []
     for index in range(1, stages + 1):
         node = nodes[index]
         left = spirals[index - 1] * (1 if index == 1 else 0.5)
         right = spirals[index] * (1 if index == stages else 0.5)
-        # shunt capacitors only: a capacitor across two line nodes is a feed-through
-        capacitance = sum(value for name, first, second, value in elements
-                          if name[0].upper() == "C" and node in (first, second)
-                          and not {first, second} <= everything)
+        capacitance = _shunt_capacitance(elements, node, everything)
         if capacitance <= 0:
             raise NetlistError(f"{line} node {node} has no capacitance to ground")
         result.append((left + right, capacitance))
+    return result
+
+
+def half_sections(path):
+    """The m-derived half sections at the lines' outer nodes: {outer node: (series H, arm H, arm F)}."""
+    elements = read_elements(path)
+    stages = _stages(elements)
+    everything = _outer_nodes(elements, stages)
+    result = {}
+    for line in ("gate", "drain"):
+        outer = line_nodes(line, stages)
+        for node in (outer[0], outer[-1]):
+            middle, arm = f"{node}_half", f"{node}_arm"
+            if middle not in everything:
+                continue
+            series = _spirals(elements, [node, middle], everything)[0]
+            arm_l = _spirals(elements, [node, arm], everything)[0]
+            arm_c = _shunt_capacitance(elements, arm, everything)
+            if arm_c <= 0:
+                raise NetlistError(f"the half section's arm at {node} has no capacitance to ground")
+            result[node] = (series, arm_l, arm_c)
     return result
 
 

@@ -327,8 +327,8 @@ def core_tables(sized_path, parts_path, values_path, operating_path, p1db_path, 
             body.append((f"ladder {kind}{index}", f"``{model}``", f"{size['width_um']:g}", f"{size['length_um']:g}",
                          "", "1"))
     for resistor in parts["resistors"]:
-        body.append((resistor["name"].replace("_", " "), f"``{cells.POLY}``", f"{resistor['width']:g}",
-                     f"{resistor['length']:g}", "", "1"))
+        body.append((resistor["name"].replace("_", " "), f"``{resistor['device']}``", f"{resistor['width']:g}",
+                     f"{resistor['length']:g}", "", str(resistor["count"])))
     for shunt in parts["padding"] + parts["decoupling"]:
         if shunt["count"]:
             body.append((shunt["name"].replace("_", " "), f"``{cells.MIM}``", f"{shunt['side']:g}",

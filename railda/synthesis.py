@@ -106,7 +106,8 @@ def cutoff_ratios(gate, drain):
     return [d.cutoff_hz / g.cutoff_hz for g, d in zip(gate, drain)]
 
 
-def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO_TOLERANCE, cutoff_scale=1.0):
+def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO_TOLERANCE, cutoff_scale=1.0,
+                   ends=None, every_pair=False):
     """Turn counts for both lines, searched over the library.
 
     At cutoff_scale 1 the gate line takes the least capacitance that holds its devices, so its
@@ -114,7 +115,9 @@ def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO
     whose cutoff ratio lies closest to r with padding that is not negative. Below 1 the pair is
     taken, of all whose ratio lies within the tolerance, whose gate line's lowest section cutoff
     lies nearest that share of the highest such cutoff among them, the lesser gate capacitance
-    first on a tie.
+    first on a tie. A symmetric end of `ends` takes only end spirals of half their neighbour.
+    every_pair returns every pair of spiral lists within the tolerance instead, the lesser gate
+    capacitance first.
     """
     if isinstance(cutoff_scale, bool) or not isinstance(cutoff_scale, (int, float)) \
             or not 0 < cutoff_scale <= 1:
@@ -137,11 +140,18 @@ def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO
     line_l, line_oxide = lines(combos)
     gate_l, gate_oxide = line_l, line_oxide
     drain_l, drain_oxide = line_l, line_oxide
+    partner = np.array([names.index(symmetric_partner(spiral_table, name)) for name in names])
+    allowed = {"gate": np.ones(len(combos), dtype=bool), "drain": np.ones(len(combos), dtype=bool)}
+    for name, end in (ends or {}).items():
+        if end.kind == "symmetric":
+            line, position, _, _ = ENDS[name]
+            neighbour = 1 if position == 0 else -2
+            allowed[line] &= combos[:, position] == partner[combos[:, neighbour]]
     gate_need = np.array([sum(parts.values()) for parts in gate_parts])
     drain_need = np.array([sum(parts.values()) for parts in drain_parts])
 
     gate_c = gate_l * 1e-9 / z0 ** 2 * 1e15
-    feasible = np.all(gate_c >= gate_need + gate_oxide, axis=1)
+    feasible = np.all(gate_c >= gate_need + gate_oxide, axis=1) & allowed["gate"]
     order = [index for index in np.argsort(gate_c.sum(axis=1), kind="stable") if feasible[index]]
     if not order:
         raise SynthesisError("no gate spirals in the library hold the section capacitance")
@@ -149,14 +159,20 @@ def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO
     matched = []
     for gate_index in order:
         drain_c = drain_capacitance(gate_c[gate_index], r)
-        fits = np.all(drain_c >= drain_need + drain_oxide, axis=1)
+        fits = np.all(drain_c >= drain_need + drain_oxide, axis=1) & allowed["drain"]
         error = np.abs(np.sqrt(gate_l[gate_index] * gate_c[gate_index] / (drain_l * drain_c)) / r - 1)
         worst = np.where(fits, error.max(axis=1), np.inf)
+        if every_pair:
+            matched += [(gate_index, int(index)) for index in np.flatnonzero(worst <= tolerance)]
+            continue
         best = int(np.argmin(worst))
         if worst[best] <= tolerance:
             if cutoff_scale == 1:
                 return ([names[i] for i in combos[gate_index]], [names[i] for i in combos[best]])
             matched.append((gate_index, best))
+    if every_pair:
+        return [([names[i] for i in combos[gate_index]], [names[i] for i in combos[drain_index]])
+                for gate_index, drain_index in matched]
     if not matched:
         raise SynthesisError(f"no drain spirals in the library bring the cutoff ratio within "
                              f"{tolerance:.0%} of r = {r}")
@@ -165,6 +181,127 @@ def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO
     target = cutoff_scale * max(lowest[gate_index] for gate_index, _ in matched)
     gate_index, drain_index = min(matched, key=lambda pair: abs(lowest[pair[0]] - target))
     return ([names[i] for i in combos[gate_index]], [names[i] for i in combos[drain_index]])
+
+
+# Line ends: the end spiral, its line's outer node and the section beside it, by end
+ENDS = {
+    "gate_port": ("gate", 0, "in", 0),
+    "gate_termination": ("gate", -1, "gt", -1),
+    "drain_termination": ("drain", 0, "dt", 0),
+    "drain_port": ("drain", -1, "out", -1),
+}
+END_KINDS = ("whole", "symmetric", "m_derived")
+
+# range of m accepted for an m-derived half section
+LEAST_M, MOST_M = 0.3, 0.9
+
+
+@dataclass(frozen=True)
+class LineEnd:
+    """How a line ends at a port or a termination.
+
+    whole: the end spiral as the synthesis chooses it, its whole inductance in the end section.
+    symmetric: the end spiral is the library's nearest to half its neighbour, so the end
+    section is near a whole section split at the middle of its series arm.
+    m_derived: an m-derived half section between the end spiral and the outer node, a series
+    spiral of m L / 2 and at the outer node a shunt arm of a spiral of (1 - m^2) / (2 m) L and a
+    MIM of m C / 2, L and C being the end section's.
+    """
+
+    kind: str = "whole"
+    m: float = 0.0
+
+
+def read_line_ends(data, path="sized design"):
+    """The four line ends of a sized design; a missing, unknown or garbled entry is named."""
+    if not isinstance(data, dict):
+        raise SynthesisError(f"{path}: line_ends must be a mapping of {', '.join(ENDS)}")
+    for name in ENDS:
+        if name not in data:
+            raise SynthesisError(f"{path}: missing key line_ends.{name}")
+    unknown = sorted(set(data) - set(ENDS))
+    if unknown:
+        raise SynthesisError(f"{path}: unknown key line_ends.{unknown[0]}")
+    ends = {}
+    for name in ENDS:
+        entry = data[name]
+        kind = entry.get("kind") if isinstance(entry, dict) else None
+        if kind not in END_KINDS:
+            raise SynthesisError(f"{path}: line_ends.{name}.kind must be one of {', '.join(END_KINDS)}, "
+                                 f"got {kind!r}")
+        keys = {"kind", "m"} if kind == "m_derived" else {"kind"}
+        extra = sorted(set(entry) - keys)
+        if extra:
+            raise SynthesisError(f"{path}: unknown key line_ends.{name}.{extra[0]}")
+        if kind != "m_derived":
+            ends[name] = LineEnd(kind)
+            continue
+        m = entry.get("m")
+        if isinstance(m, bool) or not isinstance(m, (int, float)) or not LEAST_M <= m <= MOST_M:
+            raise SynthesisError(f"{path}: line_ends.{name}.m must be a number from {LEAST_M:g} to {MOST_M:g}, "
+                                 f"got {m!r}")
+        ends[name] = LineEnd(kind, float(m))
+    return ends
+
+
+def line_end_record(ends):
+    return {name: {"kind": end.kind, **({"m": end.m} if end.kind == "m_derived" else {})}
+            for name, end in ends.items()}
+
+
+def nearest_spiral(spiral_table, inductance_nh):
+    """The library spiral whose inductance lies nearest `inductance_nh`, the smaller on a tie."""
+    return min(spiral_table, key=lambda name: (abs(spiral_table[name].inductance_nh - inductance_nh),
+                                               spiral_table[name].inductance_nh))
+
+
+def symmetric_partner(spiral_table, neighbour):
+    """The end spiral of a symmetric end beside the inner spiral `neighbour`."""
+    return nearest_spiral(spiral_table, spiral_table[neighbour].inductance_nh / 2)
+
+
+def check_symmetric_ends(ends, gate_spirals, drain_spirals, spiral_table):
+    """Each symmetric end's spiral must be the library's nearest to half its neighbour's inductance."""
+    spirals = {"gate": gate_spirals, "drain": drain_spirals}
+    for name, end in ends.items():
+        if end.kind != "symmetric":
+            continue
+        line, position, _, _ = ENDS[name]
+        names = spirals[line]
+        neighbour = names[1] if position == 0 else names[-2]
+        want = symmetric_partner(spiral_table, neighbour)
+        if names[position] != want:
+            raise SynthesisError(f"{name} is symmetric, but its end spiral {names[position]} is not {want}, "
+                                 f"the library's nearest to half of {neighbour}")
+
+
+@dataclass(frozen=True)
+class HalfSection:
+    """The m-derived half section at a line end: spirals by name, the MIM in fF."""
+
+    end: str
+    m: float
+    series: str
+    arm: str
+    arm_ff: float
+
+
+def half_sections(ends, gate, drain, spiral_table):
+    """The m-derived half sections of the line ends, from the end sections' L and C."""
+    sections = {"gate": gate, "drain": drain}
+    result = []
+    for name, end in ends.items():
+        if end.kind != "m_derived":
+            continue
+        line, _, _, index = ENDS[name]
+        section = sections[line][index]
+        inductance, capacitance = section.inductance_nh, section.capacitance_ff
+        result.append(HalfSection(
+            end=name, m=end.m,
+            series=nearest_spiral(spiral_table, end.m * inductance / 2),
+            arm=nearest_spiral(spiral_table, (1 - end.m ** 2) / (2 * end.m) * inductance),
+            arm_ff=end.m * capacitance / 2))
+    return result
 
 
 def check_cutoff_ratio(ratios, r, tolerance=RATIO_TOLERANCE):

@@ -413,8 +413,9 @@ def _termination_width(text):
 
 
 def test_drain_termination_drawn_for_the_cells_current(data, passive):
-    # 3 cells x 500 uA x 20 / 2 fingers = 15 mA at 0.5 mA per um: 30 um wide, 44 ohm long
-    width, length = _termination_width(_netlist(data, data["feed"], passive))
+    # 3 cells x 500 uA x 20 / 2 fingers = 15 mA at 0.5 mA per um: 30 um of generic poly
+    generic = changed(data, "terminations.kind", "generic")
+    width, length = _termination_width(_netlist(generic, data["feed"], passive))
     assert width == 30.0
     assert passive.poly_ohm(width, length) == pytest.approx(read_core(data).drain_termination_ohm, rel=1e-3)
 
@@ -422,5 +423,66 @@ def test_drain_termination_drawn_for_the_cells_current(data, passive):
 @pytest.mark.parametrize("reference_ua, width", [(10.0, 2.0), (33.3, 2.0), (33.4, 3.0), (60.0, 4.0)])
 def test_drain_termination_width_edges(data, passive, reference_ua, width):
     # 3 cells x 10 x reference: 0.3 mA takes the 2 um floor, 0.999 mA needs 2 um, 1.002 mA 3 um, 1.8 mA 4 um
-    text = _netlist(changed(data, "reference_current_ua", reference_ua), data["feed"], passive)
+    generic = changed(changed(data, "terminations.kind", "generic"), "reference_current_ua", reference_ua)
+    text = _netlist(generic, data["feed"], passive)
     assert _termination_width(text)[0] == width
+
+
+@pytest.mark.parametrize("reference_ua, strips", [(477.0, 5), (478.0, 6)])
+def test_drain_termination_strip_edges(data, passive, reference_ua, strips):
+    # 5 strips of 5.73 um carry 14.325 mA at 0.5 mA per um: 14.31 mA fits, 14.34 mA needs a sixth
+    high = changed(changed(data, "terminations.kind", "high"), "reference_current_ua", reference_ua)
+    text = _netlist(high, data["feed"], passive)
+    count = re.search(r"^xdrain_termination VDD dt VSS sky130_fd_pr__res_high_po w=5.73 l=\S+(?: m=(\d+))?$", text, re.M)
+    assert count and int(count.group(1) or 1) == strips
+
+
+# Termination types
+
+@pytest.mark.parametrize("kind", ["high", "xhigh"])
+def test_termination_strips_by_hand(passive, kind):
+    from railda.core import LEAST_STRIP_UM, termination_strips
+    for target, least in ((34.0, 1), (44.0, 6)):
+        width, length, count = termination_strips(kind, target, least, passive)
+        assert width == 5.73 and count >= least and length >= LEAST_STRIP_UM
+        strip = passive.high_po_ohm(width, length) if kind == "high" else passive.high_poly_ohm(width, length)
+        # the 0.01 um grid is 3.5 ohm of a 5.73 um extra-high strip
+        assert strip / count == pytest.approx(target, rel=5e-3)
+
+
+def test_high_poly_strip_hand_calculation(passive):
+    # 34 ohm in res_high_po 5.73 um wide: head 345.83 / 5.8848 = 58.77 ohm, body 325 / 5.729 =
+    # 56.73 ohm per um on l + 0.247; three strips of 102 ohm are 0.516 um long, below 1 um, so
+    # four of 136 ohm, (136 - 58.77) / 56.73 - 0.247 = 1.114 um
+    from railda.core import termination_strips
+    assert termination_strips("high", 34.0, 1, passive) == (5.73, 1.11, 4)
+
+
+@pytest.mark.parametrize("kind", ["generic", "high", "xhigh"])
+def test_terminations_against_ngspice(data, passive, tmp_path, kind):
+    # the emitted termination lines, each alone at tt, give their ohms within 1%
+    text = _netlist({**data, "terminations": {**data["terminations"], "kind": kind}}, data["feed"], passive)
+    core = read_core(data)
+    for name, ohm in (("xgate_termination", core.gate_termination_ohm), ("xdrain_termination", core.drain_termination_ohm)):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        words = line.split()
+        words[1:3] = ["a", "0"]
+        if kind != "generic":
+            assert words[3] == "VSS"
+            words[3] = "0"
+        deck = "\n".join([f"{kind} termination", *ngspice.model_lines("tt"), "vsense a 0 0.1", " ".join(words),
+                          ".control", "op", "let ohm = -0.1 / i(vsense)", "print ohm", ".endc", ".end", ""])
+        measured = ngspice.values(ngspice.run(deck, tmp_path / name, "resistor"), ["ohm"])["ohm"]
+        assert measured == pytest.approx(ohm, rel=0.01), (name, line)
+
+
+def test_drain_termination_strips_carry_the_current(data, passive):
+    # 15 mA at 0.5 mA per um of width: 6 strips of 5.73 um
+    text = _netlist({**data, "terminations": {**data["terminations"], "kind": "high"}}, data["feed"], passive)
+    assert re.search(r"^xdrain_termination VDD dt VSS sky130_fd_pr__res_high_po w=5.73 l=\S+ m=6$", text, re.M)
+
+
+@pytest.mark.parametrize("kind", ["diffusion", None, 1])
+def test_unknown_termination_kind_refused(data, kind):
+    with pytest.raises(CoreError, match="terminations.kind must be one of generic, high, xhigh"):
+        read_core(changed(data, "terminations.kind", kind))

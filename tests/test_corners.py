@@ -214,3 +214,17 @@ def test_parts_reach_their_places_in_the_cascade(monkeypatch):
 def test_parts_of_another_count_refused(monkeypatch, count):
     with pytest.raises(ComparisonError, match=f"{count} measured parts, expected 26"):
         _assembled(monkeypatch, count)
+
+
+def test_design_with_half_sections_refused(tmp_path):
+    # the parts deck measures no half section, so the comparison must not pretend to cover one
+    import yaml
+
+    from conftest import ROOT
+    data = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())
+    data["specification"] = str(ROOT / "designs" / "da.yaml")
+    data["line_ends"]["drain_port"] = {"kind": "m_derived", "m": 0.6}
+    sized = tmp_path / "half.sized.yaml"
+    sized.write_text(yaml.safe_dump(data))
+    with pytest.raises(ComparisonError, match="no m-derived half sections, which drain_port carry"):
+        corners.compare(sized, tmp_path / "build", tmp_path / "work")

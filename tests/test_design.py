@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import numpy as np
@@ -292,7 +293,7 @@ def test_r_inverted_patch_does_what_its_comment_says(built, tmp_path):
     assert patched.cutoff_ratios(gate, drain) == pytest.approx([1.0] * 3, rel=0.02)
     assert [section.impedance_ohm for section in drain] == pytest.approx([50.0 / 0.7] * 3, rel=0.02)
 
-    # the linear-model figures that the design review quotes
+    # the linear-model figures of doc/line_synthesis.rst, and the patch's, which raise the ripple
     assert built["figures"]["s21_ripple_db"] == pytest.approx(0.43, abs=0.005)
     assert built["figures"]["s21_min_db"] == pytest.approx(8.37, abs=0.005)
     network = design.linear_model(specification, data, built["table"], gate, drain, built["facts"]["y"],
@@ -340,3 +341,137 @@ def test_band_judged_at_every_corner():
     for measured in ({"tt": {"vb": 0.75}, "ff_cold": {"vb": 0.77}}, {"tt": {"vb": 0.71}, "ff_cold": {"vb": 0.73}}):
         with pytest.raises(DesignError, match="outside the band"):
             check_bias_band("sized.yaml", data, measured)
+
+
+# Line ends
+
+def _halves(built, m=0.6, names=None):
+    from railda import design, synthesis
+    from railda.kit import read_passive_facts
+    ends = {name: synthesis.LineEnd("m_derived", m) if names is None or name in names else synthesis.LineEnd()
+            for name in synthesis.ENDS}
+    halves = synthesis.half_sections(ends, built["gate"], built["drain"], built["table"])
+    return ends, design.half_section_parts(halves, read_passive_facts())
+
+
+def _ideal_with_halves(built, tmp_path, halves):
+    from railda import design
+    from railda.specification import read_specification
+    data = yaml.safe_load(SIZED.read_text())
+    specification = read_specification(ROOT / data["specification"])
+    netlist = tmp_path / "da_ideal.spice"
+    design.write_ideal_netlist(netlist, specification, data, built["table"], built["gate"], built["drain"],
+                               built["lumped"], halves)
+    network = design.ideal_model(specification, data, built["table"], built["gate"], built["drain"],
+                                 built["lumped"], halves)
+    return netlist, network
+
+
+@pytest.mark.parametrize("names", [None, ("gate_port", "drain_termination"), ("gate_termination", "drain_port")],
+                         ids=["all_four", "line_starts", "line_ends"])
+def test_ideal_netlist_with_half_sections_matches_cascade(built, tmp_path, names):
+    _, halves = _halves(built, names=names)
+    assert len(halves) == (4 if names is None else 2)
+    netlist, network = _ideal_with_halves(built, tmp_path, halves)
+    run = subprocess.run(["ngspice", "-b", str(netlist)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    spice = linear.read_ngspice_sparameters(tmp_path / "sparameters.dat")
+    worst_db, worst_degrees = linear.deviation(spice, network)
+    assert worst_db < 1e-6 and worst_degrees < 1e-5, (worst_db, worst_degrees)
+    # the half sections move the response, so the comparison is not of the plain line
+    assert linear.deviation(network, built["ideal"])[0] > 0.1
+
+
+def test_half_section_values_by_hand(built):
+    # gate section 1: m L / 2 and (1 - m^2) / (2 m) L to the nearest library spiral, m C / 2 as a MIM
+    ends, halves = _halves(built, m=0.6, names=("gate_port",))
+    (part,) = halves
+    section = built["gate"][0]
+    table = built["table"]
+    series = min(table, key=lambda name: abs(table[name].inductance_nh - 0.3 * section.inductance_nh))
+    arm = min(table, key=lambda name: abs(table[name].inductance_nh - 0.64 / 1.2 * section.inductance_nh))
+    assert (part["half"].series, part["half"].arm) == (series, arm)
+    assert part["half"].arm_ff == pytest.approx(0.3 * section.capacitance_ff)
+    assert part["capacitance_ff"] == pytest.approx(0.3 * section.capacitance_ff, rel=0.01)
+
+
+def test_check_lines_reads_the_half_sections(built, tmp_path):
+    _, halves = _halves(built)
+    netlist, _ = _ideal_with_halves(built, tmp_path, halves)
+    plain = linecheck.cutoff_ratios(built["folder"] / "da_ideal.spice")
+    assert linecheck.cutoff_ratios(netlist) == pytest.approx(plain, rel=1e-9)
+    found = linecheck.half_sections(netlist)
+    assert set(found) == {"in", "gt", "dt", "out"}
+    table = built["table"]
+    for part in halves:
+        node = {"gate_port": "in", "gate_termination": "gt", "drain_termination": "dt", "drain_port": "out"}[
+            part["half"].end]
+        series, arm, capacitance = found[node]
+        assert series == pytest.approx(table[part["half"].series].inductance_nh * 1e-9, rel=1e-6)
+        assert arm == pytest.approx(table[part["half"].arm].inductance_nh * 1e-9, rel=1e-6)
+        # the MIM and the arm spiral's own oxide half at that node
+        oxide = table[part["half"].arm].oxide_ff / 2
+        assert capacitance == pytest.approx((part["capacitance_ff"] + oxide) * 1e-15, rel=1e-6)
+
+
+def test_check_lines_refuses_a_half_section_without_its_arm(built, tmp_path):
+    _, halves = _halves(built, names=("gate_port",))
+    netlist, _ = _ideal_with_halves(built, tmp_path, halves)
+    text = netlist.read_text().replace("in_arm", "in_loose")
+    netlist.write_text(text)
+    with pytest.raises(linecheck.NetlistError, match="half section at in has no arm"):
+        linecheck.cutoff_ratios(netlist)
+
+
+def test_lines_netlist_places_the_half_sections(built, tmp_path):
+    from railda import design
+    from railda.specification import read_specification
+    _, halves = _halves(built, names=("gate_port", "drain_port"))
+    data = yaml.safe_load(SIZED.read_text())
+    path = tmp_path / "da_lines.spice"
+    design.write_lines_netlist(path, read_specification(ROOT / data["specification"]), data, halves)
+    text = path.read_text()
+    assert f"xgate0 in_half g1 sub {data['gate_spirals'][0]}_pi" in text
+    assert f"xdrain3 d3 out_half sub {data['drain_spirals'][3]}_pi" in text
+    assert re.search(r"^xgate_port_series in in_half sub spiral_t\dp\d_pi$", text, re.M)
+    assert re.search(r"^xdrain_port_series out_half out sub spiral_t\dp\d_pi$", text, re.M)
+    assert re.search(r"^xgate_port_mim in_arm sub sky130_fd_pr__cap_mim_m3_1 w=\S+ l=\S+", text, re.M)
+    assert "dt_half" not in text and "gt_arm" not in text
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"kind": "tapered"}, "line_ends.gate_port.kind must be one of whole, symmetric, m_derived"),
+    ({"kind": "m_derived"}, "line_ends.gate_port.m must be a number from 0.3 to 0.9"),
+    ({"kind": "m_derived", "m": 0.29}, "m must be a number from 0.3 to 0.9, got 0.29"),
+    ({"kind": "m_derived", "m": 0.91}, "m must be a number from 0.3 to 0.9, got 0.91"),
+    ({"kind": "whole", "m": 0.6}, "unknown key line_ends.gate_port.m"),
+    ("whole", "line_ends.gate_port.kind must be one of"),
+])
+def test_garbled_line_end_refused(tmp_path, entry, message):
+    from railda.design import DesignError
+    path = _sized_copy(tmp_path, lambda data: data["line_ends"].__setitem__("gate_port", entry))
+    with pytest.raises(DesignError, match=message):
+        read_sized(path)
+
+
+@pytest.mark.parametrize("m", [0.3, 0.9])
+def test_line_end_m_at_its_edges_read(tmp_path, m):
+    from railda import synthesis
+    path = _sized_copy(tmp_path, lambda data: data["line_ends"].__setitem__("drain_port", {"kind": "m_derived", "m": m}))
+    data, _ = read_sized(path)
+    assert synthesis.read_line_ends(data["line_ends"])["drain_port"] == synthesis.LineEnd("m_derived", m)
+
+
+def test_missing_line_end_named(tmp_path):
+    from railda.design import DesignError
+    path = _sized_copy(tmp_path, lambda data: data["line_ends"].pop("drain_termination"))
+    with pytest.raises(DesignError, match="missing key line_ends.drain_termination"):
+        read_sized(path)
+
+
+def test_symmetric_end_off_its_partner_refused(tmp_path):
+    # the gate's first spiral is spiral_t1p5 beside spiral_t3p5, whose half lies nearest spiral_t2p5
+    from railda.design import DesignError, build
+    path = _sized_copy(tmp_path, lambda data: data["line_ends"].__setitem__("gate_port", {"kind": "symmetric"}))
+    with pytest.raises(DesignError, match="gate_port is symmetric, but its end spiral spiral_t1p5 is not spiral_t2p5"):
+        build(path, tmp_path / "out")

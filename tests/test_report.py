@@ -164,7 +164,8 @@ def _core_inputs(tmp_path, drop_value=None, drop_operating=None, samples=30, pos
     shunt = {"name": "gate_padding1", "top": "g1", "bottom": "VSS", "side": 5.0, "count": 1, "value_ff": 52.0}
     parts.write_text(yaml.safe_dump({"padding": [shunt], "decoupling": [],
                                      "resistors": [{"name": "gate_termination", "first": "gt", "second": "vb",
-                                                    "width": 2.0, "length": 2.02}]}))
+                                                    "device": "sky130_fd_pr__res_generic_po", "body": False,
+                                                    "width": 2.0, "length": 2.02, "count": 1}]}))
     return values, figures, parts, p1db
 
 

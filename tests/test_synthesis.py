@@ -210,3 +210,50 @@ def test_cutoff_scale_passes_over_gates_without_a_drain_match():
     # gate (b, b), whose drain would need 8 nH, so (a, a) stays
     assert choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}],
                           cutoff_scale=0.5) == (["a", "a"], ["b", "b"])
+
+
+# Line ends
+
+def test_symmetric_end_takes_half_its_neighbour():
+    # one section of e + e' nH at r = 1, 1160 fF of devices, so at least 2.9 nH. The least
+    # capacitance is (a, b), 3 nH. A symmetric gate termination needs its spiral to be the
+    # library's nearest to half its neighbour: half of a is nearest a, half of b is a, so the
+    # gate takes (b, a) instead
+    from railda.synthesis import LineEnd
+    library = {"a": Model(1.0, 0.0), "b": Model(2.0, 0.0), "d": Model(4.0, 0.0)}
+    parts = [{"cell_input": 1160.0}]
+    assert choose_spirals(50.0, 1.0, library, parts, parts)[0] == ["a", "b"]
+    gate, drain = choose_spirals(50.0, 1.0, library, parts, parts, ends={"gate_termination": LineEnd("symmetric")})
+    assert gate == ["b", "a"]
+    assert drain == ["a", "b"]
+
+
+def test_symmetric_ends_that_the_library_cannot_hold_refused():
+    # with one spiral of 2 nH, half of it is nearest itself, so every end is its own partner and
+    # the symmetric line is the plain one; at r = 0.5 no drain spirals match
+    from railda.synthesis import LineEnd
+    library = {"b": Model(2.0, 0.0)}
+    with pytest.raises(SynthesisError, match="no drain spirals"):
+        choose_spirals(50.0, 0.5, library, [{"cell_input": 100.0}], [{"cell_output": 100.0}],
+                       ends={"drain_port": LineEnd("symmetric")})
+
+
+@pytest.mark.parametrize("inductance, expected", [(0.74, "a"), (0.76, "b"), (0.75, "a")])
+def test_nearest_spiral_in_either_order_and_on_a_tie(inductance, expected):
+    # 0.5 and 1.0 nH: 0.75 nH lies between, and the tie goes to the smaller
+    from railda.synthesis import nearest_spiral
+    for names in (("a", "b"), ("b", "a")):
+        models = {"a": Model(0.5, 0.0), "b": Model(1.0, 0.0)}
+        assert nearest_spiral({name: models[name] for name in names}, inductance) == expected
+
+
+def test_every_pair_within_the_tolerance_listed():
+    # at r = 1 every gate pair finds its own spirals as the drain; with (a, a) the least
+    # capacitance and (a, b), (b, a), (b, b) after it. Drain (a, b) also matches gate (b, a),
+    # because one section cannot tell the order
+    pairs = choose_spirals(50.0, 1.0, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}], every_pair=True)
+    assert pairs[0] == (["a", "a"], ["a", "a"])
+    assert (["b", "b"], ["b", "b"]) in pairs and (["a", "b"], ["b", "a"]) in pairs
+    assert all(sum(LIBRARY[name].inductance_nh for name in gate) == sum(LIBRARY[name].inductance_nh for name in drain)
+               for gate, drain in pairs)
+    assert len(pairs) == 6

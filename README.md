@@ -89,8 +89,8 @@ under which nothing fails, so each stretch row is listed under a key of its own
 |---|---|
 | `railda spirals` | `build/spirals/spiral_tNpM.gds` and `.spice` for each library spiral |
 | `railda size designs/da.yaml --out FILE` | diode sizes and turn counts of both lines (the sized design) |
-| `railda build designs/da.sized.yaml --out build/da` | padding, the cells `esd_ladder`, `da_core` and `bias`, `spirals_pi.spice`, `lines.yaml`, `da_ideal.spice`, the linear model's Touchstone files and figures; refuses diodes whose total falls below the specification's at any corner, and a recorded `vb` outside the 30 mV band that the diodes were sized for |
-| `railda check-lines NETLIST --specification SPEC` | each section's fc_d / fc_g against r, within 2% |
+| `railda build designs/da.sized.yaml --out build/da` | padding and any m-derived half section at the line ends, the cells `esd_ladder`, `da_core` and `bias`, `da_lines.spice`, `spirals_pi.spice`, `lines.yaml`, `da_ideal.spice`, the linear model's Touchstone files and figures; refuses diodes whose total falls below the specification's at any corner, a recorded `vb` outside the 30 mV band that the diodes were sized for, and a symmetric line end whose spiral is not half its neighbour |
+| `railda check-lines NETLIST --specification SPEC` | each section's fc_d / fc_g against r, within 2%, and the values of any m-derived half section |
 | `railda check-ladder NETLIST --specification SPEC` | the emitted `esd_ladder`'s diode areas against the split: falling from section 1, or equal |
 | `railda compare-linear` | the linear model from the core's parts against the `sparam` bench at every corner, within 0.3 dB on S21 and 1 dB on S11 |
 | `railda compare-p1db` | the `p1db` bench's P1dB at tt in the last sign-off run against one transient a drive level from the operating point, within 0.15 dB |
