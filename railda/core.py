@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from railda.files import templates
+from railda.files import check_keys, templates
 
 N_FET = "sky130_fd_pr__nfet_01v8_lvt"
 P_FET = "sky130_fd_pr__pfet_01v8"
@@ -154,12 +154,7 @@ def _table(data, key, path, keys):
     table = data.get(key)
     if not isinstance(table, dict):
         raise CoreError(f"{path}: missing key {key}" if table is None else f"{path}: {key} must be a mapping")
-    for name in keys:
-        if name not in table:
-            raise CoreError(f"{path}: missing key {key}.{name}")
-    unknown = sorted(set(table) - set(keys))
-    if unknown:
-        raise CoreError(f"{path}: unknown key {key}.{unknown[0]}")
+    check_keys(table, key, keys, path, CoreError)
     return table
 
 

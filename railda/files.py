@@ -62,3 +62,13 @@ def read_mapping(path, what, error):
     if not isinstance(data, dict):
         raise error(f"{path}: expected a mapping of keys")
     return data
+
+
+def check_keys(table, key, keys, path, error):
+    """Every one of `keys` in the mapping `table` of the record's `key`, and no other; the first is named."""
+    for name in keys:
+        if name not in table:
+            raise error(f"{path}: missing key {key}.{name}")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise error(f"{path}: unknown key {key}.{unknown[0]}")

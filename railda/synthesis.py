@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from railda.files import check_keys
+
 
 class SynthesisError(ValueError):
     pass
@@ -216,12 +218,7 @@ def read_line_ends(data, path="sized design"):
     """The four line ends of a sized design; a missing, unknown or garbled entry is named."""
     if not isinstance(data, dict):
         raise SynthesisError(f"{path}: line_ends must be a mapping of {', '.join(ENDS)}")
-    for name in ENDS:
-        if name not in data:
-            raise SynthesisError(f"{path}: missing key line_ends.{name}")
-    unknown = sorted(set(data) - set(ENDS))
-    if unknown:
-        raise SynthesisError(f"{path}: unknown key line_ends.{unknown[0]}")
+    check_keys(data, "line_ends", ENDS, path, SynthesisError)
     ends = {}
     for name in ENDS:
         entry = data[name]
