@@ -287,15 +287,11 @@ def termination_strips(kind, target_ohm, least_strips, facts, grid_um=0.01):
     device, width, _ = TERMINATIONS[kind]
     if not target_ohm > 0:
         raise CoreError(f"resistor target must be positive, got {target_ohm!r} ohm")
+    # a strip's ohms are linear in its length
+    strip_ohm = facts.high_po_ohm if kind == "high" else facts.high_poly_ohm
+    offset, per_um = strip_ohm(width, 0.0), strip_ohm(width, 1.0) - strip_ohm(width, 0.0)
     for count in range(max(1, least_strips), 200):
-        strip = target_ohm * count
-        if kind == "high":
-            effective = width - 0.001
-            length = (strip - facts.high_po_head_ohm / (effective + 0.1558)) * effective / facts.high_po_ohm_per_square \
-                - 0.247
-        else:
-            length = (strip - facts.high_poly_ohm(width, 0.0592)) * (width - 0.056) / facts.high_poly_ohm_per_square \
-                + 0.0592
+        length = (target_ohm * count - offset) / per_um
         if length >= LEAST_STRIP_UM:
             return width, round(round(length / grid_um) * grid_um, 2), count
     raise CoreError(f"{target_ohm:g} ohm of {device} needs more than 200 strips")

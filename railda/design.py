@@ -467,7 +467,7 @@ def write_line_table(path, specification, gate, drain, data, halves=()):
         "drain_spirals": data["drain_spirals"],
         "cutoff_ratios": [round(ratio, 4) for ratio in synthesis.cutoff_ratios(gate, drain)],
         "sections": rows,
-        "line_ends": synthesis.line_end_record(synthesis.read_line_ends(data["line_ends"])),
+        "line_ends": data["line_ends"],
         "half_sections": [{"end": part["half"].end, "m": part["half"].m, "series": part["half"].series,
                            "arm": part["half"].arm, "arm_ff": round(part["capacitance_ff"], 2)}
                           for part in halves],

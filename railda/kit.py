@@ -176,7 +176,6 @@ class PassiveFacts:
         return (self.high_poly_ohm_per_square * (length - 0.0592) / width_effective
                 + 2 * 188.2 / (width_effective + 1.41))
 
-
     def high_po_ohm(self, width, length):
         """One strip of res_high_po: its head and its body, each on the model's own effective size."""
         width_effective = width - 0.001

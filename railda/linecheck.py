@@ -106,7 +106,7 @@ def _spirals(elements, nodes, everything):
     return spirals
 
 
-def _outer_nodes(elements, stages):
+def _all_line_nodes(elements, stages):
     """The nodes of both lines, with the middle and arm nodes of any m-derived half section."""
     present = {node for _, *nodes, _ in elements for node in nodes}
     outer = [line_nodes(line, stages)[position] for line in ("gate", "drain") for position in (0, -1)]
@@ -133,7 +133,7 @@ def sections(path, line):
     """
     elements = read_elements(path)
     stages = _stages(elements)
-    everything = _outer_nodes(elements, stages)
+    everything = _all_line_nodes(elements, stages)
     nodes = line_nodes(line, stages)
     nodes = [f"{node}_half" if f"{node}_half" in everything else node for node in nodes]
     spirals = _spirals(elements, nodes, everything)
@@ -153,7 +153,7 @@ def half_sections(path):
     """The m-derived half sections at the lines' outer nodes: {outer node: (series H, arm H, arm F)}."""
     elements = read_elements(path)
     stages = _stages(elements)
-    everything = _outer_nodes(elements, stages)
+    everything = _all_line_nodes(elements, stages)
     result = {}
     for line in ("gate", "drain"):
         outer = line_nodes(line, stages)
