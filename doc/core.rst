@@ -168,9 +168,9 @@ the sources. It also gives each cell's gate swing, half the peak-to-peak voltage
 step's window, and the highest drain voltage. The table "At the P1dB drive by corner" under
 Figures names the side with the least headroom at each corner. At ff and 125 C, ss and 125 C
 and tt and 125 C the drains swing down to Vdsat or below it first, while the gates keep 0.14
-to 0.20 V above threshold. At tt and -40 C, ss and -40 C and ff and -40 C
-the gate troughs reach the threshold first (0.038 V under it at ss and -40 C) while the
-drains keep 0.06 to 0.10 V. At tt both sides keep 0.02 to 0.06 V. The gate swing is not
+to 0.20 V above threshold. At tt and -40 C, ss and -40 C and ff and -40 C the gate troughs
+reach the threshold first (0.038 V under it at ss and -40 C) while the drains keep 0.054 to
+0.098 V. At tt both sides keep 0.02 to 0.06 V. The gate swing is not
 the incident 0.158 V of -6 dBm: ``g1`` carries the incident wave times the magnitude of
 1 + S11, and the gates further down the line carry less.
 

@@ -763,3 +763,150 @@ are those of ``studies/cell_budget.py`` (doc/cell_budget.rst) and ``studies/cell
        compared, and the start-up bench has no servo case of its own. The study also flags
        drains or gates outside 0 to VDD and overflows.
      - ``tests/test_servocheck.py``; ``summary`` in ``studies/cell_forms.py``
+
+Repairs after the fourth review
+-------------------------------
+
+A fourth review of the work up to ec82172 read the change since 94e8ac3 against the rules for
+our own checks and drew 24 random single-line mutants over ``railda/`` (seed 20261223), each run
+against ``pytest -x tests`` on a copy; 17 were killed. Rows P1 to P8 are its items and M13 to
+M18 the six mutants that lived. P9 was found while mending P2. Each new case of P1, P2 and P9
+was run against the code before its fix, and each case of P3 to P5 and M13 to M18 against its
+mutant (or the limit moved) on a copy, with the test file of the changed module; every one
+fails there and passes on the mended code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - ``railda check-servo`` passed a start-up table with drain 3 at ``nan`` over its last 60
+       of 400 points against a bench state at -99.6 V ("within 0.0 mV"), and judged a flat
+       table that ended at 5 us on its own last 3 us.
+     - high
+     - The start-up's end is refused for a value that is not a finite number (the column is
+       named), for a last time short of the run's 30 us, and for a table that is not a time
+       column and four node columns.
+     - ``test_start_up_with_a_value_not_a_number_refused``,
+       ``test_start_up_with_an_infinite_time_refused``,
+       ``test_start_up_that_stopped_early_refused`` (5 and 29.9 us),
+       ``test_garbled_start_up_table_refused``
+   * - P2
+     - The ladder's current rule read its currents from the Tcl's plan lines with ``float()``:
+       a section 1 current of ``nan`` passed the rule and Magic ran, a ``nan`` bar ended in a
+       bare ``ValueError``, and a section 1 recorded at 0.133 A was held to 0.133 A.
+     - high
+     - The plan reader refuses a field that is not a finite number as an unreadable plan line,
+       naming the line, and a recorded current more than 1e-5 from the ladder's own
+       ``section_currents``. ``railda draw-ladder`` and the current table both read the plan
+       through it.
+     - ``test_plan_field_not_a_finite_number_refused``,
+       ``test_plan_cell_not_a_finite_number_refused``,
+       ``test_plan_current_other_than_the_ladder_s_refused`` in
+       ``tests/test_ladder_layout.py``
+   * - P3
+     - No case held the 1e-6 dB agreement of the levels' ac gains in ``railda compare-p1db``;
+       with ``> 1e6`` every case passed.
+     - medium
+     - Levels 0.9e-6 dB apart pass and 1.1e-6 dB apart are refused, in both signs, with the
+       level runs replaced by hand figures.
+     - ``test_levels_ac_gains_just_inside_agreement``,
+       ``test_levels_ac_gains_just_outside_agreement_refused``
+   * - P4
+     - check-servo's 2 mV settling limit and 10-point floor had cases at 5.9 mV and 2 points
+       only; with a 5 mV limit every case passed.
+     - medium
+     - Spreads of 1.9 mV (settled) and 2.1 mV (refused); tails of 9 points (refused) and 10
+       points (judged).
+     - ``test_settling_limit_edges``, ``test_tail_point_floor_edges``
+   * - P5
+     - The ladder plan's limit of a bar against its diode had one case, a 3.0 um side against
+       the 4.8 um limit; with the other inset every case passed.
+     - medium
+     - Section 3's 4 um bar on a 4.8 um diode is accepted and on a 4.79 um diode refused, for
+       the n and the p diode.
+     - ``test_bar_against_the_diode_edges``
+   * - P6
+     - The ESD ladder's note (HBM current and the wiring) named section 1's met5 bar (89%) as
+       the second-tightest path, where its generated table gives the VDD met3 left of section
+       1's p diode at 90%. The active core's note (Benches) gave the drains 0.06 to 0.10 V at
+       the cold corners, where its table gives 0.054 V at ff and -40 C.
+     - low
+     - Both lines now say what the tables give: 95%, 90% and 89% for the three tightest paths,
+       and 0.054 to 0.098 V.
+     - the current table and the core table, each checked against its build in CI
+   * - P7
+     - Six mutants lived; M13 to M18 below.
+     - low
+     - A case for each.
+     - M13 to M18
+   * - M13
+     - ``drain_c >= drain_need + drain_oxide`` to ``- drain_oxide`` in ``choose_spirals``:
+       a drain section could be chosen that cannot hold its devices and the spirals' oxide.
+     - medium
+     - A case where the oxide decides the fit: 1561 fF of devices and 40 fF of oxide against
+       the 1600 fF of the only drain spirals at r.
+     - ``test_drain_oxide_decides_the_fit``
+   * - M14
+     - ``stop = frequencies[-1]`` to ``frequencies[0]`` in the linear model's parts deck.
+     - medium
+     - The deck's one sweep is held to the first and last frequency of the grid given.
+     - ``test_parts_deck_sweeps_the_model_s_grid``
+   * - M15
+     - A layer's centre height ``bottom + thickness / 2`` to ``bottom + thickness * 2`` in the
+       Greenhouse sum. The met5-over-met4 case used 10 um strips, whose mean distance does not
+       depend on the height.
+     - medium
+     - 1 um strips, 1.5575 um apart by the layers' centres, against a hand figure of 0.078158 nH
+       (the mutant gives 0.0712 nH).
+     - ``test_narrow_met5_over_met4_strip_hand_calculation``
+   * - M16
+     - The start-up deck's spirals from 2 to 3 ohm; the deck gave every spiral a fixed 2 ohm.
+     - medium
+     - Each spiral gets its pi-model's DC resistance at the corner (the kit's met5 and met4
+       cards at the corner's temperature, the vias and the skin term); a design with m-derived
+       half sections, which the deck does not draw, is refused. On the default design with its
+       servo at 0.85 V the start-up now lies 0.03 to 1.03 mV from the bench at the seven
+       corners, where 2 ohm a spiral gave 12.50 to 21.13 mV (the gain cell note, What is not
+       built).
+     - ``test_start_up_lines_are_the_pi_models_at_dc`` (each resistor against ngspice's DC
+       resistance of its pi-model at ss and 125 C, within 1e-4),
+       ``test_start_up_deck_refuses_another_line``, ``test_start_up_refuses_half_sections``;
+       ``studies/servo_lines.py``
+   * - M17
+     - The 3 us tail taken from the second-last point instead of the last.
+     - low
+     - A result can move: after a long last step, points more than 3 us before the end enter
+       the tail. A case with three points 50 mV off between 26 and 27 us and a last step of
+       1 us.
+     - ``test_tail_is_measured_from_the_last_point``
+   * - M18
+     - ``length < least_length - 1e-9`` to ``<=`` in the transistor reader.
+     - low
+     - A result can move at a length of exactly the model's least less 1e-9 um, which a sized
+       design can hold. The case takes that length and refuses one 1.1e-9 um under.
+     - ``test_model_range_rounding_allowance``
+   * - P8
+     - ``core``, ``devices``, ``design``, ``bias``, ``report`` and the ladder's layout module
+       imported each other in a circle, held open by imports inside functions.
+     - medium
+     - The kit's device names, model ranges, the transistor and the record readers are in
+       ``railda/primitives.py``, and ``bias`` reads its records through them. The table writer
+       and the check of committed tables are in ``railda/tables.py``. ``railda build`` renders
+       the ladder's Tcl, not ``core``. No module of ``railda/`` but the command line imports
+       inside a function. The default design's build (netlists, Tcl, line table, core parts,
+       linear model) and its sizing were compared byte for byte before and after: identical
+       but for the path of the Tcl's procedures, which named the scratch copy.
+     - the generated-table checks of CI; the whole test suite
+   * - P9
+     - Found while mending P2: the ladder's Tcl reader took a diode side of ``nan``, which
+       ``railda check-ladder`` passes in an equal split and against the netlist, both judged
+       by differences.
+     - medium
+     - A side that is not a finite positive number is refused.
+     - ``test_layout_side_not_a_positive_number_refused_in_an_equal_split``

@@ -104,9 +104,10 @@ against each CI build:
 
 .. include:: esd_ladder_currents.rst
 
-The tightest paths are the met2 of the VSS plane above section 1's n diode (95%) and section 1's
-met5 bar (89%). The diode's own contacts to its diffusion are the generator's full arrays; the
-kit's models give the diodes no failure current, so the diodes themselves are not rated here.
+The tightest paths are the met2 of the VSS plane above section 1's n diode (95%), the met3 of
+the VDD plane left of section 1's p diode (90%) and section 1's met5 bar (89%). The diode's own
+contacts to its diffusion are the generator's full arrays; the kit's models give the diodes no
+failure current, so the diodes themselves are not rated here.
 
 Area
 ----

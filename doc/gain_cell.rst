@@ -107,7 +107,10 @@ What is not built
   cell, each source to at least half its cell's current; CI runs it, and on a design without a
   servo it says so and judges nothing. On the study's variants it gave 0.2 to 1.6 mV for the
   complementary cells and 12.5 to 21.1 mV for the plain cell with its servo at 0.85 V, whose
-  termination current runs through the start-up's 2 ohm spirals. The other benches' operating
+  termination current ran through the 2 ohm a spiral that the start-up then gave its lines.
+  Each spiral now takes its pi-model's DC resistance at the corner, and the same plain cell
+  lies 0.03 to 1.03 mV from the bench at the seven corners, against 12.50 to 21.13 mV with
+  2 ohm a spiral (``studies/servo_lines.py``, run on 2026-12-21). The other benches' operating
   points (p1db, supply, bias, esdcap) are not compared, and the start-up bench itself has no
   servo case: the start-up of the check stands in for it. The default design places no servo.
 - The complementary cell's coupling MIM and resistor have no HBM figure: the HBM bench is not

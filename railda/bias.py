@@ -9,16 +9,10 @@ cells' current little.
 
 from dataclasses import dataclass
 
-from railda import core as cells
+from railda.core import HIGH_POLY_WIDTH_UM, high_poly_length, mim_plates
 from railda.files import templates
-
-# Widths that the kit's res_high_po has models for (um)
-HIGH_PO = "sky130_fd_pr__res_high_po"
-HIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
-NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
-# (length, width) pairs of the kit's nfet_03v3_nvt bins
-NATIVE_SIZES_UM = ((0.5, 1.0), (0.5, 0.42), (0.5, 0.7), (0.5, 4.0), (0.5, 10.0), (0.6, 1.0), (0.6, 0.42),
-                   (0.6, 0.7), (0.8, 0.42))
+from railda.primitives import (HIGH_PO, HIGH_PO_WIDTHS_UM, HIGH_POLY, MIM, N_FET, NATIVE, NATIVE_SIZES_UM, P_FET_LVT,
+                               Records, Transistor, transistor_record)
 
 BIAS_KEYS = ("reference", "resistor", "mirror", "startup", "buffer")
 
@@ -33,41 +27,35 @@ class Bias:
     pair_ratio: int
     resistor_width_um: float
     resistor_length_um: float
-    mirror: cells.Transistor
+    mirror: Transistor
     startup_width_um: float
     startup_length_um: float
     pull_up_ohm: float
-    pair: cells.Transistor
-    load: cells.Transistor
+    pair: Transistor
+    load: Transistor
     tail_width_um: float
-    pass_device: cells.Transistor
+    pass_device: Transistor
     sink_fingers: int
     compensation_pf: float
     sense_ohm: float
 
 
-def _wrap(function, *arguments):
-    try:
-        return function(*arguments)
-    except cells.CoreError as error:
-        raise BiasError(str(error)) from None
-
-
 def read_bias(data, path="sized design"):
     """The bias decisions of a sized design; a missing or garbled key is named."""
-    table = _wrap(cells._table, data, "bias", path, BIAS_KEYS)
+    records = Records(path, BiasError)
+    table = records.table(data, "bias", BIAS_KEYS)
 
     def sub(key, keys):
-        return _wrap(cells._table, {"bias." + key: table[key]}, "bias." + key, path, keys)
+        return records.table(table, key, keys, "bias." + key)
 
     def number(value, key):
-        return _wrap(cells._number, value, f"bias.{key}", path)
+        return records.number(value, f"bias.{key}")
 
     def whole(value, key):
-        return _wrap(cells._whole, value, f"bias.{key}", path)
+        return records.whole(value, f"bias.{key}")
 
-    def transistor(mapping, key, device):
-        return _wrap(cells._transistor, {"bias." + key: mapping}, "bias." + key, device, path)
+    def transistor(container, key, label, device):
+        return records.transistor(container, key, device, "bias." + label)
 
     reference = sub("reference", ("fingers", "pair_ratio"))
     resistor = sub("resistor", ("width_um", "length_um"))
@@ -88,14 +76,14 @@ def read_bias(data, path="sized design"):
         pair_ratio=whole(reference["pair_ratio"], "reference.pair_ratio"),
         resistor_width_um=width,
         resistor_length_um=number(resistor["length_um"], "resistor.length_um"),
-        mirror=transistor(table["mirror"], "mirror", cells.P_FET_LVT),
+        mirror=transistor(table, "mirror", "mirror", P_FET_LVT),
         startup_width_um=startup_size[1],
         startup_length_um=startup_size[0],
         pull_up_ohm=number(startup["pull_up_ohm"], "startup.pull_up_ohm"),
-        pair=transistor(buffer["pair"], "buffer.pair", cells.N_FET),
-        load=transistor(buffer["load"], "buffer.load", cells.P_FET_LVT),
+        pair=transistor(buffer, "pair", "buffer.pair", N_FET),
+        load=transistor(buffer, "load", "buffer.load", P_FET_LVT),
         tail_width_um=number(buffer["tail_width_um"], "buffer.tail_width_um"),
-        pass_device=transistor(buffer["pass"], "buffer.pass", cells.P_FET_LVT),
+        pass_device=transistor(buffer, "pass", "buffer.pass", P_FET_LVT),
         sink_fingers=whole(buffer["sink_fingers"], "buffer.sink_fingers"),
         compensation_pf=number(buffer["compensation_pf"], "buffer.compensation_pf"),
         sense_ohm=number(buffer["sense_ohm"], "buffer.sense_ohm"),
@@ -104,7 +92,7 @@ def read_bias(data, path="sized design"):
 
 def bias_record(bias):
     """The bias decisions as the sized design writes them."""
-    transistor = cells.transistor_record
+    transistor = transistor_record
     return {
         "reference": {"fingers": bias.reference_fingers, "pair_ratio": bias.pair_ratio},
         "resistor": {"width_um": bias.resistor_width_um, "length_um": bias.resistor_length_um},
@@ -134,9 +122,9 @@ def bias_netlist(bias, core, facts, stages=3):
     reference = cell.with_fingers(bias.reference_fingers)
 
     def sized(width_um):
-        return cells.Transistor(cells.N_FET, cell.length_um, width_um, 1)
+        return Transistor(N_FET, cell.length_um, width_um, 1)
 
-    side, count = cells.mim_plates(bias.compensation_pf * 1e3, facts)
+    side, count = mim_plates(bias.compensation_pf * 1e3, facts)
     reference_ua = core.reference_current_ua * bias.reference_fingers / core.replica_fingers
     devices = {
         "reference": [reference.instance("reference", "ng", "ng", "VSS", "VSS"),
@@ -148,8 +136,8 @@ def bias_netlist(bias, core, facts, stages=3):
         "replica": [bias.mirror.with_fingers(replica_mirror_fingers(bias, core)).instance(
             "mirror_replica", "iref", "pa", "VDD", "VDD")],
         "startup": [f"xstartup VDD su ng VSS {NATIVE} w={bias.startup_width_um:g} l={bias.startup_length_um:g}",
-                    f"xpull_up VDD su VSS {cells.HIGH_POLY} w={cells.HIGH_POLY_WIDTH_UM:g} "
-                    f"l={cells.high_poly_length(bias.pull_up_ohm, facts):g}",
+                    f"xpull_up VDD su VSS {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
+                    f"l={high_poly_length(bias.pull_up_ohm, facts):g}",
                     sized(1.0).instance("startup_sense", "su", "ng", "VSS", "VSS")],
         "buffer": [sized(bias.tail_width_um).instance("tail", "tail", "ng", "VSS", "VSS"),
                    bias.pair.instance("sense_input", "load", "sensed", "tail", "VSS"),
@@ -158,9 +146,9 @@ def bias_netlist(bias, core, facts, stages=3):
                    bias.load.instance("load_mirror", "drive", "load", "VDD", "VDD"),
                    bias.pass_device.instance("pass", "vb", "drive", "VDD", "VDD"),
                    cell.with_fingers(bias.sink_fingers).instance("sink", "vb", "ng", "VSS", "VSS"),
-                   f"xcompensation drive vb {cells.MIM} w={side:g} l={side:g}" + (f" m={count}" if count > 1 else ""),
-                   *(f"xsense{index} g{index} sensed VSS {cells.HIGH_POLY} w={cells.HIGH_POLY_WIDTH_UM:g} "
-                     f"l={cells.high_poly_length(bias.sense_ohm, facts):g}" for index in range(1, stages + 1))],
+                   f"xcompensation drive vb {MIM} w={side:g} l={side:g}" + (f" m={count}" if count > 1 else ""),
+                   *(f"xsense{index} g{index} sensed VSS {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
+                     f"l={high_poly_length(bias.sense_ohm, facts):g}" for index in range(1, stages + 1))],
     }
     return templates.get_template("bias.spice.j2").render(
         stages=stages, devices=devices, bias=bias, reference_ua=reference_ua,

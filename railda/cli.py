@@ -20,10 +20,10 @@ def _spirals(arguments):
 
 def _runs(arguments, *names):
     """The run names of a table, or marks for them when the table is checked rather than written."""
-    from railda import report
+    from railda import tables
 
     if arguments.check:
-        return [report.RUN_MARK] * len(names)
+        return [tables.RUN_MARK] * len(names)
     missing = [name for name in names if not getattr(arguments, name)]
     if missing:
         raise ValueError("name the run that made the figures: " +
@@ -32,10 +32,10 @@ def _runs(arguments, *names):
 
 
 def _write_or_check(text, arguments):
-    from railda import report
+    from railda import tables
 
     if arguments.check:
-        report.check_generated(text, arguments.check)
+        tables.check_generated(text, arguments.check)
         print(f"{arguments.check}: as generated from this build")
     else:
         _write(text, arguments.out)
@@ -185,7 +185,7 @@ def _check_servo(arguments):
 
     from railda import design, ngspice, servocheck
 
-    _, core = design.read_sized(arguments.sized)
+    data, core = design.read_sized(arguments.sized)
     if core.feed != "servo":
         print(f"{arguments.sized}: the {core.feed} feed places no servo, so no operating point of one is judged")
         return
@@ -193,7 +193,8 @@ def _check_servo(arguments):
 
     def one(corner):
         bench = servocheck.bench_state(Path(arguments.runs) / "sparam" / corner.name / "run.log")
-        start = servocheck.startup_state(corner, arguments.build, Path(arguments.work) / corner.name)
+        start = servocheck.startup_state(corner, arguments.build, servocheck.line_ohms(data, corner),
+                                         Path(arguments.work) / corner.name)
         return corner.name, servocheck.compare(bench, start, core.cell_form == "complementary")
 
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:

@@ -5,18 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from railda.files import check_keys, templates
-
-N_FET = "sky130_fd_pr__nfet_01v8_lvt"
-P_FET = "sky130_fd_pr__pfet_01v8"
-P_FET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
-N_DIODE = "sky130_fd_pr__diode_pw2nd_05v5"
-P_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-POLY = "sky130_fd_pr__res_generic_po"
-HIGH_POLY = "sky130_fd_pr__res_xhigh_po"
-
-# Least length and finger width that the kit's models cover (um)
-MODEL_RANGE = {N_FET: (0.15, 0.42), P_FET: (0.15, 0.42), P_FET_LVT: (0.35, 0.42)}
+from railda.primitives import (HIGH_PO, HIGH_POLY, MIM, N_DIODE, N_FET, P_DIODE, P_FET, P_FET_LVT, POLY, Records,
+                               Transistor, transistor_record)
 
 FEEDS = ("fixed", "tracking", "servo")
 
@@ -39,14 +29,10 @@ RETURN_REACTANCE_SHARE = 0.1
 LARGEST_RETURN_PF = 200.0
 
 # Termination types: the kit device, its strips' width (um) and whether it has a body terminal
-HIGH_PO = "sky130_fd_pr__res_high_po"
 TERMINATIONS = {"generic": (POLY, None, False), "high": (HIGH_PO, 5.73, True), "xhigh": (HIGH_POLY, 5.73, True)}
 
 # Least strip length of the high and extra-high poly terminations (um)
 LEAST_STRIP_UM = 1.0
-
-# Source or drain strip beside each finger (um)
-DIFFUSION_UM = 0.29
 
 # Largest and least MIM plate drawn as one device (um); larger capacitors are arrays
 MIM_UNIT_UM = 30.0
@@ -65,38 +51,9 @@ TRACKING_DIVIDER_OHM = 200e3
 FILTER_FF = 500.0
 HIGH_POLY_WIDTH_UM = 1.0
 
+
 class CoreError(ValueError):
     pass
-
-
-@dataclass(frozen=True)
-class Transistor:
-    """Fingers of equal width; um."""
-
-    device: str
-    length_um: float
-    finger_width_um: float
-    fingers: int
-
-    @property
-    def width_um(self):
-        return self.finger_width_um * self.fingers
-
-    def parameters(self):
-        # The fingers + 1 strips are shared evenly between drain and source, and each strip's
-        # perimeter includes its gate edges, as the kit's models (permod = 1) read it.
-        strips = (self.fingers + 1) / 2
-        diffusion = strips * self.finger_width_um * DIFFUSION_UM
-        perimeter = strips * 2 * (self.finger_width_um + DIFFUSION_UM)
-        # No nrd or nrs: Magic's extraction gives none, and they would add series resistance.
-        return (f"w={self.width_um:g} l={self.length_um:g} nf={self.fingers} ad={diffusion:.4g} "
-                f"as={diffusion:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
-
-    def instance(self, name, drain, gate, source, bulk):
-        return f"x{name} {drain} {gate} {source} {bulk} {self.device} {self.parameters()}"
-
-    def with_fingers(self, fingers):
-        return Transistor(self.device, self.length_um, self.finger_width_um, fingers)
 
 
 FEED_BIAS = Transistor(P_FET_LVT, 1.0, 5.0, 2)
@@ -159,92 +116,45 @@ class Core:
         return self.source_current_ma / self.cell_current_ma
 
 
-def _number(value, key, path):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CoreError(f"{path}: {key} must be a number, got {value!r}")
-    if value <= 0:
-        raise CoreError(f"{path}: {key} must be positive, got {value!r}")
-    return float(value)
-
-
-def _whole(value, key, path):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise CoreError(f"{path}: {key} must be a whole number from 1, got {value!r}")
-    return value
-
-
-def _table(data, key, path, keys):
-    table = data.get(key)
-    if not isinstance(table, dict):
-        raise CoreError(f"{path}: missing key {key}" if table is None else f"{path}: {key} must be a mapping")
-    check_keys(table, key, keys, path, CoreError)
-    return table
-
-
-def _transistor(data, key, device, path):
-    table = _table(data, key, path, ("length_um", "finger_width_um", "fingers"))
-    length = _number(table["length_um"], f"{key}.length_um", path)
-    width = _number(table["finger_width_um"], f"{key}.finger_width_um", path)
-    fingers = _whole(table["fingers"], f"{key}.fingers", path)
-    least_length, least_width = MODEL_RANGE[device]
-    if length < least_length - 1e-9:
-        raise CoreError(f"{path}: {key}.length_um = {length:g} is below the {least_length:g} um "
-                        f"that {device} has a model for")
-    if width < least_width - 1e-9:
-        raise CoreError(f"{path}: {key}.finger_width_um = {width:g} is below the {least_width:g} um "
-                        f"that {device} has a model for")
-    return Transistor(device, length, width, fingers)
-
-
 CORE_KEYS = ("cell", "replica", "reference_current_ua", "sources", "mirror", "decoupling", "terminations", "feed",
              "cell_form")
 
 
-def _kind(data, key, kinds, path):
-    """The `kind` of the mapping under `key`, one of `kinds`."""
-    table = data.get(key)
-    if not isinstance(table, dict):
-        raise CoreError(f"{path}: missing key {key}" if table is None else f"{path}: {key} must be a mapping")
-    kind = table.get("kind")
-    if kind not in kinds:
-        raise CoreError(f"{path}: {key}.kind must be one of {', '.join(kinds)}, got {kind!r}")
-    return kind
-
-
-def _feed(data, path):
-    kind = _kind(data, "feed", FEEDS, path)
+def _feed(data, records):
+    kind = records.kind(data, "feed", FEEDS)
     if kind == "fixed":
-        _table(data, "feed", path, ("kind",))
+        records.table(data, "feed", ("kind",))
         return kind, 0.0
-    target = _number(_table(data, "feed", path, ("kind", "target_v"))["target_v"], "feed.target_v", path)
+    target = records.number(records.table(data, "feed", ("kind", "target_v"))["target_v"], "feed.target_v")
     return kind, target
 
 
-def _cell_form(data, path):
-    kind = _kind(data, "cell_form", CELL_FORMS, path)
+def _cell_form(data, records):
+    kind = records.kind(data, "cell_form", CELL_FORMS)
     if kind == "plain":
-        _table(data, "cell_form", path, ("kind",))
+        records.table(data, "cell_form", ("kind",))
         return kind, 0.0, 0.0
-    table = _table(data, "cell_form", path, ("kind", "coupling_pf", "bias_ohm"))
-    coupling = _number(table["coupling_pf"], "cell_form.coupling_pf", path)
-    bias = _number(table["bias_ohm"], "cell_form.bias_ohm", path)
+    table = records.table(data, "cell_form", ("kind", "coupling_pf", "bias_ohm"))
+    coupling = records.number(table["coupling_pf"], "cell_form.coupling_pf")
+    bias = records.number(table["bias_ohm"], "cell_form.bias_ohm")
     for key, value, (least, most), unit in (("coupling_pf", coupling, COUPLING_RANGE_PF, "pF"),
                                             ("bias_ohm", bias, BIAS_RANGE_OHM, "ohm")):
         if not least <= value <= most:
-            raise CoreError(f"{path}: cell_form.{key} = {value:g} lies outside {least:g} to {most:g} {unit}")
+            raise CoreError(f"{records.path}: cell_form.{key} = {value:g} lies outside {least:g} to {most:g} {unit}")
     return kind, coupling, bias
 
 
-def _drain_return(terminations, path, band_low_hz):
+def _drain_return(terminations, records, band_low_hz):
     """The return and its MIM; the table's keys are already checked for this return."""
+    path = records.path
     kind = terminations.get("drain_return")
     if kind not in DRAIN_RETURNS:
         raise CoreError(f"{path}: terminations.drain_return must be one of {', '.join(DRAIN_RETURNS)}, got {kind!r}")
     if kind == "vdd":
         return kind, 0.0
-    value = _number(terminations["drain_return_pf"], "terminations.drain_return_pf", path)
+    value = records.number(terminations["drain_return_pf"], "terminations.drain_return_pf")
     least = 1e12 / (2 * math.pi * band_low_hz * RETURN_REACTANCE_SHARE
-                    * _number(terminations["drain_ohm"], "terminations.drain_ohm", path))
+                    * records.number(terminations["drain_ohm"], "terminations.drain_ohm"))
     if not least <= value <= LARGEST_RETURN_PF:
         raise CoreError(f"{path}: terminations.drain_return_pf = {value:g} lies outside {least:.1f} to "
                         f"{LARGEST_RETURN_PF:g} pF: its reactance at {band_low_hz / 1e9:g} GHz must be at most "
@@ -258,21 +168,22 @@ BAND_LOW_HZ = 0.5e9
 
 def read_core(data, path="sized design"):
     """The core decisions of a sized design; a missing or garbled key is named."""
+    records = Records(path, CoreError)
+    number = records.number
     for key in CORE_KEYS:
         if key not in data:
             raise CoreError(f"{path}: missing key {key}")
-    cell = _transistor(data, "cell", N_FET, path)
-    replica = _whole(_table(data, "replica", path, ("fingers",))["fingers"], "replica.fingers", path)
-    source = _transistor(data, "sources", P_FET, path)
-    mirror = _whole(_table(data, "mirror", path, ("fingers",))["fingers"], "mirror.fingers", path)
-    decoupling = _table(data, "decoupling", path,
-                        ("vb_pf", "vp_pf", "vdd_pf", "vdd_damping_ohm", "vdd_damped_share"))
-    share = _number(decoupling["vdd_damped_share"], "decoupling.vdd_damped_share", path)
+    cell = records.transistor(data, "cell", N_FET)
+    replica = records.whole(records.table(data, "replica", ("fingers",))["fingers"], "replica.fingers")
+    source = records.transistor(data, "sources", P_FET)
+    mirror = records.whole(records.table(data, "mirror", ("fingers",))["fingers"], "mirror.fingers")
+    decoupling = records.table(data, "decoupling", ("vb_pf", "vp_pf", "vdd_pf", "vdd_damping_ohm", "vdd_damped_share"))
+    share = number(decoupling["vdd_damped_share"], "decoupling.vdd_damped_share")
     if share >= 1:
         raise CoreError(f"{path}: decoupling.vdd_damped_share must lie below 1, got {share:g}")
     if replica > cell.fingers:
         raise CoreError(f"{path}: replica.fingers = {replica} exceeds the cell's {cell.fingers}")
-    feed, target = _feed(data, path)
+    feed, target = _feed(data, records)
     terminations = data.get("terminations")
     if not isinstance(terminations, dict):
         raise CoreError(f"{path}: terminations must be a mapping")
@@ -282,8 +193,8 @@ def read_core(data, path="sized design"):
     if terminations["kind"] not in TERMINATIONS:
         raise CoreError(f"{path}: terminations.kind must be one of {', '.join(TERMINATIONS)}, "
                         f"got {terminations['kind']!r}")
-    drain_return, return_pf = _drain_return(terminations, path, BAND_LOW_HZ)
-    form, coupling, bias = _cell_form(data, path)
+    drain_return, return_pf = _drain_return(terminations, records, BAND_LOW_HZ)
+    form, coupling, bias = _cell_form(data, records)
     if form == "complementary" and feed != "servo":
         raise CoreError(f"{path}: the complementary cell needs feed.kind servo, which sets its sources' gates, "
                         f"got {feed}")
@@ -293,16 +204,16 @@ def read_core(data, path="sized design"):
     return Core(
         cell=cell,
         replica_fingers=replica,
-        reference_current_ua=_number(data["reference_current_ua"], "reference_current_ua", path),
+        reference_current_ua=number(data["reference_current_ua"], "reference_current_ua"),
         source=source,
         mirror_fingers=mirror,
-        vb_decoupling_pf=_number(decoupling["vb_pf"], "decoupling.vb_pf", path),
-        vp_decoupling_pf=_number(decoupling["vp_pf"], "decoupling.vp_pf", path),
-        vdd_decoupling_pf=_number(decoupling["vdd_pf"], "decoupling.vdd_pf", path),
-        vdd_damping_ohm=_number(decoupling["vdd_damping_ohm"], "decoupling.vdd_damping_ohm", path),
+        vb_decoupling_pf=number(decoupling["vb_pf"], "decoupling.vb_pf"),
+        vp_decoupling_pf=number(decoupling["vp_pf"], "decoupling.vp_pf"),
+        vdd_decoupling_pf=number(decoupling["vdd_pf"], "decoupling.vdd_pf"),
+        vdd_damping_ohm=number(decoupling["vdd_damping_ohm"], "decoupling.vdd_damping_ohm"),
         vdd_damped_share=share,
-        gate_termination_ohm=_number(terminations["gate_ohm"], "terminations.gate_ohm", path),
-        drain_termination_ohm=_number(terminations["drain_ohm"], "terminations.drain_ohm", path),
+        gate_termination_ohm=number(terminations["gate_ohm"], "terminations.gate_ohm"),
+        drain_termination_ohm=number(terminations["drain_ohm"], "terminations.drain_ohm"),
         termination_kind=terminations["kind"],
         feed=feed,
         feed_target_v=target,
@@ -312,11 +223,6 @@ def read_core(data, path="sized design"):
         drain_return=drain_return,
         drain_return_pf=return_pf,
     )
-
-
-def transistor_record(device):
-    """A transistor as the sized design writes it."""
-    return {"length_um": device.length_um, "finger_width_um": device.finger_width_um, "fingers": device.fingers}
 
 
 def core_record(core):
@@ -560,16 +466,12 @@ def _plates(target_ff, facts):
     return {"side": side, "count": count, "value_ff": facts.mim_ff(side, side) * count}
 
 
-def write_cells(folder, core, diodes, gate_padding_ff, drain_padding_ff, facts, vdd):
-    """Render esd_ladder.spice, its Magic Tcl esd_ladder.tcl and da_core.spice into `folder`; return
-    the core's parts."""
-    from railda.layout.ladder import ladder_tcl
-
+def write_cells(folder, core, sections, gate_padding_ff, drain_padding_ff, facts, vdd):
+    """Render esd_ladder.spice from the ladder's sections and da_core.spice into `folder`; return the
+    core's parts."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sections = ladder_sections(diodes, len(gate_padding_ff))
     (folder / "esd_ladder.spice").write_text(ladder_netlist(sections))
-    (folder / "esd_ladder.tcl").write_text(ladder_tcl(sections))
     text, parts = core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd)
     (folder / "da_core.spice").write_text(text)
     return parts

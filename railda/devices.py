@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from railda import ngspice
-from railda.core import N_DIODE, P_DIODE
+from railda.core import coupling_elements
+from railda.kit import read_passive_facts
+from railda.primitives import N_DIODE, P_DIODE
 
 # Two square test diodes separate the area and perimeter parts
 TEST_SIDES_UM = (10.0, 20.0)
@@ -180,9 +182,6 @@ def cell_lines(core, suffix, gate_v, drain_v, mirror_v=None, supply=None):
                   f"vd{side}{suffix} {drain} 0 {drain_v:.6g}{drain_drive}",
                   core.cell.instance(f"{side}{suffix}", drain, gate, "0", "0")]
         if core.cell_form == "complementary":
-            from railda.core import coupling_elements
-            from railda.kit import read_passive_facts
-
             if mirror_v is None or supply is None:
                 raise SizingError("the complementary cell's measurement needs the sources' gate level and supply")
             source_gate = f"pg{side}{suffix}"

@@ -2,8 +2,9 @@
 
 from pathlib import Path
 
-from railda.core import N_DIODE, P_DIODE
+from railda.layout.ladder import read_tcl_diodes
 from railda.linecheck import NetlistError, spice_number
+from railda.primitives import N_DIODE, P_DIODE
 
 # Relative difference below which two areas count as equal
 EQUAL_TOLERANCE = 1e-6
@@ -101,8 +102,6 @@ GENERATORS = {"n": N_DIODE, "p": P_DIODE}
 
 def read_layout(path):
     """Area (um2) of the n and p diode of each section that the ladder's Tcl places, section 1 first."""
-    from railda.layout.ladder import read_tcl_diodes
-
     found = {"n": {}, "p": {}}
     for name, (generator, side) in read_tcl_diodes(path).items():
         kind, index = name[1:2], name[2:]

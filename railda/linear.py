@@ -8,6 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 import skrf
 
+from railda.ngspice import read_table
+
 
 class LinearModelError(ValueError):
     pass
@@ -218,8 +220,6 @@ def figures(network, band_hz, upper_hz=None):
 
 def read_ngspice_sparameters(path):
     """Two-port from wrdata of S_1_1 S_2_1 S_1_2 S_2_2 after an ngspice .sp run."""
-    from railda.ngspice import read_table
-
     rows = np.array(read_table(path, 12))
     frequency = skrf.Frequency.from_f(rows[:, 0], unit="hz")
     s = np.empty((len(rows), 2, 2), dtype=complex)

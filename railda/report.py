@@ -1,12 +1,20 @@
 """Datasheet tables built from the geometry model and a sign-off report."""
 
+import csv
 import json
 import math
+import tomllib
 from pathlib import Path
 
+import yaml
+
+from railda.design import read_sized
 from railda.kit import read_capacitance_facts, read_metal_facts
+from railda.ngspice import VALUE
 from railda.pimodel import oxide_agreement, pi_model
+from railda.primitives import MIM, N_DIODE, P_DIODE
 from railda.spiral import load_library, wheeler_deviation
+from railda.tables import rst_table
 
 
 class ReportError(ValueError):
@@ -42,16 +50,6 @@ def pending_keys(path):
         raise ReportError(f"pending list not found: {path}")
     return {line.split()[0] for line in path.read_text().splitlines()
             if line.strip() and not line.startswith("#")}
-
-
-def rst_table(header, body):
-    """A simple reStructuredText table as a list of lines."""
-    sizes = [max(len(cell) for cell in column) for column in zip(header, *body)]
-    rule = " ".join("=" * size for size in sizes)
-    lines = [rule, " ".join(cell.ljust(size) for cell, size in zip(header, sizes)).rstrip(), rule]
-    lines += [" ".join(cell.ljust(size) for cell, size in zip(line, sizes)).rstrip() for line in body]
-    lines.append(rule)
-    return lines
 
 
 def spiral_rows(library_path, report_path, tech_path=None, band_centre_hz=1.75e9):
@@ -131,7 +129,6 @@ def line_table(lines_path, run_name):
     if not path.is_file():
         raise ReportError(f"line table not found: {path}")
     try:
-        import yaml
         data = yaml.safe_load(path.read_text())
         sections = data["sections"]
         spirals = {"gate": data["gate_spirals"], "drain": data["drain_spirals"]}
@@ -207,34 +204,8 @@ OPERATING_ROWS = (("cell1_ma", "Cell 1 current (mA)", "{:.2f}"), ("source1_ma", 
                   ("cascade_s11_db", "Cascade - bench, S11 (dB)", "{:.3f}"))
 
 
-# Stands for a run's name in a table generated to be checked against its committed copy
-RUN_MARK = "\x00run\x00"
-
-
-def check_generated(generated, committed_path):
-    """The committed table must be the generated one, line by line, whatever runs it names."""
-    import itertools
-    import re
-
-    path = Path(committed_path)
-    if not path.is_file():
-        raise ReportError(f"committed table not found: {path}")
-    committed = path.read_text().splitlines()
-    for number, (want, have) in enumerate(itertools.zip_longest(generated.splitlines(), committed), 1):
-        if want is None:
-            raise ReportError(f"{path}:{number}: a line past the end of the table as generated")
-        if have is None:
-            raise ReportError(f"{path}: ends at line {number - 1}, before the generated line "
-                              f"{want.replace(RUN_MARK, '<run>')!r}")
-        if not re.fullmatch(".+".join(re.escape(part) for part in want.split(RUN_MARK)), have):
-            raise ReportError(f"{path}:{number}: {have!r}, generated from this build: "
-                              f"{want.replace(RUN_MARK, '<run>')!r}")
-
-
 def read_post_log(path, names):
     """Figures of a bench's post script, one `name = number` a line; any other line is an error."""
-    from railda.ngspice import VALUE
-
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"post script output not found: {path}")
@@ -254,8 +225,6 @@ def read_post_log(path, names):
 
 def read_values(path):
     """Rows of a signoff values.csv: {(row, where): value}."""
-    import csv
-
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"signoff values not found: {path}")
@@ -299,12 +268,6 @@ def binding_side(figures):
 def core_tables(sized_path, parts_path, values_path, operating_path, p1db_path, limits_path, signoff_run,
                 compare_run):
     """Device table and the figures of each corner, as reStructuredText."""
-    import tomllib
-    import yaml
-
-    from railda import core as cells
-    from railda.design import read_sized
-
     if not signoff_run.strip() or not compare_run.strip():
         raise ReportError("the tables must name the runs that made their figures")
     data, core = read_sized(sized_path)
@@ -325,7 +288,7 @@ def core_tables(sized_path, parts_path, values_path, operating_path, p1db_path, 
                          ("replica", core.replica), ("sink", core.replica), ("mirror", core.mirror)):
         body.append((name, f"``{device.device}``", f"{device.width_um:g}", f"{device.length_um:g}",
                      str(device.fingers), "1"))
-    for kind, model in (("n", cells.N_DIODE), ("p", cells.P_DIODE)):
+    for kind, model in (("n", N_DIODE), ("p", P_DIODE)):
         for index, size in enumerate(data["diodes"][kind], 1):
             body.append((f"ladder {kind}{index}", f"``{model}``", f"{size['width_um']:g}", f"{size['length_um']:g}",
                          "", "1"))
@@ -334,7 +297,7 @@ def core_tables(sized_path, parts_path, values_path, operating_path, p1db_path, 
                      f"{resistor['length']:g}", "", str(resistor["count"])))
     for shunt in parts["padding"] + parts["decoupling"]:
         if shunt["count"]:
-            body.append((shunt["name"].replace("_", " "), f"``{cells.MIM}``", f"{shunt['side']:g}",
+            body.append((shunt["name"].replace("_", " "), f"``{MIM}``", f"{shunt['side']:g}",
                          f"{shunt['side']:g}", "", str(shunt["count"])))
     lines = ["Devices", "-------", "",
              *rst_table(("Instance", "Device", "W (um)", "L (um)", "Fingers", "Multiplier"), body), ""]

@@ -36,9 +36,9 @@ import numpy as np
 import yaml
 
 from railda import ngspice
-from railda.core import MIM, N_FET, P_FET, Transistor
+from railda.primitives import MIM, N_FET, P_FET, Transistor
 from railda.design import LIMITS
-from railda.report import rst_table
+from railda.tables import rst_table
 
 Z0 = 50.0
 STAGES = 3

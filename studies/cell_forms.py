@@ -26,7 +26,7 @@ from pathlib import Path
 import yaml
 
 from railda import design, ngspice
-from railda.report import rst_table
+from railda.tables import rst_table
 
 ROOT = Path.cwd()
 SOURCE_BIAS_OHM = 200e3

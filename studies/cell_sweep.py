@@ -10,8 +10,8 @@ replica's gate. Run from the project's root.
 import dataclasses
 import sys
 
-from railda import core as cells
 from railda import design, linear, ngspice, synthesis
+from railda.primitives import N_FET, Transistor
 from railda.specification import read_specification
 from railda.spiral import load_library
 
@@ -33,7 +33,7 @@ def main(work="build/study_cell"):
           f"{'drain spirals':>24} {'S21 min':>7} {'ripple':>6}")
     for fingers, length, reference in CASES:
         core = dataclasses.replace(design.HAND_CORE, reference_current_ua=reference,
-                                   cell=cells.Transistor(cells.N_FET, length, 10.0, fingers))
+                                   cell=Transistor(N_FET, length, 10.0, fingers))
         facts = design.measure(core, ideal_bias(reference), corners, specification, f"{work}/{fingers}_{length}")
         sizes, _ = design.size_diodes(specification, facts["coefficients"])
         gate_parts, drain_parts = design.section_parts(specification, sizes, facts)

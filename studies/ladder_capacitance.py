@@ -16,7 +16,7 @@ from pathlib import Path
 
 from railda import ngspice
 from railda.design import LIMITS
-from railda.report import rst_table
+from railda.tables import rst_table
 
 FIGURES = re.compile(r"cap_n_ff=(-?[0-9.eE+-]+), cap_p_ff=(-?[0-9.eE+-]+)")
 LEAST_FF = 300.0

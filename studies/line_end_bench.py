@@ -23,7 +23,7 @@ import yaml
 
 from railda import core, corners, design, ngspice, synthesis
 from railda.design import LIBRARY, LIMITS, read_sized, spiral_table
-from railda.report import rst_table
+from railda.tables import rst_table
 from railda.specification import read_specification
 from railda.spiral import load_library
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from railda import ngspice
 from railda.design import LIMITS
-from railda.report import rst_table
+from railda.tables import rst_table
 
 # instance lines, two terminals and, for the types with a body, VSS; met5 is a model, as in the spirals
 TYPES = {

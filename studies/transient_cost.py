@@ -25,7 +25,7 @@ from pathlib import Path
 
 from railda import corners, ngspice
 from railda.design import LIMITS
-from railda.report import rst_table
+from railda.tables import rst_table
 
 BUILD = Path("build/da")
 PREVIOUS = "94e8ac3"

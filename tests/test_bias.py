@@ -5,12 +5,11 @@ import re
 import pytest
 import yaml
 
-from railda import bias as reference
 from railda import corners, ngspice
 from railda.bias import BiasError, bias_netlist, bias_record, read_bias, replica_mirror_fingers
-from railda.core import read_core
 from railda.design import HAND_BIAS, HAND_CORE
 from railda.kit import read_passive_facts
+from railda.primitives import HIGH_PO_WIDTHS_UM
 
 from conftest import ROOT, expect_figure, miss_mark
 
@@ -82,7 +81,7 @@ def test_unknown_key_named(data):
 
 
 def test_kit_widths_of_the_resistor_accepted(data):
-    for width in reference.HIGH_PO_WIDTHS_UM:
+    for width in HIGH_PO_WIDTHS_UM:
         assert read_bias(changed(data, "bias.resistor.width_um", width)).resistor_width_um == width
 
 

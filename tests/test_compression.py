@@ -122,6 +122,32 @@ def test_missing_or_garbled_bench_output_fails(tmp_path, monkeypatch):
         compression.compare(post, "tt", "build/da", tmp_path / "work")
 
 
+def _levels(monkeypatch, tmp_path, small_signal_db):
+    """steady_state over five levels whose decks give these ac gains, each level 1 dB under it."""
+    gains = iter(small_signal_db)
+
+    def run_level(corner, build, level_dbm, folder, options=""):
+        small = next(gains)
+        return small, small - 1.0 + (-7.0 - level_dbm) * 0.1
+
+    monkeypatch.setattr(compression, "run_level", run_level)
+    return compression.steady_state("tt", "build/da", -7.0, tmp_path, workers=1)
+
+
+@pytest.mark.parametrize("apart", [0.0, 0.9e-6, -0.9e-6])
+def test_levels_ac_gains_just_inside_agreement(monkeypatch, tmp_path, apart):
+    point, small, gains = _levels(monkeypatch, tmp_path, [8.2, 8.2, 8.2 + apart, 8.2, 8.2])
+    assert small == 8.2 and len(gains) == 5
+    # gains fall 0.1 dB a dB of drive and pass 1 dB under the first level's ac gain at -7 dBm
+    assert point == pytest.approx(-7.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("apart", [1.1e-6, -1.1e-6])
+def test_levels_ac_gains_just_outside_agreement_refused(monkeypatch, tmp_path, apart):
+    with pytest.raises(CompressionError, match="the ac gain differs between the levels' decks"):
+        _levels(monkeypatch, tmp_path, [8.2, 8.2, 8.2, 8.2, 8.2 + apart])
+
+
 def test_unknown_corner_refused(tmp_path):
     with pytest.raises(CompressionError, match="no corner nocorner"):
         compression.steady_state("nocorner", "build/da", -7.6, tmp_path)

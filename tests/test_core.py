@@ -6,9 +6,9 @@ import pytest
 import yaml
 
 from railda import ngspice
-from railda.core import (CORE_KEYS, N_FET, P_FET, CoreError, Transistor, core_record, mim_plates,
-                         poly_length, read_core)
+from railda.core import CORE_KEYS, CoreError, core_record, mim_plates, poly_length, read_core
 from railda.kit import KitError, kit_root, read_passive_facts
+from railda.primitives import N_FET, P_FET, Transistor
 
 from conftest import ROOT
 
@@ -108,6 +108,14 @@ def test_model_range_edges(data, key, device, least):
     core = read_core(changed(data, key, least))
     table, name = key.split(".")
     assert getattr({"cell": core.cell, "sources": core.source}[table], name) == least
+
+
+@pytest.mark.parametrize("key, least", [("cell.length_um", 0.15), ("sources.finger_width_um", 0.42)])
+def test_model_range_rounding_allowance(data, key, least):
+    # a size 1e-9 um under the model's least is taken as rounding; one 1.1e-9 um under is refused
+    read_core(changed(data, key, least - 1e-9))
+    with pytest.raises(CoreError, match=f"{key} = .* is below the {least:g} um"):
+        read_core(changed(data, key, least - 1.1e-9))
 
 
 def test_damped_share_lies_below_one(data):

@@ -240,3 +240,20 @@ def test_design_with_half_sections_refused(tmp_path):
     sized.write_text(yaml.safe_dump(data))
     with pytest.raises(ComparisonError, match="no m-derived half sections, which drain_port carry"):
         corners.compare(sized, tmp_path / "build", tmp_path / "work")
+
+
+def test_parts_deck_sweeps_the_model_s_grid(tmp_path):
+    # every part is measured over the linear model's own grid, first to last frequency
+    from railda.design import HAND_CORE
+    from railda.ngspice import Corner
+
+    bias = {**{f"gate{index}_v": 0.6 for index in (1, 2, 3)}, **{f"drain{index}_v": 0.7 for index in (1, 2, 3)},
+            "mirror_v": 0.5}
+    parts = {"padding": [{"count": 1, "side": 10.0}, {"count": 0, "side": 0.0}]}
+    data = {"gate_spirals": ["spiral_t2p0"] * 4, "drain_spirals": ["spiral_t2p5"] * 4}
+    corner = Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
+    frequencies = np.linspace(0.2e9, 5e9, 25)
+    deck, _ = corners.parts_deck(corner, tmp_path, HAND_CORE, parts, data, bias, frequencies)
+    sweeps = [line.split() for line in deck.splitlines() if line.startswith("ac ")]
+    assert len(sweeps) == 1 and sweeps[0][:3] == ["ac", "lin", "25"]
+    assert [float(word) for word in sweeps[0][3:]] == [0.2e9, 5e9]

@@ -60,6 +60,19 @@ def test_met5_over_met4_strip_hand_calculation(facts):
     assert mutual == pytest.approx(0.068371, rel=1e-4)
 
 
+def test_narrow_met5_over_met4_strip_hand_calculation(facts):
+    # 1 um strips, where the layers' centre heights set the distance: met5 from 5.3711 um, 1.26 um
+    # thick, centre 6.0011; met4 from 4.0211 um, 0.845 um thick, centre 4.4436; 1.5575 um apart,
+    # above the width. w/d = 0.64205 gives the series sum 0.037700, so the mean distance is
+    # 1.5575 exp(-0.037700) = 1.49987 um. l/d = 66.6722: asinh = 4.89290, sqrt(1 + (d/l)^2) = 1.00011,
+    # d/l = 0.015, so M = 2 x 0.01 x 3.90788 = 0.078158 nH.
+    assert facts.bottom_um["met5"] - facts.bottom_um["met4"] == pytest.approx(1.35)
+    met5 = Segment((0, 0), (100, 0), 1.0, "met5", "coil")
+    met4 = Segment((0, 0), (100, 0), 1.0, "met4", "underpass")
+    mutual = (greenhouse_nh([met5, met4], facts) - self_nh(100, 1, 1.26) - self_nh(100, 1, 0.845)) / 2
+    assert mutual == pytest.approx(0.078158, rel=1e-4)
+
+
 def _square_loop(side, reverse_top=False):
     corners = [(0, 0), (side, 0), (side, side), (0, side), (0, 0)]
     segments = [Segment(a, b, 10.0, "met5", "coil") for a, b in zip(corners, corners[1:])]

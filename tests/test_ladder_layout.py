@@ -6,6 +6,7 @@ import pytest
 
 from railda.kit import KitError, read_stack_facts
 from railda.layout import ladder
+from railda.tables import TableError
 
 from conftest import CASES, ROOT
 
@@ -141,6 +142,62 @@ def test_garbled_plan_refused(tmp_path, capacity, old, new, message):
         ladder.read_tcl_plan(path)
 
 
+# fields of a plan section line after "# plan section": index, n side, p side, current, x, n y, p y, bar
+FIELDS = {"current": 3, "bar": 7, "x": 4}
+
+
+def with_plan_field(text, section, field, value):
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith(f"# plan section {section} "):
+            words[3 + FIELDS[field]] = value
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("section, field, value", [(1, "current", "nan"), (1, "bar", "nan"), (2, "x", "inf"),
+                                                   (3, "current", "-inf")])
+def test_plan_field_not_a_finite_number_refused(tmp_path, capacity, section, field, value):
+    path = tmp_path / "esd_ladder.tcl"
+    path.write_text(with_plan_field(ladder.ladder_tcl(sections(), capacity), section, field, value))
+    number = next(number for number, line in enumerate(path.read_text().splitlines(), 1)
+                  if line.startswith(f"# plan section {section} "))
+    with pytest.raises(ladder.LayoutError, match=f"esd_ladder.tcl:{number}: unreadable plan line: # plan section {section} "):
+        ladder.read_tcl_plan(path)
+    with pytest.raises(ladder.LayoutError, match="unreadable plan line"):
+        ladder.draw(path)
+    assert not (tmp_path / "esd_ladder.magic").exists()
+
+
+def test_plan_cell_not_a_finite_number_refused(tmp_path, capacity):
+    path = tmp_path / "esd_ladder.tcl"
+    text = ladder.ladder_tcl(sections(), capacity)
+    cell = next(line for line in text.splitlines() if line.startswith("# plan cell "))
+    path.write_text(text.replace(cell, "# plan cell nan " + cell.split()[-1]))
+    with pytest.raises(ladder.LayoutError, match="unreadable plan line: # plan cell nan"):
+        ladder.read_tcl_plan(path)
+
+
+@pytest.mark.parametrize("section, current", [(1, "0.133333"), (2, "1.33333"), (3, "0.2")])
+def test_plan_current_other_than_the_ladder_s_refused(tmp_path, capacity, section, current):
+    # the rule is held to the ladder's own currents, 1.333 A in section 1 and 0.1333 A in the
+    # others, whatever the Tcl records
+    path = tmp_path / "esd_ladder.tcl"
+    path.write_text(with_plan_field(ladder.ladder_tcl(sections(), capacity), section, "current", current))
+    with pytest.raises(ladder.LayoutError, match=f"section {section} records {current} A, where the ladder's rule"):
+        ladder.draw(path)
+    assert not (tmp_path / "esd_ladder.magic").exists()
+
+
+def test_plan_current_as_rendered_reads_back(tmp_path, capacity):
+    path = tmp_path / "esd_ladder.tcl"
+    path.write_text(ladder.ladder_tcl(sections(), capacity))
+    read = ladder.read_tcl_plan(path)
+    assert [section.current_a for section in read.sections] == pytest.approx(ladder.section_currents(3), rel=1e-5)
+
+
 def test_draw_refuses_a_plan_short_of_the_peak(tmp_path, capacity):
     path = tmp_path / "esd_ladder.tcl"
     path.write_text(ladder.ladder_tcl(sections(n=(8.0, 7.0, 6.0)), capacity))
@@ -152,6 +209,17 @@ def test_draw_refuses_a_plan_short_of_the_peak(tmp_path, capacity):
 def test_plan_refuses_a_diode_narrower_than_its_bar(capacity):
     with pytest.raises(ladder.LayoutError, match="wider than its"):
         ladder.plan(sections(n=(13.7, 11.17, 3.0), p=(16.56, 13.47, 9.44)), capacity)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_bar_against_the_diode_edges(capacity, kind):
+    # section 3's 4 um bar and the body's via4 inset of 0.4 um on each side need a side of 4.8 um
+    sides = {"n": (13.7, 11.17, 7.88), "p": (16.56, 13.47, 9.44)}
+    sides[kind] = sides[kind][:2] + (4.8,)
+    assert ladder.plan(sections(**sides), capacity).sections[2].bar_um == 4.0
+    sides[kind] = sides[kind][:2] + (4.79,)
+    with pytest.raises(ladder.LayoutError, match="section 3 needs a 4.0 um bar for 0.13 A, wider than its 4.79 um diode"):
+        ladder.plan(sections(**sides), capacity)
 
 
 @pytest.mark.parametrize("width, length, message", [
@@ -264,14 +332,12 @@ def test_drawn_cuts_are_the_plan_s(drawn_ladder, built):
 
 
 def test_current_table_names_its_run_and_refuses_without(tmp_path, capacity):
-    from railda.report import ReportError
-
     path = tmp_path / "esd_ladder.tcl"
     path.write_text(ladder.ladder_tcl(sections(), capacity))
     text = ladder.current_table(path, "a named run")
     assert "Figures from a named run." in text
     assert "Tightest: section 1, VSS above the n diode, at 95%" in text
-    with pytest.raises(ReportError, match="name the run"):
+    with pytest.raises(TableError, match="name the run"):
         ladder.current_table(path, " ")
     with pytest.raises(ladder.LayoutError, match="not found"):
         ladder.current_table(tmp_path / "absent.tcl", "a named run")

@@ -2,7 +2,8 @@ import pytest
 import yaml
 
 from railda import cli
-from railda.core import N_DIODE, P_DIODE, ladder_netlist, ladder_sections
+from railda.core import ladder_netlist, ladder_sections
+from railda.primitives import N_DIODE, P_DIODE
 from railda.laddercheck import EQUAL_TOLERANCE, check, read_ladder, check_layout
 from railda.linecheck import NetlistError
 
@@ -275,6 +276,17 @@ def test_garbled_layout_refused(tmp_path, line, message):
     path = tcl(tmp_path / "a.tcl", DECREASING_N_SIDES, DECREASING_P_SIDES, extra=line + "\n")
     with pytest.raises(ValueError, match=message):
         check_layout(path, "decreasing", {"n": DECREASING_N, "p": DECREASING_P})
+
+
+@pytest.mark.parametrize("side, message", [("nan", "diode side 'nan' is no number"),
+                                           ("inf", "diode side 'inf' is no number"),
+                                           ("0", "diode side '0' is not positive")])
+def test_layout_side_not_a_positive_number_refused_in_an_equal_split(tmp_path, side, message):
+    # an equal split compares each area with section 1's by a difference, which nan would pass
+    sides = [3.0, side, 3.0]
+    path = tcl(tmp_path / "a.tcl", sides, [4.0] * 3)
+    with pytest.raises(ValueError, match=message):
+        check_layout(path, "equal", {"n": [9.0] * 3, "p": [16.0] * 3})
 
 
 def test_missing_or_empty_layout_refused(tmp_path):

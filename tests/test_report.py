@@ -4,6 +4,7 @@ import re
 import pytest
 
 from railda.report import ReportError, read_figures, spiral_table
+from railda.tables import RUN_MARK, TableError, check_generated
 
 from conftest import CASES, LIBRARY
 
@@ -274,8 +275,6 @@ def _generated(*runs):
 
 
 def test_committed_table_naming_other_runs_passes(tmp_path):
-    from railda.report import RUN_MARK, check_generated
-
     committed = tmp_path / "table.rst"
     committed.write_text(_generated("the run of 2026-12-20", "compare run 3"))
     check_generated(_generated(RUN_MARK, RUN_MARK), committed)
@@ -291,18 +290,14 @@ def test_committed_table_naming_other_runs_passes(tmp_path):
     ("\n".join(_generated("run 1", "run 2").splitlines()[:5]), r"ends at line 5, before the generated line ''"),
 ], ids=["figure_changed", "figure_shortened", "words_changed", "run_empty", "line_added", "line_dropped"])
 def test_committed_table_unlike_the_build_fails(tmp_path, committed, message):
-    from railda.report import RUN_MARK, check_generated
-
     path = tmp_path / "table.rst"
     path.write_text(committed)
-    with pytest.raises(ReportError, match=message):
+    with pytest.raises(TableError, match=message):
         check_generated(_generated(RUN_MARK, RUN_MARK), path)
 
 
 def test_missing_committed_table_fails(tmp_path):
-    from railda.report import RUN_MARK, check_generated
-
-    with pytest.raises(ReportError, match="committed table not found"):
+    with pytest.raises(TableError, match="committed table not found"):
         check_generated(_generated(RUN_MARK, RUN_MARK), tmp_path / "table.rst")
 
 

@@ -110,6 +110,13 @@ def test_section_capacitance_just_short_takes_the_next_spirals():
         choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 781.0}], [{"cell_output": 500.0}])
 
 
+def test_drain_oxide_decides_the_fit():
+    # (b, b) holds 1600 fF: 1561 fF of devices and its 40 fF of oxide exceed it by 1 fF, and no
+    # other drain spirals come within 2% of r
+    with pytest.raises(SynthesisError, match="no drain spirals"):
+        choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 1561.0}])
+
+
 def test_gate_that_no_spirals_hold_refused():
     with pytest.raises(SynthesisError, match="no gate spirals"):
         choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 1600.0}], [{"cell_output": 500.0}])

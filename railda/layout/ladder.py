@@ -14,10 +14,11 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from railda.core import N_DIODE, P_DIODE
 from railda.files import templates
 from railda.kit import KitError, kit_root, read_stack_facts
 from railda.layout.spirals import number_text
+from railda.primitives import N_DIODE, P_DIODE
+from railda.tables import TableError, rst_table
 
 # HBM discharge: 2 kV through 1.5 kohm from 100 pF, so 1.33 A peak decaying with 150 ns.
 # An exponential pulse heats a wire as its peak held for half the time constant.
@@ -323,33 +324,47 @@ PLAN_SECTION = re.compile(r"^# plan section" + r" (\S+)" * 8 + r"$")
 
 
 def read_tcl_plan(path):
-    """The plan that a rendered ladder Tcl records in its comment lines."""
+    """The plan that a rendered ladder Tcl records in its comment lines.
+
+    Every field must be a finite number, and each section's current the one that the ladder's
+    rule gives it, so that the current rule is never held to a current that the Tcl claims.
+    """
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"ladder Tcl not found: {path}")
-    cell, placed = None, []
+    cell, placed, numbers = None, [], []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.startswith("# plan"):
             continue
         try:
             match = PLAN_CELL.match(line)
             if match:
-                cell = (float(match.group(1)), float(match.group(2)))
+                cell = tuple(_finite(value) for value in match.groups())
                 continue
             match = PLAN_SECTION.match(line)
             if not match:
                 raise ValueError
             index, *values = match.groups()
-            placed.append(Section(int(index), *(float(value) for value in values)))
+            placed.append(Section(int(index), *(_finite(value) for value in values)))
+            numbers.append(number)
         except ValueError:
             raise LayoutError(f"{path}:{number}: unreadable plan line: {line}") from None
     if cell is None or not placed:
         raise LayoutError(f"{path}: records no plan of the cell and its sections")
     if [section.index for section in placed] != list(range(1, len(placed) + 1)):
         raise LayoutError(f"{path}: the plan's sections are not numbered 1 to {len(placed)}")
+    for section, number, current in zip(placed, numbers, section_currents(len(placed))):
+        if not math.isclose(section.current_a, current, rel_tol=1e-5):
+            raise LayoutError(f"{path}:{number}: section {section.index} records {section.current_a:g} A, where "
+                              f"the ladder's rule gives it {current:.6g} A")
     return Plan(cell[0], cell[1], tuple(placed))
 
 
+def _finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
 
 
 # Diode lines of the rendered Tcl: ladder::place GENERATOR NAME SIDE X Y
@@ -370,9 +385,11 @@ def read_tcl_diodes(path):
             raise LayoutError(f"{path}:{number}: unreadable diode line: {line.strip()}")
         generator, name, side = match.group(1), match.group(2), match.group(3)
         try:
-            value = float(side)
+            value = _finite(side)
         except ValueError:
             raise LayoutError(f"{path}:{number}: diode side {side!r} is no number") from None
+        if value <= 0:
+            raise LayoutError(f"{path}:{number}: diode side {side!r} is not positive")
         if name in found:
             raise LayoutError(f"{path}:{number}: diode {name} is placed twice")
         found[name] = (generator, value)
@@ -429,10 +446,8 @@ def draw(tcl_path, out_folder=None):
 
 def current_table(tcl_path, run_name, tech_path=None):
     """The HBM current rule and every wire and cut array of a rendered ladder, as reStructuredText."""
-    from railda.report import ReportError, rst_table
-
     if not run_name or not run_name.strip():
-        raise ReportError("the table must name the run that made its figures")
+        raise TableError("the table must name the run that made its figures")
     layout = read_tcl_plan(tcl_path)
     facts = read_stack_facts(tech_path)
     capacity = capacities(tech_path)
