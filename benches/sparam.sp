@@ -25,6 +25,7 @@ print gate_dc_ua
 * the diodes, whose kit models have about 1 nohm of series resistance (gate_dc_ua above). The
 * buffer holds the gate nodes' average at the replica's gate; the offset shows how well.
 let buffer_offset_mv = ((v(g1) + v(g2) + v(g3)) / 3 - v(iref)) * 1e3
+let vb_v = v(vb)
 let gate1_v = v(g1)
 let gate2_v = v(g2)
 let gate3_v = v(g3)
@@ -53,7 +54,7 @@ let source3_ma = @m.xcore.xsource3.msky130_fd_pr__pfet_01v8[id] * 1e3
 let cell1_ma = @m.xcore.xcell1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let cell2_ma = @m.xcore.xcell2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let cell3_ma = @m.xcore.xcell3.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-print buffer_offset_mv gate1_v gate2_v gate3_v mirror_v drain1_v drain2_v drain3_v
+print buffer_offset_mv vb_v gate1_v gate2_v gate3_v mirror_v drain1_v drain2_v drain3_v
 print cell1_gm_ms cell2_gm_ms cell3_gm_ms cell1_gds_ms cell2_gds_ms cell3_gds_ms
 print cell1_headroom_v cell2_headroom_v cell3_headroom_v
 print cell1_ma cell2_ma cell3_ma source1_ma source2_ma source3_ma

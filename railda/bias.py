@@ -125,6 +125,9 @@ def bias_netlist(bias, core, facts, stages=3):
         return Transistor(N_FET, cell.length_um, width_um, 1)
 
     side, count = mim_plates(bias.compensation_pf * 1e3, facts)
+    # Divided gates sit at vb, where the gate nodes carry the line's DC load across the
+    # termination and spirals, so under division the buffer senses vb itself.
+    sensed = ["vb"] * stages if core.divided else [f"g{index}" for index in range(1, stages + 1)]
     reference_ua = core.reference_current_ua * bias.reference_fingers / core.replica_fingers
     devices = {
         "reference": [reference.instance("reference", "ng", "ng", "VSS", "VSS"),
@@ -147,9 +150,9 @@ def bias_netlist(bias, core, facts, stages=3):
                    bias.pass_device.instance("pass", "vb", "drive", "VDD", "VDD"),
                    cell.with_fingers(bias.sink_fingers).instance("sink", "vb", "ng", "VSS", "VSS"),
                    f"xcompensation drive vb {MIM} w={side:g} l={side:g}" + (f" m={count}" if count > 1 else ""),
-                   *(f"xsense{index} g{index} sensed VSS {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
+                   *(f"xsense{index} {sensed[index - 1]} sensed VSS {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
                      f"l={high_poly_length(bias.sense_ohm, facts):g}" for index in range(1, stages + 1))],
     }
     return templates.get_template("bias.spice.j2").render(
-        stages=stages, devices=devices, bias=bias, reference_ua=reference_ua,
+        stages=stages, devices=devices, bias=bias, core=core, reference_ua=reference_ua,
         number=lambda value: f"{value:.6g}")

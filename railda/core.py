@@ -20,6 +20,10 @@ COUPLING_RANGE_PF = (0.2, 2.0)
 # The source's gate resistor: at least 100 kohm, so that its noise at 2 GHz is shunted by the
 # coupling MIM; at most 2 Mohm of high poly, 1 um wide
 BIAS_RANGE_OHM = (100e3, 2e6)
+# Capacitive division of either form: a series MIM from the gate-line node to each cell's gate
+# (pF), which takes k from 1/2 to 9/10 of the swing against cell inputs of 0.1 to 0.5 pF; the
+# divided gate's DC comes from vb through high poly of BIAS_RANGE_OHM
+DIVISION_RANGE_PF = (0.1, 5.0)
 # Drain termination's return: to VDD, carrying the cells' current less the sources', or through
 # a MIM to VDD, carrying none
 DRAIN_RETURNS = ("vdd", "coupled")
@@ -93,6 +97,12 @@ class Core:
     source_bias_ohm: float = 0.0
     drain_return: str = "vdd"
     drain_return_pf: float = 0.0
+    division_pf: float = 0.0
+    division_bias_ohm: float = 0.0
+
+    @property
+    def divided(self):
+        return self.division_pf > 0
 
     @property
     def replica(self):
@@ -129,19 +139,31 @@ def _feed(data, records):
     return kind, target
 
 
+def _ranged(records, table, key, label, limits, unit):
+    """A number of `table` under `key` within `limits`, named `label`."""
+    value = records.number(table[key], label)
+    least, most = limits
+    if not least <= value <= most:
+        raise CoreError(f"{records.path}: {label} = {value:g} lies outside {least:g} to {most:g} {unit}")
+    return value
+
+
 def _cell_form(data, records):
+    """The form, its coupling MIM and source bias, and its division's MIM and bias (zero where none)."""
     kind = records.kind(data, "cell_form", CELL_FORMS)
-    if kind == "plain":
-        records.table(data, "cell_form", ("kind",))
-        return kind, 0.0, 0.0
-    table = records.table(data, "cell_form", ("kind", "coupling_pf", "bias_ohm"))
-    coupling = records.number(table["coupling_pf"], "cell_form.coupling_pf")
-    bias = records.number(table["bias_ohm"], "cell_form.bias_ohm")
-    for key, value, (least, most), unit in (("coupling_pf", coupling, COUPLING_RANGE_PF, "pF"),
-                                            ("bias_ohm", bias, BIAS_RANGE_OHM, "ohm")):
-        if not least <= value <= most:
-            raise CoreError(f"{records.path}: cell_form.{key} = {value:g} lies outside {least:g} to {most:g} {unit}")
-    return kind, coupling, bias
+    keys = ("kind",) if kind == "plain" else ("kind", "coupling_pf", "bias_ohm")
+    if "division" in records.mapping(data, "cell_form"):
+        keys += ("division",)
+    table = records.table(data, "cell_form", keys)
+    coupling = bias = division = division_bias = 0.0
+    if kind == "complementary":
+        coupling = _ranged(records, table, "coupling_pf", "cell_form.coupling_pf", COUPLING_RANGE_PF, "pF")
+        bias = _ranged(records, table, "bias_ohm", "cell_form.bias_ohm", BIAS_RANGE_OHM, "ohm")
+    if "division" in table:
+        divided = records.table(table, "division", ("series_pf", "bias_ohm"), "cell_form.division")
+        division = _ranged(records, divided, "series_pf", "cell_form.division.series_pf", DIVISION_RANGE_PF, "pF")
+        division_bias = _ranged(records, divided, "bias_ohm", "cell_form.division.bias_ohm", BIAS_RANGE_OHM, "ohm")
+    return kind, coupling, bias, division, division_bias
 
 
 def _drain_return(terminations, records, band_low_hz):
@@ -194,7 +216,7 @@ def read_core(data, path="sized design"):
         raise CoreError(f"{path}: terminations.kind must be one of {', '.join(TERMINATIONS)}, "
                         f"got {terminations['kind']!r}")
     drain_return, return_pf = _drain_return(terminations, records, BAND_LOW_HZ)
-    form, coupling, bias = _cell_form(data, records)
+    form, coupling, bias, division, division_bias = _cell_form(data, records)
     if form == "complementary" and feed != "servo":
         raise CoreError(f"{path}: the complementary cell needs feed.kind servo, which sets its sources' gates, "
                         f"got {feed}")
@@ -222,6 +244,8 @@ def read_core(data, path="sized design"):
         source_bias_ohm=bias,
         drain_return=drain_return,
         drain_return_pf=return_pf,
+        division_pf=division,
+        division_bias_ohm=division_bias,
     )
 
 
@@ -242,9 +266,16 @@ def core_record(core):
                          "drain_ohm": core.drain_termination_ohm, "drain_return": core.drain_return,
                          **({"drain_return_pf": core.drain_return_pf} if core.drain_return == "coupled" else {})},
         "feed": feed,
-        "cell_form": ({"kind": "plain"} if core.cell_form == "plain" else
-                      {"kind": core.cell_form, "coupling_pf": core.coupling_pf, "bias_ohm": core.source_bias_ohm}),
+        "cell_form": cell_form_record(core),
     }
+
+
+def cell_form_record(core):
+    record = ({"kind": "plain"} if core.cell_form == "plain" else
+              {"kind": core.cell_form, "coupling_pf": core.coupling_pf, "bias_ohm": core.source_bias_ohm})
+    if core.divided:
+        record["division"] = {"series_pf": core.division_pf, "bias_ohm": core.division_bias_ohm}
+    return record
 
 
 # Kit passives
@@ -367,10 +398,14 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd=1.2):
     cells = []
     for index in range(1, stages + 1):
         gate = "vp" if core.cell_form == "plain" else f"pg{index}"
-        cell = {"cell": core.cell.instance(f"cell{index}", f"d{index}", f"g{index}", "VSS", "VSS"),
-                "source": core.source.instance(f"source{index}", f"d{index}", gate, "VDD", "VDD"), "coupling": []}
+        cell_gate = f"cg{index}" if core.divided else f"g{index}"
+        cell = {"cell": core.cell.instance(f"cell{index}", f"d{index}", cell_gate, "VSS", "VSS"),
+                "source": core.source.instance(f"source{index}", f"d{index}", gate, "VDD", "VDD"), "coupling": [],
+                "division": []}
         if core.cell_form == "complementary":
             cell["coupling"] = coupling_elements(core, index, f"g{index}", f"pg{index}", "vp", "VSS", facts)
+        if core.divided:
+            cell["division"] = division_elements(core, index, f"g{index}", cell_gate, "vb", "VSS", facts)
         cells.append(cell)
     text = templates.get_template("da_core.spice.j2").render(
         stages=stages, cells=cells,
@@ -391,6 +426,22 @@ def coupling_elements(core, name, gate, source_gate, feed, ground, facts):
     return [f"xcoupling{name} {source_gate} {gate} {MIM} w={side:g} l={side:g}{multiple}",
             f"xsource_bias{name} {feed} {source_gate} {ground} {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
             f"l={high_poly_length(core.source_bias_ohm, facts):g}"]
+
+
+def division_elements(core, name, gate, cell_gate, bias, ground, facts):
+    """A divided cell's series MIM from the gate-line node (bottom plate) to the cell's gate (top
+    plate), and the high-poly resistor that holds the cell's gate at `bias`, as netlist lines."""
+    side, count = mim_plates(core.division_pf * 1e3, facts)
+    multiple = f" m={count}" if count > 1 else ""
+    return [f"xdivision{name} {cell_gate} {gate} {MIM} w={side:g} l={side:g}{multiple}",
+            f"xdivision_bias{name} {bias} {cell_gate} {ground} {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
+            f"l={high_poly_length(core.division_bias_ohm, facts):g}"]
+
+
+def division_ff(core, facts):
+    """A divided cell's series MIM as drawn, at tt (fF)."""
+    side, count = mim_plates(core.division_pf * 1e3, facts)
+    return facts.mim_ff(side, side) * count
 
 
 def coupling_ff(core, facts):

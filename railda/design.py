@@ -144,6 +144,8 @@ def measure(core, bias_cell, corners, specification, work, frequencies=FREQUENCI
         facts["input_ff"] = float(devices.input_capacitance(plain_y, frequencies, z0 / 2)[centre] * 1e15)
         facts["source_gate_ff"] = input_ff - facts["input_ff"]
         facts["coupling_ff"] = cells.coupling_ff(core, read_passive_facts())
+    if core.divided:
+        facts["division_ff"] = cells.division_ff(core, read_passive_facts())
     return facts
 
 
@@ -321,7 +323,7 @@ def build(sized_path, out_folder):
     lumped = lumped_cell_values(facts["y"], FREQUENCIES_HZ, specification.band_centre_hz, facts)
     write_line_table(out / "lines.yaml", specification, gate, drain, data, halves)
     write_ideal_netlist(out / "da_ideal.spice", specification, data, table, gate, drain, lumped, halves,
-                        facts_coupling_ff=facts.get("coupling_ff"))
+                        series_ff={"source_gate": facts.get("coupling_ff"), "cell_input": facts.get("division_ff")})
     network = linear_model(specification, data, table, gate, drain, facts["y"], facts["source_y"], halves)
     network.write_touchstone(str(out / "linear"))
     ideal = ideal_model(specification, data, table, gate, drain, lumped, halves)
@@ -507,8 +509,12 @@ def _nodes(line, stages):
 
 
 def write_ideal_netlist(path, specification, data, table, gate, drain, lumped, halves=(),
-                        frequencies=FREQUENCIES_HZ, facts_coupling_ff=None):
+                        frequencies=FREQUENCIES_HZ, series_ff=None):
+    """The ideal-L netlist. `series_ff` gives the MIM (fF) in series with a gate part where one
+    stands between the line node and the device: the complementary cell's coupling MIM before its
+    source's gate, a divided cell's MIM before the cell's gate."""
     stages = specification.stages
+    series_ff = {name: value for name, value in (series_ff or {}).items() if value}
     branches = []
     elements, mims = line_elements(specification, data, halves)
     spirals = []
@@ -527,20 +533,20 @@ def write_ideal_netlist(path, specification, data, table, gate, drain, lumped, h
         for section in sections:
             node = _nodes(line, stages)[section.index]
             parts = {key: value for key, value in section.intrinsic_ff.items()
-                     if key not in ("spiral_oxide", "source_gate")}
+                     if key != "spiral_oxide" and key not in series_ff}
             parts["padding"] = section.padding_ff
             for part, value in parts.items():
                 shunts.append({"name": f"{part}_{node}", "node": node, "value": value * 1e-15})
-            if "source_gate" in section.intrinsic_ff:
-                # the coupling MIM in series with the rest of the source's gate, as drawn
-                series = section.intrinsic_ff["source_gate"]
-                coupling = facts_coupling_ff
-                if not 0 < series < coupling:
-                    raise DesignError(f"the coupled source adds {series:.1f} fF at {node}, which the "
-                                      f"{coupling:.1f} fF coupling MIM cannot give in series")
-                branches.append({"name": f"source_gate_{node}", "node": node, "inner": f"source_gate_{node}_inner",
-                                 "coupling": coupling * 1e-15,
-                                 "rest": 1 / (1 / series - 1 / coupling) * 1e-15})
+            for part, mim in series_ff.items():
+                if part not in section.intrinsic_ff:
+                    continue
+                # the MIM in series with the rest of the part, as drawn
+                total = section.intrinsic_ff[part]
+                if not 0 < total < mim:
+                    raise DesignError(f"{part.replace('_', ' ')} adds {total:.1f} fF at {node}, which the "
+                                      f"{mim:.1f} fF MIM before it cannot give in series")
+                branches.append({"name": f"{part}_{node}", "node": node, "inner": f"{part}_{node}_inner",
+                                 "coupling": mim * 1e-15, "rest": 1 / (1 / total - 1 / mim) * 1e-15})
     text = templates.get_template("da_ideal.spice.j2").render(
         name=specification.name, spirals=spirals, shunts=shunts, branches=branches, stages=stages,
         transconductance=lumped["transconductance"], output_resistance=1 / lumped["output_conductance"],

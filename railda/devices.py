@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from railda import ngspice
-from railda.core import coupling_elements
+from railda.core import coupling_elements, division_elements
 from railda.kit import read_passive_facts
 from railda.primitives import N_DIODE, P_DIODE
 
@@ -168,27 +168,34 @@ def balancing_source_gate(core, corner, folder, gate_v, drain_v, name="balance")
     return float(np.interp(0.0, rows[::-1, 1], rows[::-1, 0]))
 
 
-def cell_lines(core, suffix, gate_v, drain_v, mirror_v=None, supply=None):
+def cell_lines(core, suffix, gate_v, drain_v, mirror_v=None, supply=None, divided_v=None):
     """A gain cell driven at its gate (a) and one at its drain (b); the currents give y11, y21, y12, y22.
 
     The complementary cell is its nfet_01v8_lvt with the drain source on the same drain, the
     source's gate coupled to the cell's gate by the MIM and held at `mirror_v` through the
-    high-poly resistor, as da_core draws them.
+    high-poly resistor, as da_core draws them. A divided cell is driven at its gate-line node,
+    behind which the series MIM and the cell's gate, held at `divided_v` (vb) through its
+    resistor, stand as da_core draws them.
     """
+    facts = read_passive_facts() if core.cell_form == "complementary" or core.divided else None
     lines = []
     for side, gate_drive, drain_drive in (("a", " ac 1", ""), ("b", "", " ac 1")):
         gate, drain = f"g{side}{suffix}", f"d{side}{suffix}"
+        cell_gate = f"cg{side}{suffix}" if core.divided else gate
         lines += [f"vg{side}{suffix} {gate} 0 {gate_v:.6g}{gate_drive}",
                   f"vd{side}{suffix} {drain} 0 {drain_v:.6g}{drain_drive}",
-                  core.cell.instance(f"{side}{suffix}", drain, gate, "0", "0")]
+                  core.cell.instance(f"{side}{suffix}", drain, cell_gate, "0", "0")]
+        if core.divided:
+            level = gate_v if divided_v is None else divided_v
+            lines += [f"vb{side}{suffix} b{side}{suffix} 0 {level:.6g}",
+                      *division_elements(core, f"{side}{suffix}", gate, cell_gate, f"b{side}{suffix}", "0", facts)]
         if core.cell_form == "complementary":
             if mirror_v is None or supply is None:
                 raise SizingError("the complementary cell's measurement needs the sources' gate level and supply")
             source_gate = f"pg{side}{suffix}"
             lines += [f"vp{side}{suffix} p{side}{suffix} 0 {mirror_v:.6g}",
                       core.source.instance(f"s{side}{suffix}", drain, source_gate, supply, supply),
-                      *coupling_elements(core, f"{side}{suffix}", gate, source_gate, f"p{side}{suffix}", "0",
-                                         read_passive_facts())]
+                      *coupling_elements(core, f"{side}{suffix}", gate, source_gate, f"p{side}{suffix}", "0", facts)]
     return lines, [f"-i(vga{suffix})", f"-i(vda{suffix})", f"-i(vgb{suffix})", f"-i(vdb{suffix})"]
 
 

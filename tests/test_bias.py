@@ -113,6 +113,18 @@ def test_netlist_of_the_hand_bias():
             assert line.startswith("x") and "sky130_fd_pr__" in line, line
 
 
+def test_buffer_senses_vb_under_division():
+    # divided gates sit at vb, so the buffer holds vb itself rather than the gate nodes' average
+    import dataclasses
+
+    core = dataclasses.replace(HAND_CORE, division_pf=1.2, division_bias_ohm=200e3)
+    text = bias_netlist(HAND_BIAS, core, read_passive_facts())
+    assert re.search(r"^\.subckt bias iref vb g1 g2 g3 VDD VSS$", text, re.M)
+    for index in (1, 2, 3):
+        assert re.search(rf"^xsense{index} vb sensed VSS sky130_fd_pr__res_xhigh_po ", text, re.M)
+    assert not re.search(r"^x\S+ .*\bg[123]\b", text, re.M)
+
+
 # Against hand calculations at tt
 
 def _tt():

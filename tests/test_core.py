@@ -612,3 +612,82 @@ def test_plain_netlist_keeps_the_sources_on_vp(data, passive):
     text = _netlist(data, data["feed"], passive)
     assert re.search(r"^xsource1 d1 vp VDD VDD ", text, re.M)
     assert "xcoupling" not in text and "xsource_bias" not in text and "dt_return" not in text
+
+
+# Capacitive division
+
+DIVISION = {"series_pf": 1.2, "bias_ohm": 200e3}
+
+
+def divided(data, form=None, **changes):
+    data = copy.deepcopy(data)
+    data["cell_form"] = {**(form or data["cell_form"]), "division": {**DIVISION, **changes}}
+    return data
+
+
+@pytest.mark.parametrize("form", ["plain", "complementary"])
+def test_divided_cell_read_back(data, form):
+    case = divided(complementary(data), COMPLEMENTARY) if form == "complementary" else divided(data)
+    core = read_core(case)
+    assert core.divided and (core.division_pf, core.division_bias_ohm) == (1.2, 200e3)
+    assert core.cell_form == form
+    assert read_core(yaml.safe_load(yaml.safe_dump(core_record(core)))) == core
+    assert not read_core(data).divided and "division" not in core_record(read_core(data))["cell_form"]
+
+
+@pytest.mark.parametrize("key, value, fails", [
+    ("series_pf", 0.0999, True), ("series_pf", 0.1, False), ("series_pf", 5.0, False), ("series_pf", 5.001, True),
+    ("bias_ohm", 99999.0, True), ("bias_ohm", 100e3, False), ("bias_ohm", 2e6, False), ("bias_ohm", 2.001e6, True),
+])
+def test_division_limits(data, key, value, fails):
+    case = divided(data, **{key: value})
+    if fails:
+        with pytest.raises(CoreError, match=re.escape(f"cell_form.division.{key} = {value:g} lies outside")):
+            read_core(case)
+    else:
+        assert getattr(read_core(case), {"series_pf": "division_pf", "bias_ohm": "division_bias_ohm"}[key]) == value
+
+
+@pytest.mark.parametrize("division, message", [
+    ({"bias_ohm": 200e3}, "missing key cell_form.division.series_pf"),
+    ({"series_pf": 1.2}, "missing key cell_form.division.bias_ohm"),
+    ({**DIVISION, "k": 0.7}, "unknown key cell_form.division.k"),
+    ({**DIVISION, "series_pf": "1.2"}, "cell_form.division.series_pf must be a number"),
+    ({**DIVISION, "bias_ohm": -200e3}, "cell_form.division.bias_ohm must be positive"),
+    ("1.2 pF", "cell_form.division must be a mapping"),
+    (None, "missing key cell_form.division"),
+])
+def test_garbled_division_refused(data, division, message):
+    case = copy.deepcopy(data)
+    case["cell_form"] = {"kind": "plain", "division": division}
+    with pytest.raises(CoreError, match=message):
+        read_core(case)
+
+
+def test_divided_netlist(data, passive):
+    from railda.core import core_netlist, high_poly_length
+
+    core = read_core(divided(data))
+    text = core_netlist(core, [50.0, 40.0, 400.0], [800.0, 600.0, 990.0], passive)[0]
+    length = high_poly_length(200e3, passive)
+    for index in (1, 2, 3):
+        # the cell's gate behind the series MIM, held at vb; the gate-line node keeps its padding and diodes
+        assert re.search(rf"^xcell{index} d{index} cg{index} VSS VSS sky130_fd_pr__nfet_01v8_lvt ", text, re.M)
+        plates = re.search(rf"^xdivision{index} cg{index} g{index} sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)$",
+                           text, re.M)
+        assert passive.mim_ff(float(plates.group(1)), float(plates.group(2))) == pytest.approx(1200.0, rel=0.01)
+        assert re.search(rf"^xdivision_bias{index} vb cg{index} VSS sky130_fd_pr__res_xhigh_po w=1 l={length:g}$",
+                         text, re.M)
+        assert re.search(rf"^xsource{index} d{index} vp VDD VDD ", text, re.M)
+    assert not re.search(r"^xcell\d \S+ g\d ", text, re.M)
+
+
+def test_divided_complementary_netlist_couples_its_sources_from_the_line(data, passive):
+    from railda.core import core_netlist
+
+    text = core_netlist(read_core(divided(complementary(data), COMPLEMENTARY)), [50.0, 40.0, 400.0],
+                        [800.0, 600.0, 990.0], passive)[0]
+    for index in (1, 2, 3):
+        assert re.search(rf"^xcell{index} d{index} cg{index} ", text, re.M)
+        assert re.search(rf"^xcoupling{index} pg{index} g{index} ", text, re.M)
+        assert re.search(rf"^xdivision{index} cg{index} g{index} ", text, re.M)

@@ -257,3 +257,26 @@ def test_parts_deck_sweeps_the_model_s_grid(tmp_path):
     sweeps = [line.split() for line in deck.splitlines() if line.startswith("ac ")]
     assert len(sweeps) == 1 and sweeps[0][:3] == ["ac", "lin", "25"]
     assert [float(word) for word in sweeps[0][3:]] == [0.2e9, 5e9]
+
+
+def test_parts_deck_holds_divided_gates_at_vb(tmp_path):
+    # the divided cells' gates take the bench's vb through their resistors; without it the deck is refused
+    import dataclasses
+
+    from railda.design import HAND_CORE
+    from railda.ngspice import Corner
+
+    core = dataclasses.replace(HAND_CORE, division_pf=1.2, division_bias_ohm=200e3)
+    bias = {**{f"gate{index}_v": 0.6 for index in (1, 2, 3)}, **{f"drain{index}_v": 0.7 for index in (1, 2, 3)},
+            "mirror_v": 0.5}
+    parts = {"padding": []}
+    data = {"gate_spirals": ["spiral_t2p0"] * 4, "drain_spirals": ["spiral_t2p5"] * 4}
+    corner = Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
+    with pytest.raises(ComparisonError, match="printed no vb_v"):
+        corners.parts_deck(corner, tmp_path, core, parts, data, bias)
+    deck, _ = corners.parts_deck(corner, tmp_path, core, parts, data, {**bias, "vb_v": 0.59})
+    for index in (1, 2, 3):
+        for side in "ab":
+            assert f"\nvb{side}{index} b{side}{index} 0 0.59\n" in deck
+            assert f"\nxdivision_bias{side}{index} b{side}{index} cg{side}{index} 0 " in deck
+            assert f"\nxdivision{side}{index} cg{side}{index} g{side}{index} sky130_fd_pr__cap_mim_m3_1 " in deck

@@ -520,3 +520,78 @@ def test_complementary_cell_transconductance_by_hand(tmp_path):
     hand = values["gm_n"] + division * abs(values["gm_p"])
     assert 0.55 < division < 0.85
     assert abs(y[0, 1, 0]) == pytest.approx(hand, rel=0.05)
+
+
+# Capacitive division
+
+def test_division_against_the_series_capacitance_by_hand(tmp_path):
+    # At 2 GHz, tt: k = y21 of the divided cell over y21 of the plain cell against
+    # Cs / (Cs + Cin), Cin from the plain cell's y11 with its drain held, and the divided input
+    # against Cs Cin / (Cs + Cin). The divided gate's resistor adds a few fF of its own to Cin.
+    import dataclasses
+
+    from railda import devices
+    from railda.core import division_ff
+    from railda.design import HAND_CORE
+    from railda.kit import read_passive_facts
+
+    core = dataclasses.replace(HAND_CORE, division_pf=1.2, division_bias_ohm=200e3)
+    corner = next(corner for corner in ngspice.read_corners(ROOT / "signoff" / "da.limits.toml")
+                  if corner.name == "tt")
+    frequencies = np.linspace(1.8e9, 2.0e9, 3)
+    divided, _ = devices.device_admittances(core, corner, frequencies, tmp_path / "divided", 0.748, 0.5, 0.7)
+    plain, _ = devices.device_admittances(HAND_CORE, corner, frequencies, tmp_path / "plain", 0.748, 0.5, 0.7)
+    omega = 2 * np.pi * frequencies[-1]
+    series = division_ff(core, read_passive_facts()) * 1e-15
+    gate = np.imag(plain[-1, 0, 0]) / omega
+    assert series == pytest.approx(1.2e-12, rel=0.01) and 200e-15 < gate < 400e-15
+    k = abs(divided[-1, 1, 0] / plain[-1, 1, 0])
+    assert k == pytest.approx(series / (series + gate), rel=0.005)
+    assert np.imag(divided[-1, 0, 0]) / omega == pytest.approx(series * gate / (series + gate), rel=0.02)
+
+
+@pytest.fixture(scope="module")
+def divided_build(tmp_path_factory):
+    """The hand core with 27-finger cells behind 1.2 pF, sized and built."""
+    import dataclasses
+
+    from railda import design
+
+    folder = tmp_path_factory.mktemp("divided")
+    core = dataclasses.replace(design.HAND_CORE, cell=design.HAND_CORE.cell.with_fingers(27), division_pf=1.2,
+                               division_bias_ohm=200e3)
+    design.size(ROOT / "designs" / "da.yaml", folder / "da.sized.yaml", work=folder / "size", core=core)
+    data = yaml.safe_load((folder / "da.sized.yaml").read_text())
+    data["specification"] = str(ROOT / "designs" / "da.yaml")
+    (folder / "da.sized.yaml").write_text(yaml.safe_dump(data))
+    result = design.build(folder / "da.sized.yaml", folder / "build")
+    result["folder"] = folder / "build"
+    return result
+
+
+def test_divided_ideal_netlist_matches_cascade_and_counts_the_division_in_series(divided_build, tmp_path):
+    folder = divided_build["folder"]
+    text = (folder / "da_ideal.spice").read_text()
+    mim = divided_build["facts"]["division_ff"] * 1e-15
+    for node in ("g1", "g2", "g3"):
+        assert re.search(rf"^Ccell_input_{node}_coupling {node} cell_input_{node}_inner {mim:.15g}$", text, re.M)
+        assert f"Ccell_input_{node} {node} 0" not in text
+    run = subprocess.run(["ngspice", "-b", str(folder / "da_ideal.spice")], cwd=tmp_path, capture_output=True,
+                         text=True)
+    assert run.returncode == 0, run.stderr
+    worst_db, worst_degrees = linear.deviation(linear.read_ngspice_sparameters(tmp_path / "sparameters.dat"),
+                                               divided_build["ideal"])
+    assert worst_db < 1e-6 and worst_degrees < 1e-5, (worst_db, worst_degrees)
+    # check-lines reads each gate section's capacitance with the MIM in series with the gate behind it
+    gate = linecheck.sections(folder / "da_ideal.spice", "gate")
+    for (_, capacitance), section in zip(gate, divided_build["gate"]):
+        assert capacitance * 1e15 == pytest.approx(section.capacitance_ff, rel=1e-6)
+    linecheck.check(folder / "da_ideal.spice", 0.7)
+
+
+def test_divided_build_senses_vb_and_draws_the_division(divided_build):
+    folder = divided_build["folder"]
+    assert re.search(r"^xsense1 vb sensed ", (folder / "bias.spice").read_text(), re.M)
+    core = (folder / "da_core.spice").read_text()
+    assert re.search(r"^xcell1 d1 cg1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=270 ", core, re.M)
+    assert re.search(r"^xdivision_bias1 vb cg1 VSS ", core, re.M)
