@@ -24,6 +24,27 @@ devices and spirals. Padding can only add, so the spirals are chosen for the lea
 capacitance that still holds every node's devices, which puts the gate cutoffs as high as the
 grid allows.
 
+A cell with a large input can carry more devices and oxide than Z0 allows a section of the
+grid. The sized design's ``line_choice`` then lets a gate section fall below Z0, down to
+``least_gate_share`` of Z0 (0.8 at most, where a section alone reflects -19 dB), by taking the
+capacitance of its devices and oxide with no padding. Each section's image impedance,
+sqrt(L / C), is in the line table, and S11 is judged at every corner by the sparam bench. Among
+the pairs of lines that hold r, ``line_choice.rule`` takes either the least gate capacitance
+(``least_capacitance``, the first pair found, which keeps the gate cutoffs high) or the
+highest lowest drain section cutoff (``highest_cutoff``). The default design keeps every gate
+section at Z0 by the first rule.
+
+The complementary cell of 12 fingers with 24-finger sources coupled by 1.1 pF shows what the
+choice costs. At Z0 its sections carry 973, 853 and 699 fF against the 916 and 770 fF that
+today's first two gate sections allow, so the only lines that hold r put a 3.0-turn spiral in
+section 1 with 376 fF of padding, a gate cutoff of 4.72 GHz and a drain cutoff of 3.35 GHz.
+With gate sections down to 0.9 of Z0 the synthesis takes gate spirals t1p5, t3p5, t1p0, t2p5
+and drain spirals t2p5, t3p5, t2p5, t2p5, whose gate sections run at 49.0, 45.7 and 50.0 ohm
+and whose lowest drain cutoff is 4.78 GHz, by either rule. The linear model at tt then gives
+a lowest S21 of 7.23 dB and S11 of -17.2 dB, against 5.53 dB and -12.6 dB at Z0. Down to 0.8
+of Z0 the highest cutoff takes 41 ohm sections and loses again (5.36 dB, S22 -10.0 dB). These
+figures come from ``studies/line_choice.py``, run on 2026-12-22.
+
 Drain line
 ----------
 

@@ -16,6 +16,14 @@ class SynthesisError(ValueError):
 # Sizing works to the same 2% that the emitted lines are held to
 RATIO_TOLERANCE = 0.02
 
+# A gate section may fall below Z0 where its devices and oxide alone exceed Z0's capacitance,
+# down to this share of Z0: a section at 0.8 Z0 reflects -19 dB on its own
+LEAST_GATE_SHARE = 0.8
+
+# Rules that choose among the pairs of lines that hold r: the least gate capacitance first
+# (the line's cutoff as high as its gate sections allow), or the highest lowest drain cutoff
+CHOICE_RULES = ("least_capacitance", "highest_cutoff")
+
 
 def drain_capacitance(gate_ff, r):
     """Drain section capacitance for a drain cutoff r times the gate cutoff."""
@@ -72,11 +80,13 @@ class Section:
         return cutoff_hz(self.inductance_nh, self.capacitance_ff)
 
 
-def lay_out_lines(z0, r, gate_spirals, drain_spirals, spiral_table, gate_parts, drain_parts):
+def lay_out_lines(z0, r, gate_spirals, drain_spirals, spiral_table, gate_parts, drain_parts, least_gate_ohm=None):
     """Sections of both lines from chosen spirals; padding closes each section's capacitance.
 
     gate_parts and drain_parts give, for each section, the intrinsic capacitances in fF other
-    than spiral oxide. The gate section takes L = Z0^2 C, and the drain section C_g / r.
+    than spiral oxide. The gate section takes L = Z0^2 C, or, where its devices and oxide alone
+    exceed that, their own capacitance and no padding, down to `least_gate_ohm` (Z0 if None).
+    The drain section takes C_g / r.
     """
     if len(gate_spirals) != len(drain_spirals):
         raise SynthesisError("gate and drain lines need the same number of spirals")
@@ -87,22 +97,37 @@ def lay_out_lines(z0, r, gate_spirals, drain_spirals, spiral_table, gate_parts, 
     if not len(gate_l) == len(gate_parts) == len(drain_parts):
         raise SynthesisError(f"{len(gate_l)} sections, but parts for {len(gate_parts)} and {len(drain_parts)}")
 
+    least_ohm = _least_gate_ohm(z0, least_gate_ohm)
     gate, drain = [], []
     for index in range(len(gate_l)):
         gate_total = gate_l[index] * 1e-9 / z0 ** 2 * 1e15
         parts = {**gate_parts[index], "spiral_oxide": gate_oxide[index]}
-        gate.append(Section("gate", index + 1, gate_l[index], parts, gate_total - sum(parts.values())))
+        held = sum(parts.values())
+        if gate_total < held <= gate_l[index] * 1e-9 / least_ohm ** 2 * 1e15:
+            gate_total = held
+        gate.append(Section("gate", index + 1, gate_l[index], parts, gate_total - held))
         drain_total = drain_capacitance(gate_total, r)
         parts = {**drain_parts[index], "spiral_oxide": drain_oxide[index]}
         drain.append(Section("drain", index + 1, drain_l[index], parts, drain_total - sum(parts.values())))
     for section in gate + drain:
         if section.padding_ff < 0:
             parts = ", ".join(f"{name} {value:.1f}" for name, value in section.intrinsic_ff.items())
+            floor = f" down to {least_ohm:g} ohm" if section.line == "gate" and least_ohm < z0 else ""
             raise SynthesisError(
                 f"{section.line} section {section.index}: {sum(section.intrinsic_ff.values()):.1f} fF of "
                 f"devices and spirals ({parts}) exceed the {section.capacitance_ff:.1f} fF "
-                f"that its {section.inductance_nh:.3f} nH allows")
+                f"that its {section.inductance_nh:.3f} nH allows{floor}")
     return gate, drain
+
+
+def _least_gate_ohm(z0, least_gate_ohm):
+    if least_gate_ohm is None:
+        return z0
+    if isinstance(least_gate_ohm, bool) or not isinstance(least_gate_ohm, (int, float)) \
+            or not LEAST_GATE_SHARE * z0 <= least_gate_ohm <= z0:
+        raise SynthesisError(f"least gate section impedance must lie from {LEAST_GATE_SHARE * z0:g} to {z0:g} ohm, "
+                             f"got {least_gate_ohm!r}")
+    return float(least_gate_ohm)
 
 
 def cutoff_ratios(gate, drain):
@@ -110,21 +135,29 @@ def cutoff_ratios(gate, drain):
 
 
 def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO_TOLERANCE, cutoff_scale=1.0,
-                   ends=None, every_pair=False):
+                   ends=None, every_pair=False, least_gate_ohm=None, rule="least_capacitance"):
     """Turn counts for both lines, searched over the library.
 
-    At cutoff_scale 1 the gate line takes the least capacitance that holds its devices, so its
-    cutoff is the highest the grid allows. For each gate choice the drain line takes the spirals
-    whose cutoff ratio lies closest to r with padding that is not negative. Below 1 the pair is
-    taken, of all whose ratio lies within the tolerance, whose gate line's lowest section cutoff
-    lies nearest that share of the highest such cutoff among them, the lesser gate capacitance
-    first on a tie. A symmetric end of `ends` takes only end spirals of half their neighbour.
-    every_pair returns every pair of spiral lists within the tolerance instead, the lesser gate
-    capacitance first.
+    A gate section holds its devices and oxide at Z0 with padding, or, down to `least_gate_ohm`,
+    at their own capacitance. By the least_capacitance rule at cutoff_scale 1 the gate line
+    takes the least capacitance that holds its devices, so its cutoff is the highest the grid
+    allows, and for each gate choice the drain line takes the spirals whose cutoff ratio lies
+    closest to r with padding that is not negative. Below 1 the pair is taken, of all whose ratio
+    lies within the tolerance, whose gate line's lowest section cutoff lies nearest that share of
+    the highest such cutoff among them, the lesser gate capacitance first on a tie. By the
+    highest_cutoff rule the pair within the tolerance whose lowest drain section cutoff is highest
+    is taken, the lesser gate capacitance first on a tie. A symmetric end of `ends` takes only
+    end spirals of half their neighbour. every_pair returns every pair of spiral lists within the
+    tolerance instead, the lesser gate capacitance first.
     """
     if isinstance(cutoff_scale, bool) or not isinstance(cutoff_scale, (int, float)) \
             or not 0 < cutoff_scale <= 1:
         raise SynthesisError(f"cutoff scale must lie above 0 and at most 1, got {cutoff_scale!r}")
+    if rule not in CHOICE_RULES:
+        raise SynthesisError(f"line choice rule must be one of {', '.join(CHOICE_RULES)}, got {rule!r}")
+    if rule == "highest_cutoff" and cutoff_scale != 1:
+        raise SynthesisError("a cutoff scale below 1 goes with the least_capacitance rule only")
+    least_ohm = _least_gate_ohm(z0, least_gate_ohm)
     names = list(spiral_table)
     values = np.array([spiral_table[name].inductance_nh for name in names])
     oxide = np.array([spiral_table[name].oxide_ff for name in names])
@@ -153,20 +186,24 @@ def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO
     gate_need = np.array([sum(parts.values()) for parts in gate_parts])
     drain_need = np.array([sum(parts.values()) for parts in drain_parts])
 
-    gate_c = gate_l * 1e-9 / z0 ** 2 * 1e15
-    feasible = np.all(gate_c >= gate_need + gate_oxide, axis=1) & allowed["gate"]
+    held = gate_need + gate_oxide
+    gate_c = np.maximum(gate_l * 1e-9 / z0 ** 2 * 1e15, held)
+    feasible = np.all(gate_l * 1e-9 / least_ohm ** 2 * 1e15 >= held, axis=1) & allowed["gate"]
     order = [index for index in np.argsort(gate_c.sum(axis=1), kind="stable") if feasible[index]]
     if not order:
         raise SynthesisError("no gate spirals in the library hold the section capacitance")
 
-    matched = []
+    matched, cutoffs = [], []
     for gate_index in order:
         drain_c = drain_capacitance(gate_c[gate_index], r)
         fits = np.all(drain_c >= drain_need + drain_oxide, axis=1) & allowed["drain"]
         error = np.abs(np.sqrt(gate_l[gate_index] * gate_c[gate_index] / (drain_l * drain_c)) / r - 1)
         worst = np.where(fits, error.max(axis=1), np.inf)
-        if every_pair:
-            matched += [(gate_index, int(index)) for index in np.flatnonzero(worst <= tolerance)]
+        if every_pair or rule == "highest_cutoff":
+            within = np.flatnonzero(worst <= tolerance)
+            matched += [(gate_index, int(index)) for index in within]
+            # a section's cutoff 1 / (pi sqrt(L C)), with L in nH and C in fF
+            cutoffs += list(1e12 / (np.pi * np.sqrt(drain_l[within] * drain_c).max(axis=1)))
             continue
         best = int(np.argmin(worst))
         if worst[best] <= tolerance:
@@ -179,6 +216,10 @@ def choose_spirals(z0, r, spiral_table, gate_parts, drain_parts, tolerance=RATIO
     if not matched:
         raise SynthesisError(f"no drain spirals in the library bring the cutoff ratio within "
                              f"{tolerance:.0%} of r = {r}")
+    if rule == "highest_cutoff":
+        # pairs come in order of gate capacitance, so the first of equal cutoffs has the least
+        gate_index, drain_index = matched[int(np.argmax(cutoffs))]
+        return ([names[i] for i in combos[gate_index]], [names[i] for i in combos[drain_index]])
     # a section's cutoff at Z0 is z0 / (pi L); the line's is its lowest section's
     lowest = z0 / (np.pi * gate_l.max(axis=1) * 1e-9)
     target = cutoff_scale * max(lowest[gate_index] for gate_index, _ in matched)
@@ -240,6 +281,36 @@ def read_line_ends(data, path="sized design"):
                                  f"got {m!r}")
         ends[name] = LineEnd(kind, float(m))
     return ends
+
+
+@dataclass(frozen=True)
+class LineChoice:
+    """How the synthesis chooses its lines: the rule among the pairs that hold r, and the least
+    gate section impedance as a share of Z0 (1 keeps every gate section at Z0)."""
+
+    rule: str = "least_capacitance"
+    least_gate_share: float = 1.0
+
+    def least_gate_ohm(self, z0):
+        return self.least_gate_share * z0
+
+
+def read_line_choice(data, path="sized design"):
+    """The line choice of a sized design; a missing, unknown or garbled entry is named."""
+    if not isinstance(data, dict):
+        raise SynthesisError(f"{path}: line_choice must be a mapping of rule and least_gate_share")
+    check_keys(data, "line_choice", ("rule", "least_gate_share"), path, SynthesisError)
+    if data["rule"] not in CHOICE_RULES:
+        raise SynthesisError(f"{path}: line_choice.rule must be one of {', '.join(CHOICE_RULES)}, got {data['rule']!r}")
+    share = data["least_gate_share"]
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not LEAST_GATE_SHARE <= share <= 1:
+        raise SynthesisError(f"{path}: line_choice.least_gate_share must be a number from {LEAST_GATE_SHARE:g} to 1, "
+                             f"got {share!r}")
+    return LineChoice(data["rule"], float(share))
+
+
+def line_choice_record(choice):
+    return {"rule": choice.rule, "least_gate_share": choice.least_gate_share}
 
 
 def line_end_record(ends):

@@ -278,3 +278,98 @@ def test_section_over_its_inductance_names_the_coupled_source():
                                              r"exceed the 240.0 fF"):
         lay_out_lines(50.0, 0.7, ["a", "a"], ["a", "a"], table, [{**parts, "source_gate": 60.0}],
                       [{"cell_output": 10.0}])
+
+
+# Gate sections below Z0, and the rule that chooses among the lines that hold r
+
+def test_gate_section_below_z0_where_its_devices_exceed_it():
+    # (a, a) is 2 nH: 800 fF at 50 ohm, 987.65 fF at 45 ohm. 790 fF of devices and 20 fF of oxide
+    # do not fit at 50 ohm, and no other gate finds drain spirals at r = 0.5; down to 45 ohm the
+    # section carries its own 810 fF (49.69 ohm) and the drain needs 4 nH and 1620 fF, (b, b)
+    with pytest.raises(SynthesisError, match="no drain spirals"):
+        choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 790.0}], [{"cell_output": 500.0}])
+    chosen = choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 790.0}], [{"cell_output": 500.0}],
+                            least_gate_ohm=45.0)
+    assert chosen == (["a", "a"], ["b", "b"])
+    gate, drain = lay_out_lines(50.0, 0.5, *chosen, LIBRARY, [{"cell_input": 790.0}], [{"cell_output": 500.0}],
+                                least_gate_ohm=45.0)
+    assert gate[0].padding_ff == 0.0 and gate[0].capacitance_ff == pytest.approx(810.0)
+    assert gate[0].impedance_ohm == pytest.approx(49.690, abs=1e-3)
+    assert drain[0].capacitance_ff == pytest.approx(1620.0)
+    assert drain[0].cutoff_hz / gate[0].cutoff_hz == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("devices, fits", [(967.6, True), (967.7, False)])
+def test_least_gate_impedance_edges(devices, fits):
+    # 45 ohm on 2 nH allows 987.654 fF: 967.6 fF of devices and 20 fF of oxide fit, 967.7 do not
+    parts = [{"cell_input": devices}]
+    if fits:
+        gate, _ = lay_out_lines(50.0, 0.5, ["a", "a"], ["b", "b"], LIBRARY, parts, [{"cell_output": 500.0}],
+                                least_gate_ohm=45.0)
+        assert gate[0].impedance_ohm >= 45.0
+    else:
+        with pytest.raises(SynthesisError, match="gate section 1: .* down to 45 ohm"):
+            lay_out_lines(50.0, 0.5, ["a", "a"], ["b", "b"], LIBRARY, parts, [{"cell_output": 500.0}],
+                          least_gate_ohm=45.0)
+
+
+@pytest.mark.parametrize("least", [39.99, 50.01, float("nan"), "45", True])
+def test_least_gate_impedance_outside_its_range_refused(least):
+    with pytest.raises(SynthesisError, match="least gate section impedance must lie from 40 to 50 ohm"):
+        choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}], least_gate_ohm=least)
+
+
+# Two sections of 1, 2 and 3 nH spirals at r = 1, zero oxide: 960 fF of devices in section 1
+# and 100 fF in section 2. (b, a, a) holds them at 50 ohm with sections of 2.5 and 1.5 nH, 1600 fF
+# in all and a lowest cutoff of 50 / (pi 2.5 nH) = 6.37 GHz. Down to 45 ohm, (a, b, a) also holds
+# them, with 2.0 nH carrying its own 960 fF (45.6 ohm, 7.26 GHz) and 2.0 nH at 800 fF (7.96 GHz),
+# 1760 fF in all. The least capacitance takes the first, the highest cutoff the second.
+TAPER_PARTS = ([{"cell_input": 960.0}, {"cell_input": 100.0}], [{"cell_output": 100.0}] * 2)
+
+
+@pytest.mark.parametrize("names", [("a", "b", "c"), ("c", "b", "a")])
+def test_choice_rules_by_hand_in_either_library_order(names):
+    models = {"a": Model(1.0, 0.0), "b": Model(2.0, 0.0), "c": Model(3.0, 0.0)}
+    library = {name: models[name] for name in names}
+    assert choose_spirals(50.0, 1.0, library, *TAPER_PARTS, least_gate_ohm=45.0) == \
+        (["b", "a", "a"], ["b", "a", "a"])
+    assert choose_spirals(50.0, 1.0, library, *TAPER_PARTS, least_gate_ohm=45.0, rule="highest_cutoff") == \
+        (["a", "b", "a"], ["a", "b", "a"])
+    # at 50 ohm (a, b, a) is out, and of the two lines at 6.37 GHz (b, a, a) has the lesser capacitance
+    assert choose_spirals(50.0, 1.0, library, *TAPER_PARTS, rule="highest_cutoff") == \
+        (["b", "a", "a"], ["b", "a", "a"])
+
+
+@pytest.mark.parametrize("rule, scale, message", [("nearest", 1.0, "rule must be one of least_capacitance"),
+                                                  ("highest_cutoff", 0.7, "cutoff scale below 1 goes with")])
+def test_choice_rule_garbled_refused(rule, scale, message):
+    with pytest.raises(SynthesisError, match=message):
+        choose_spirals(50.0, 0.5, LIBRARY, [{"cell_input": 500.0}], [{"cell_output": 500.0}], rule=rule,
+                       cutoff_scale=scale)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"rule": "least_capacitance"}, "missing key line_choice.least_gate_share"),
+    ({"least_gate_share": 1.0}, "missing key line_choice.rule"),
+    ({"rule": "least_capacitance", "least_gate_share": 1.0, "floor": 40}, "unknown key line_choice.floor"),
+    ({"rule": "widest", "least_gate_share": 1.0}, "line_choice.rule must be one of least_capacitance, highest_cutoff"),
+    ({"rule": "highest_cutoff", "least_gate_share": 0.7999}, "least_gate_share must be a number from 0.8 to 1"),
+    ({"rule": "highest_cutoff", "least_gate_share": 1.0001}, "least_gate_share must be a number from 0.8 to 1"),
+    ({"rule": "highest_cutoff", "least_gate_share": "0.9"}, "least_gate_share must be a number from 0.8 to 1"),
+    ("highest_cutoff", "line_choice must be a mapping"),
+])
+def test_garbled_line_choice_refused(entry, message):
+    from railda.synthesis import read_line_choice
+
+    with pytest.raises(SynthesisError, match=message):
+        read_line_choice(entry)
+
+
+@pytest.mark.parametrize("share", [0.8, 1.0])
+def test_line_choice_edges_read_back(share):
+    from railda.synthesis import LineChoice, line_choice_record, read_line_choice
+
+    choice = read_line_choice({"rule": "highest_cutoff", "least_gate_share": share})
+    assert choice == LineChoice("highest_cutoff", share)
+    assert read_line_choice(line_choice_record(choice)) == choice
+    assert choice.least_gate_ohm(50.0) == pytest.approx(50.0 * share)
