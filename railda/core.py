@@ -1,5 +1,6 @@
 """The active core and its ESD ladder: device decisions, their checks and the cell netlists."""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -74,7 +75,9 @@ class Core:
     density. With the fixed feed a copy of the replica sinks the reference into the PMOS
     mirror, whose diode has `mirror_fingers` of the drain sources' fingers. With the tracking
     and servo feeds an amplifier sets the sources' gate instead, so that a replica drain or
-    the average of the real drains sits at `feed_target_v`.
+    the average of the real drains sits at `feed_target_v`. A taper gives each stage's cell
+    fingers of its own; that stage's source, coupling MIM and division MIM scale with them
+    from the ones recorded for `cell`.
     """
 
     cell: Transistor
@@ -99,10 +102,29 @@ class Core:
     drain_return_pf: float = 0.0
     division_pf: float = 0.0
     division_bias_ohm: float = 0.0
+    taper: tuple = ()
 
     @property
     def divided(self):
         return self.division_pf > 0
+
+    def stage(self, index):
+        """The core as stage `index` (from 1) draws it: its own cell and, in proportion, its
+        source, coupling MIM and division MIM."""
+        if not self.taper:
+            return self
+        fingers = self.taper[index - 1]
+        share = fingers / self.cell.fingers
+        return dataclasses.replace(self, cell=self.cell.with_fingers(fingers),
+                                   source=self.source.with_fingers(round(self.source.fingers * share)),
+                                   coupling_pf=self.coupling_pf * share, division_pf=self.division_pf * share,
+                                   taper=())
+
+    def stages_of(self, stages):
+        """Each stage's core, stage 1 first."""
+        if self.taper and len(self.taper) != stages:
+            raise CoreError(f"a taper of {len(self.taper)} cells for {stages} stages")
+        return [self.stage(index) for index in range(1, stages + 1)]
 
     @property
     def replica(self):
@@ -128,6 +150,8 @@ class Core:
 
 CORE_KEYS = ("cell", "replica", "reference_current_ua", "sources", "mirror", "decoupling", "terminations", "feed",
              "cell_form")
+# given only where the stages' cells differ
+TAPER_KEY = "taper"
 
 
 def _feed(data, records):
@@ -223,6 +247,7 @@ def read_core(data, path="sized design"):
     if form == "complementary" and drain_return != "coupled":
         raise CoreError(f"{path}: the complementary cell needs terminations.drain_return coupled: a termination "
                         "to VDD would carry the current that its sources must")
+    taper = _taper(data, records, cell, source, replica, feed)
     return Core(
         cell=cell,
         replica_fingers=replica,
@@ -246,7 +271,28 @@ def read_core(data, path="sized design"):
         drain_return_pf=return_pf,
         division_pf=division,
         division_bias_ohm=division_bias,
+        taper=taper,
     )
+
+
+def _taper(data, records, cell, source, replica, feed):
+    """Each stage's cell fingers, or () where the sized design gives no taper."""
+    if TAPER_KEY not in data:
+        return ()
+    value = data[TAPER_KEY]
+    if not isinstance(value, list) or len(value) < 2:
+        raise CoreError(f"{records.path}: taper must list each stage's cell fingers, got {value!r}")
+    fingers = tuple(records.whole(entry, f"taper[{index}]") for index, entry in enumerate(value))
+    if feed == "tracking":
+        raise CoreError(f"{records.path}: the tracking feed's replica stands for equal sections, so it takes no taper")
+    for index, count in enumerate(fingers):
+        sources = source.fingers * count / cell.fingers
+        if abs(sources - round(sources)) > 1e-9:
+            raise CoreError(f"{records.path}: taper[{index}] = {count} fingers gives {sources:g} source fingers "
+                            f"against the cell's {cell.fingers} and {source.fingers}, no whole number")
+        if replica > count:
+            raise CoreError(f"{records.path}: replica.fingers = {replica} exceeds taper[{index}] = {count}")
+    return fingers
 
 
 def core_record(core):
@@ -267,6 +313,7 @@ def core_record(core):
                          **({"drain_return_pf": core.drain_return_pf} if core.drain_return == "coupled" else {})},
         "feed": feed,
         "cell_form": cell_form_record(core),
+        **({TAPER_KEY: list(core.taper)} if core.taper else {}),
     }
 
 
@@ -357,7 +404,8 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd=1.2):
 
     # The sources fall short of k at the cold corners, so the width is drawn for the cells' whole current;
     # a termination returned through a MIM carries none.
-    termination_current_ma = stages * core.cell_current_ma if core.drain_return == "vdd" else 0.0
+    cores = core.stages_of(stages)
+    termination_current_ma = sum(stage.cell_current_ma for stage in cores) if core.drain_return == "vdd" else 0.0
     drain_top = "VDD" if core.drain_return == "vdd" else "dt_return"
 
     def generic(name, first, second, ohm, width):
@@ -396,23 +444,25 @@ def core_netlist(core, gate_padding_ff, drain_padding_ff, facts, vdd=1.2):
         decoupling.append({"name": "drain_return", "top": "dt_return", "bottom": "VDD",
                            **_plates(core.drain_return_pf * 1e3, facts)})
     cells = []
-    for index in range(1, stages + 1):
+    for index, stage in enumerate(cores, 1):
         gate = "vp" if core.cell_form == "plain" else f"pg{index}"
         cell_gate = f"cg{index}" if core.divided else f"g{index}"
-        cell = {"cell": core.cell.instance(f"cell{index}", f"d{index}", cell_gate, "VSS", "VSS"),
-                "source": core.source.instance(f"source{index}", f"d{index}", gate, "VDD", "VDD"), "coupling": [],
+        cell = {"cell": stage.cell.instance(f"cell{index}", f"d{index}", cell_gate, "VSS", "VSS"),
+                "source": stage.source.instance(f"source{index}", f"d{index}", gate, "VDD", "VDD"), "coupling": [],
                 "division": []}
         if core.cell_form == "complementary":
-            cell["coupling"] = coupling_elements(core, index, f"g{index}", f"pg{index}", "vp", "VSS", facts)
+            cell["coupling"] = coupling_elements(stage, index, f"g{index}", f"pg{index}", "vp", "VSS", facts)
         if core.divided:
-            cell["division"] = division_elements(core, index, f"g{index}", cell_gate, "vb", "VSS", facts)
+            cell["division"] = division_elements(stage, index, f"g{index}", cell_gate, "vb", "VSS", facts)
         cells.append(cell)
+    currents = [f"{stage.cell_current_ma:.6g}" for stage in cores]
     text = templates.get_template("da_core.spice.j2").render(
         stages=stages, cells=cells,
         replica=core.replica.instance("replica", "iref", "iref", "VSS", "VSS"),
         feed=feed_groups(core, stages, vdd, facts),
         resistors=resistors, mim=MIM, padding=padding, decoupling=decoupling,
         core=core, termination_current_ma=termination_current_ma,
+        cell_currents=currents[0] if len(set(currents)) == 1 else ", ".join(currents),
         current_per_um=POLY_CURRENT_MA_PER_UM, number=lambda value: f"{value:.6g}")
     return text, {"padding": padding, "resistors": resistors, "decoupling": decoupling,
                   "termination_current_ma": termination_current_ma}

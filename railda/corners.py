@@ -61,10 +61,10 @@ def parts_deck(corner, build, core, parts, data, bias, frequencies=FREQUENCIES_H
     # cells and drain sources; divided gates sit at vb, not at their line nodes
     if core.divided and "vb_v" not in bias:
         raise ComparisonError("the sparam bench printed no vb_v, which the divided cells' gates take")
-    for index in range(1, 4):
+    for index, stage in enumerate(core.stages_of(3), 1):
         gate, drain, mirror = bias[f"gate{index}_v"], bias[f"drain{index}_v"], bias["mirror_v"]
-        for part_lines, currents in (devices.cell_lines(core, index, gate, drain, mirror, "VDD", bias.get("vb_v")),
-                                     devices.source_lines(core, index, mirror, drain, "VDD")):
+        for part_lines, currents in (devices.cell_lines(stage, index, gate, drain, mirror, "VDD", bias.get("vb_v")),
+                                     devices.source_lines(stage, index, mirror, drain, "VDD")):
             lines += part_lines
             vectors += currents
 

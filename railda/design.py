@@ -90,7 +90,8 @@ def estimated_drain_v(core, specification):
     """Drain level for the small-signal runs of sizing: the feed's target, or the termination's drop alone."""
     if core.feed != "fixed":
         return core.feed_target_v
-    current = specification.stages * core.cell_current_ma * 1e-3 * max(0.0, 1 - core.k)
+    cells_ma = sum(stage.cell_current_ma for stage in core.stages_of(specification.stages))
+    current = cells_ma * 1e-3 * max(0.0, 1 - core.k)
     return specification.vdd - current * specification.z0_ohm
 
 
@@ -113,40 +114,53 @@ def drain_levels(vdd, termination_ohm, spiral_ohms, cell_ma, source_ma):
 
 
 def measure(core, bias_cell, corners, specification, work, frequencies=FREQUENCIES_HZ):
-    """Bias and diode coefficients at every corner, then the cell and drain source at tt."""
+    """Bias and diode coefficients at every corner, then each stage's cell and drain source at tt."""
     work = Path(work)
     bias = devices.bias_points(corners, core, specification.vdd, work / "bias", bias_cell, specification.stages)
     tt = bias["tt"]
     drain_v = estimated_drain_v(core, specification)
-    # the complementary cell's servo sets the sources' gates so that each source carries its cell
+    # the complementary cell's servo sets the sources' gates so that each source carries its cell;
+    # a taper scales each source with its cell, so one level serves every stage
     source_gate = (tt["vp"] if core.cell_form == "plain" else
                    devices.balancing_source_gate(core, _tt(corners), work / "devices", tt["vb"], drain_v))
-    y, source_y = devices.device_admittances(core, _tt(corners), frequencies, work / "devices",
-                                             tt["vb"], source_gate, drain_v)
+    measured = {}
+    for index, stage in enumerate(core.stages_of(specification.stages), 1):
+        if stage not in measured:
+            folder = work / ("devices" if not core.taper else f"devices_stage{index}")
+            measured[stage] = cell_facts(stage, _tt(corners), specification, folder, tt["vb"], source_gate, drain_v,
+                                         frequencies)
+    return {
+        "bias": {name: {"vb": entry["vb"], "vp": entry["vp"]} for name, entry in bias.items()},
+        "coefficients": {name: {"n": entry["n"], "p": entry["p"]} for name, entry in bias.items()},
+        "drain_v": drain_v,
+        "cells": [measured[stage] for stage in core.stages_of(specification.stages)],
+    }
+
+
+def cell_facts(stage, corner, specification, folder, gate_v, source_gate_v, drain_v, frequencies=FREQUENCIES_HZ):
+    """One stage's cell and drain source: its two-port, the source's y22 and their capacitances at the band centre."""
+    y, source_y = devices.device_admittances(stage, corner, frequencies, folder, gate_v, source_gate_v, drain_v)
     centre = int(np.argmin(np.abs(frequencies - specification.band_centre_hz)))
     omega = 2 * np.pi * frequencies[centre]
     z0 = specification.z0_ohm
     input_ff = float(devices.input_capacitance(y, frequencies, z0 / 2)[centre] * 1e15)
     facts = {
-        "bias": {name: {"vb": entry["vb"], "vp": entry["vp"]} for name, entry in bias.items()},
-        "coefficients": {name: {"n": entry["n"], "p": entry["p"]} for name, entry in bias.items()},
-        "drain_v": drain_v,
         "y": y,
         "source_y": source_y,
         "input_ff": input_ff,
         "output_ff": float(devices.output_capacitance(y, frequencies, z0 / 2)[centre] * 1e15),
         "source_ff": float(np.imag(source_y[centre]) / omega * 1e15),
     }
-    if core.cell_form == "complementary":
+    if stage.cell_form == "complementary":
         # the same cell without its coupled source: the difference is the source's divided gate
-        plain = dataclasses.replace(core, cell_form="plain")
-        plain_y, _ = devices.device_admittances(plain, _tt(corners), frequencies, work / "devices_plain",
-                                                tt["vb"], source_gate, drain_v)
+        plain = dataclasses.replace(stage, cell_form="plain")
+        plain_y, _ = devices.device_admittances(plain, corner, frequencies, Path(f"{folder}_plain"), gate_v,
+                                                source_gate_v, drain_v)
         facts["input_ff"] = float(devices.input_capacitance(plain_y, frequencies, z0 / 2)[centre] * 1e15)
         facts["source_gate_ff"] = input_ff - facts["input_ff"]
-        facts["coupling_ff"] = cells.coupling_ff(core, read_passive_facts())
-    if core.divided:
-        facts["division_ff"] = cells.division_ff(core, read_passive_facts())
+        facts["coupling_ff"] = cells.coupling_ff(stage, read_passive_facts())
+    if stage.divided:
+        facts["division_ff"] = cells.division_ff(stage, read_passive_facts())
     return facts
 
 
@@ -158,16 +172,16 @@ def section_parts(specification, diode_sizes, facts):
     """Intrinsic capacitance of each section at tt, other than spiral oxide."""
     tt = facts["coefficients"]["tt"]
     gate, drain = [], []
-    for index in range(specification.stages):
+    for index, cell in enumerate(facts["cells"]):
         n = diode_sizes["n"][index]
         p = diode_sizes["p"][index]
         gate.append({
             "diode_n": tt["n"].capacitance(n["width_um"], n["length_um"]),
             "diode_p": tt["p"].capacitance(p["width_um"], p["length_um"]),
-            "cell_input": facts["input_ff"],
-            **({"source_gate": facts["source_gate_ff"]} if "source_gate_ff" in facts else {}),
+            "cell_input": cell["input_ff"],
+            **({"source_gate": cell["source_gate_ff"]} if "source_gate_ff" in cell else {}),
         })
-        drain.append({"cell_output": facts["output_ff"], "source_output": facts["source_ff"]})
+        drain.append({"cell_output": cell["output_ff"], "source_output": cell["source_ff"]})
     return gate, drain
 
 
@@ -235,7 +249,7 @@ def read_sized(path):
     missing = SIZED_KEYS - set(data)
     if missing:
         raise DesignError(f"{path}: missing key {', '.join(sorted(missing))}")
-    unknown = set(data) - SIZED_KEYS
+    unknown = set(data) - SIZED_KEYS - {cells.TAPER_KEY}
     if unknown:
         raise DesignError(f"{path}: unknown key {', '.join(sorted(unknown))}")
     try:
@@ -329,11 +343,12 @@ def build(sized_path, out_folder):
     write_lines_netlist(out / "da_lines.spice", specification, data, halves)
     (out / "bias.spice").write_text(bias_cell)
 
-    lumped = lumped_cell_values(facts["y"], FREQUENCIES_HZ, specification.band_centre_hz, facts)
+    lumped = [lumped_cell_values(cell, FREQUENCIES_HZ, specification.band_centre_hz) for cell in facts["cells"]]
     write_line_table(out / "lines.yaml", specification, gate, drain, data, halves)
     write_ideal_netlist(out / "da_ideal.spice", specification, data, table, gate, drain, lumped, halves,
-                        series_ff={"source_gate": facts.get("coupling_ff"), "cell_input": facts.get("division_ff")})
-    network = linear_model(specification, data, table, gate, drain, facts["y"], facts["source_y"], halves)
+                        series_ff=[{"source_gate": cell.get("coupling_ff"), "cell_input": cell.get("division_ff")}
+                                   for cell in facts["cells"]])
+    network = linear_model(specification, data, table, gate, drain, facts["cells"], halves)
     network.write_touchstone(str(out / "linear"))
     ideal = ideal_model(specification, data, table, gate, drain, lumped, halves)
     ideal.write_touchstone(str(out / "ideal"))
@@ -364,15 +379,16 @@ def check_diode_totals(sized_path, specification, data, coefficients):
     return least
 
 
-def lumped_cell_values(y, frequencies, band_centre_hz, facts):
-    """Unilateral small-signal values of the cell at the band centre, its drain source's conductance added."""
+def lumped_cell_values(cell, frequencies, band_centre_hz):
+    """Unilateral small-signal values of a stage's cell at the band centre, its drain source's conductance added."""
+    y = cell["y"]
     centre = int(np.argmin(np.abs(frequencies - band_centre_hz)))
     return {
         # the whole cell's input: in the complementary cell its source's divided gate too
-        "input_capacitance": (facts["input_ff"] + facts.get("source_gate_ff", 0.0)) * 1e-15,
+        "input_capacitance": (cell["input_ff"] + cell.get("source_gate_ff", 0.0)) * 1e-15,
         "transconductance": float(np.real(y[centre, 1, 0])),
-        "output_conductance": float(np.real(y[centre, 1, 1] + facts["source_y"][centre])),
-        "output_capacitance": facts["output_ff"] * 1e-15,
+        "output_conductance": float(np.real(y[centre, 1, 1] + cell["source_y"][centre])),
+        "output_capacitance": cell["output_ff"] * 1e-15,
     }
 
 
@@ -408,10 +424,10 @@ def end_two_ports(table, halves, omega):
     return tuple(ends["gate"]), tuple(ends["drain"])
 
 
-def _amplifier(specification, data, table, gate, drain, cell_y, frequencies, carried, halves=()):
+def _amplifier(specification, data, table, gate, drain, cell_ys, frequencies, carried, halves=()):
     """Cells and spirals carry their own capacitance, so the node shunts hold the rest.
 
-    `carried` names the drain parts that cell_y already holds.
+    `cell_ys` gives each stage's cell, and `carried` names the drain parts that they already hold.
     """
     omega = 2 * np.pi * frequencies
 
@@ -423,24 +439,26 @@ def _amplifier(specification, data, table, gate, drain, cell_y, frequencies, car
     return linear.amplifier(frequencies, specification.z0_ohm, branches(table, data["gate_spirals"]),
                             branches(table, data["drain_spirals"]),
                             shunts(gate, [name for name in CELL_GATE_PARTS if name in gate[0].intrinsic_ff]),
-                            shunts(drain, carried), [cell_y] * specification.stages,
+                            shunts(drain, carried), list(cell_ys),
                             data["terminations"]["gate_ohm"], data["terminations"]["drain_ohm"],
                             gate_ends, drain_ends)
 
 
-def linear_model(specification, data, table, gate, drain, cell_y, source_y, halves=(),
-                 frequencies=FREQUENCIES_HZ):
-    """The amplifier with the measured cell and drain source, diodes as capacitors and padding."""
-    y = np.array(cell_y, dtype=complex, copy=True)
-    y[:, 1, 1] += source_y
-    return _amplifier(specification, data, table, gate, drain, y, frequencies,
+def linear_model(specification, data, table, gate, drain, cells, halves=(), frequencies=FREQUENCIES_HZ):
+    """The amplifier with each stage's measured cell and drain source, diodes as capacitors and padding."""
+    ys = []
+    for cell in cells:
+        y = np.array(cell["y"], dtype=complex, copy=True)
+        y[:, 1, 1] += cell["source_y"]
+        ys.append(y)
+    return _amplifier(specification, data, table, gate, drain, ys, frequencies,
                       ["cell_output", "source_output"], halves)
 
 
 def ideal_model(specification, data, table, gate, drain, lumped, halves=(), frequencies=FREQUENCIES_HZ):
-    """The same amplifier with the lumped cell of the ideal-L netlist."""
-    cell_y = linear.lumped_cell(2 * np.pi * frequencies, **lumped)
-    return _amplifier(specification, data, table, gate, drain, cell_y, frequencies, ["cell_output"], halves)
+    """The same amplifier with each stage's lumped cell of the ideal-L netlist."""
+    cell_ys = [linear.lumped_cell(2 * np.pi * frequencies, **values) for values in lumped]
+    return _amplifier(specification, data, table, gate, drain, cell_ys, frequencies, ["cell_output"], halves)
 
 
 def line_elements(specification, data, halves=()):
@@ -520,11 +538,12 @@ def _nodes(line, stages):
 
 def write_ideal_netlist(path, specification, data, table, gate, drain, lumped, halves=(),
                         frequencies=FREQUENCIES_HZ, series_ff=None):
-    """The ideal-L netlist. `series_ff` gives the MIM (fF) in series with a gate part where one
-    stands between the line node and the device: the complementary cell's coupling MIM before its
-    source's gate, a divided cell's MIM before the cell's gate."""
+    """The ideal-L netlist with each stage's lumped cell. `series_ff` gives, for each stage, the
+    MIM (fF) in series with a gate part where one stands between the line node and the device:
+    the complementary cell's coupling MIM before its source's gate, a divided cell's MIM before
+    the cell's gate."""
     stages = specification.stages
-    series_ff = {name: value for name, value in (series_ff or {}).items() if value}
+    series_ff = [{name: value for name, value in entry.items() if value} for entry in (series_ff or [{}] * stages)]
     branches = []
     elements, mims = line_elements(specification, data, halves)
     spirals = []
@@ -542,12 +561,13 @@ def write_ideal_netlist(path, specification, data, table, gate, drain, lumped, h
     for line, sections in (("gate", gate), ("drain", drain)):
         for section in sections:
             node = _nodes(line, stages)[section.index]
+            series = series_ff[section.index - 1] if line == "gate" else {}
             parts = {key: value for key, value in section.intrinsic_ff.items()
-                     if key != "spiral_oxide" and key not in series_ff}
+                     if key != "spiral_oxide" and key not in series}
             parts["padding"] = section.padding_ff
             for part, value in parts.items():
                 shunts.append({"name": f"{part}_{node}", "node": node, "value": value * 1e-15})
-            for part, mim in series_ff.items():
+            for part, mim in series.items():
                 if part not in section.intrinsic_ff:
                     continue
                 # the MIM in series with the rest of the part, as drawn
@@ -559,7 +579,8 @@ def write_ideal_netlist(path, specification, data, table, gate, drain, lumped, h
                                  "coupling": mim * 1e-15, "rest": 1 / (1 / total - 1 / mim) * 1e-15})
     text = templates.get_template("da_ideal.spice.j2").render(
         name=specification.name, spirals=spirals, shunts=shunts, branches=branches, stages=stages,
-        transconductance=lumped["transconductance"], output_resistance=1 / lumped["output_conductance"],
+        cells=[{"transconductance": values["transconductance"], "output_resistance": 1 / values["output_conductance"]}
+               for values in lumped],
         z0=specification.z0_ohm, gate_end=data["terminations"]["gate_ohm"],
         drain_start=data["terminations"]["drain_ohm"], count=len(frequencies), start=frequencies[0],
         stop=frequencies[-1],

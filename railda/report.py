@@ -287,9 +287,14 @@ def core_tables(sized_path, parts_path, values_path, operating_path, p1db_path, 
     # devices
     body = []
     stages = len(data["diodes"]["n"])
-    for name, device in ((", ".join(f"cell{index}" for index in range(1, stages + 1)), core.cell),
-                         (", ".join(f"source{index}" for index in range(1, stages + 1)), core.source),
-                         ("replica", core.replica), ("sink", core.replica), ("mirror", core.mirror)):
+    if core.taper:
+        stage_rows = [(f"{kind}{index}", getattr(stage, attribute)) for kind, attribute in (("cell", "cell"),
+                                                                                          ("source", "source"))
+                      for index, stage in enumerate(core.stages_of(stages), 1)]
+    else:
+        stage_rows = [(", ".join(f"{kind}{index}" for index in range(1, stages + 1)), getattr(core, attribute))
+                      for kind, attribute in (("cell", "cell"), ("source", "source"))]
+    for name, device in (*stage_rows, ("replica", core.replica), ("sink", core.replica), ("mirror", core.mirror)):
         body.append((name, f"``{device.device}``", f"{device.width_um:g}", f"{device.length_um:g}",
                      str(device.fingers), "1"))
     for kind, model in (("n", N_DIODE), ("p", P_DIODE)):

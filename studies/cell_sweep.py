@@ -47,10 +47,10 @@ def main(work="build/study_cell"):
                                               gate_parts, drain_parts)
         data = {"gate_spirals": gate_spirals, "drain_spirals": drain_spirals,
                 "terminations": {"gate_ohm": core.gate_termination_ohm, "drain_ohm": core.drain_termination_ohm}}
-        network = design.linear_model(specification, data, table, gate, drain, facts["y"], facts["source_y"])
+        network = design.linear_model(specification, data, table, gate, drain, facts["cells"])
         figures = linear.figures(network, [0.5e9, 3e9])
         short = lambda names: " ".join(name.replace("spiral_t", "") for name in names)
-        print(f"{fingers:7d} {length:6.2f} {core.cell_current_ma:6.2f} {facts['input_ff']:8.0f} "
+        print(f"{fingers:7d} {length:6.2f} {core.cell_current_ma:6.2f} {facts['cells'][0]['input_ff']:8.0f} "
               f"{short(gate_spirals):>24} {short(drain_spirals):>24} {figures['s21_min_db']:7.2f} "
               f"{figures['s21_ripple_db']:6.2f}")
 

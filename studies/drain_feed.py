@@ -73,7 +73,7 @@ def main(work, *variants):
         built = design.build(path, folder / "build")
         with ThreadPoolExecutor(max_workers=4) as pool:
             figures = dict(pool.map(lambda corner: corner_figures(corner, folder / "build", folder), corners))
-        source_ff = built["facts"]["source_ff"]
+        source_ff = built["facts"]["cells"][0]["source_ff"]
         print(f"{text}: source drain capacitance {source_ff:.0f} fF at tt")
         print(f"  {'corner':8} {'P1dB':>7} {'cell hr':>7} {'src hr':>7} {'S21 min':>7} {'ripple':>6} "
               f"{'d1':>6} {'d3':>6} {'src mA':>6}")

@@ -691,3 +691,81 @@ def test_divided_complementary_netlist_couples_its_sources_from_the_line(data, p
         assert re.search(rf"^xcell{index} d{index} cg{index} ", text, re.M)
         assert re.search(rf"^xcoupling{index} pg{index} g{index} ", text, re.M)
         assert re.search(rf"^xdivision{index} cg{index} g{index} ", text, re.M)
+
+
+# Taper
+
+def test_taper_read_back_and_per_stage_cores(data):
+    case = copy.deepcopy(data)
+    case["taper"] = [16, 14, 18]
+    core = read_core(case)
+    assert core.taper == (16, 14, 18)
+    assert read_core(yaml.safe_load(yaml.safe_dump(core_record(core)))) == core
+    # sources scale with their cells from the recorded 20 + 40
+    assert [stage.cell.fingers for stage in core.stages_of(3)] == [16, 14, 18]
+    assert [stage.source.fingers for stage in core.stages_of(3)] == [32, 28, 36]
+    assert [stage.cell_current_ma for stage in core.stages_of(3)] == pytest.approx([4.0, 3.5, 4.5])
+    assert "taper" not in core_record(read_core(data))
+    with pytest.raises(CoreError, match="a taper of 3 cells for 4 stages"):
+        core.stages_of(4)
+
+
+def test_taper_scales_the_coupling_and_the_division(data):
+    case = divided(complementary(data), COMPLEMENTARY)
+    case["taper"] = [10, 20, 15]
+    stages = read_core(case).stages_of(3)
+    assert [stage.coupling_pf for stage in stages] == pytest.approx([0.55, 1.1, 0.825])
+    assert [stage.division_pf for stage in stages] == pytest.approx([0.6, 1.2, 0.9])
+
+
+@pytest.mark.parametrize("taper, message", [
+    ([16, 14], None), (20, "taper must list each stage's cell fingers"), ([16], "taper must list each stage"),
+    ([16, 0, 18], r"taper\[1\] must be a whole number from 1"), ([16, 14.5, 18], r"taper\[1\] must be a whole"),
+    ([16, 1, 18], r"replica.fingers = 2 exceeds taper\[1\]"),
+])
+def test_garbled_taper_refused(data, taper, message):
+    case = copy.deepcopy(data)
+    case["taper"] = taper
+    if message is None:
+        assert read_core(case).taper == (16, 14)
+        return
+    with pytest.raises(CoreError, match=message):
+        read_core(case)
+
+
+def test_taper_with_an_odd_source_refused(data):
+    # 30 source fingers for 20 cell fingers: a 15-finger cell would need 22.5
+    case = changed(data, "sources.fingers", 30)
+    case["taper"] = [16, 15, 18]
+    with pytest.raises(CoreError, match=r"taper\[1\] = 15 fingers gives 22.5 source fingers"):
+        read_core(case)
+    case["taper"] = [14, 14, 14]
+    read_core(case)
+
+
+def test_taper_refused_with_the_tracking_feed(data):
+    case = copy.deepcopy(data)
+    case["feed"] = {"kind": "tracking", "target_v": 0.6}
+    case["taper"] = [16, 14, 18]
+    with pytest.raises(CoreError, match="tracking feed's replica stands for equal sections"):
+        read_core(case)
+
+
+def test_tapered_netlist_and_a_taper_of_equal_cells(data, passive):
+    from railda.core import core_netlist
+
+    padding = ([50.0, 40.0, 400.0], [800.0, 600.0, 990.0])
+    plain = core_netlist(read_core(data), *padding, passive)[0]
+    case = copy.deepcopy(data)
+    case["taper"] = [20, 20, 20]
+    assert core_netlist(read_core(case), *padding, passive)[0] == plain
+    case["taper"] = [16, 14, 18]
+    text, parts = core_netlist(read_core(case), *padding, passive)
+    for index, fingers in enumerate((16, 14, 18), 1):
+        assert re.search(rf"^xcell{index} d{index} g{index} VSS VSS sky130_fd_pr__nfet_01v8_lvt w={fingers * 10} "
+                         rf"l=0.18 nf={fingers} ", text, re.M)
+        assert re.search(rf"^xsource{index} d{index} vp VDD VDD sky130_fd_pr__pfet_01v8 w={fingers * 20} l=0.18 "
+                         rf"nf={2 * fingers} ", text, re.M)
+    # the drain termination is drawn for the three cells' 4 + 3.5 + 4.5 mA
+    assert parts["termination_current_ma"] == pytest.approx(12.0)
+    assert "* Cells at 4, 3.5, 4.5 mA" in text

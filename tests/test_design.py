@@ -169,7 +169,7 @@ def test_cell_input_capacitance_by_second_simulation(built, tmp_path):
         ".control", "set num_threads=1", "ac lin 1 1.75e9 1.75e9",
         "let cin = -imag(i(vg))/(2*pi*1.75e9)*1e15", "print cin", ".endc", ".end", ""])
     text = ngspice.run(deck, tmp_path, "cin")
-    assert ngspice.values(text, ["cin"])["cin"] == pytest.approx(built["facts"]["input_ff"], rel=0.01)
+    assert ngspice.values(text, ["cin"])["cin"] == pytest.approx(built["facts"]["cells"][0]["input_ff"], rel=0.01)
 
 
 def test_linear_model_figures_written(built):
@@ -209,7 +209,8 @@ def test_lumped_cell_adds_its_source_conductance():
     y[:, 1, 0] = [30e-3, 40e-3, 50e-3]
     y[:, 1, 1] = [1e-3 + 1e-3j, 2e-3 + 2e-3j, 9e-3]
     source_y = np.array([7e-3, 3e-3 + 1e-3j, 7e-3])
-    values = lumped_cell_values(y, frequencies, 1.75e9, {"input_ff": 110.0, "output_ff": 90.0, "source_y": source_y})
+    values = lumped_cell_values({"y": y, "input_ff": 110.0, "output_ff": 90.0, "source_y": source_y}, frequencies,
+                                1.75e9)
     assert values["transconductance"] == pytest.approx(40e-3)
     assert values["output_conductance"] == pytest.approx(5e-3)
     assert values["input_capacitance"] == pytest.approx(110e-15)
@@ -296,8 +297,7 @@ def test_r_inverted_patch_does_what_its_comment_says(built, tmp_path):
     # the linear-model figures of doc/line_synthesis.rst, and the patch's, which raise the ripple
     assert built["figures"]["s21_ripple_db"] == pytest.approx(0.43, abs=0.005)
     assert built["figures"]["s21_min_db"] == pytest.approx(8.37, abs=0.005)
-    network = design.linear_model(specification, data, built["table"], gate, drain, built["facts"]["y"],
-                                  built["facts"]["source_y"])
+    network = design.linear_model(specification, data, built["table"], gate, drain, built["facts"]["cells"])
     figures = linear.figures(network, [0.5e9, 3e9], 4e9)
     assert figures["s21_ripple_db"] == pytest.approx(1.23, abs=0.005)
     assert figures["s21_min_db"] == pytest.approx(8.66, abs=0.005)
@@ -572,7 +572,7 @@ def divided_build(tmp_path_factory):
 def test_divided_ideal_netlist_matches_cascade_and_counts_the_division_in_series(divided_build, tmp_path):
     folder = divided_build["folder"]
     text = (folder / "da_ideal.spice").read_text()
-    mim = divided_build["facts"]["division_ff"] * 1e-15
+    mim = divided_build["facts"]["cells"][0]["division_ff"] * 1e-15
     for node in ("g1", "g2", "g3"):
         assert re.search(rf"^Ccell_input_{node}_coupling {node} cell_input_{node}_inner {mim:.15g}$", text, re.M)
         assert f"Ccell_input_{node} {node} 0" not in text
@@ -595,3 +595,48 @@ def test_divided_build_senses_vb_and_draws_the_division(divided_build):
     core = (folder / "da_core.spice").read_text()
     assert re.search(r"^xcell1 d1 cg1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=270 ", core, re.M)
     assert re.search(r"^xdivision_bias1 vb cg1 VSS ", core, re.M)
+
+
+# Taper
+
+@pytest.fixture(scope="module")
+def tapered_build(tmp_path_factory):
+    """The hand core with cells of 16, 14 and 18 fingers, sized and built."""
+    import dataclasses
+
+    from railda import design
+
+    folder = tmp_path_factory.mktemp("tapered")
+    core = dataclasses.replace(design.HAND_CORE, taper=(16, 14, 18))
+    design.size(ROOT / "designs" / "da.yaml", folder / "da.sized.yaml", work=folder / "size", core=core)
+    data = yaml.safe_load((folder / "da.sized.yaml").read_text())
+    data["specification"] = str(ROOT / "designs" / "da.yaml")
+    (folder / "da.sized.yaml").write_text(yaml.safe_dump(data))
+    result = design.build(folder / "da.sized.yaml", folder / "build")
+    result["folder"] = folder / "build"
+    return result
+
+
+def test_tapered_build_measures_each_stage(tapered_build, tmp_path):
+    cells = tapered_build["facts"]["cells"]
+    inputs = [cell["input_ff"] for cell in cells]
+    # the cell's input grows with its fingers, about 2 fF a um with the Miller share
+    assert inputs[1] < inputs[0] < inputs[2]
+    assert inputs[2] / inputs[1] == pytest.approx(18 / 14, rel=0.05)
+    assert [section.intrinsic_ff["cell_input"] for section in tapered_build["gate"]] == pytest.approx(inputs)
+    gm = [values["transconductance"] for values in tapered_build["lumped"]]
+    assert gm[1] < gm[0] < gm[2]
+    text = (tapered_build["folder"] / "da_ideal.spice").read_text()
+    for index, values in enumerate(tapered_build["lumped"], 1):
+        assert f"Gcell{index} d{index} 0 g{index} 0 {values['transconductance']:.15g}\n" in text
+    run = subprocess.run(["ngspice", "-b", str(tapered_build["folder"] / "da_ideal.spice")], cwd=tmp_path,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    worst_db, worst_degrees = linear.deviation(linear.read_ngspice_sparameters(tmp_path / "sparameters.dat"),
+                                               tapered_build["ideal"])
+    assert worst_db < 1e-6 and worst_degrees < 1e-5, (worst_db, worst_degrees)
+    linecheck.check(tapered_build["folder"] / "da_ideal.spice", 0.7)
+    core = (tapered_build["folder"] / "da_core.spice").read_text()
+    for index, fingers in enumerate((16, 14, 18), 1):
+        assert re.search(rf"^xcell{index} d{index} g{index} VSS VSS \S+ w={10 * fingers} l=0.18 nf={fingers} ", core,
+                         re.M)
