@@ -910,3 +910,90 @@ fails there and passes on the mended code.
      - medium
      - A side that is not a finite positive number is refused.
      - ``test_layout_side_not_a_positive_number_refused_in_an_equal_split``
+
+The divided cell and the line at r = 0.7
+----------------------------------------
+
+Rows Y1 to Y6 are the findings of the architecture's seventh review round, in our own words,
+with the run or test that covers each; Z1 and Z2 were found while building them. The figures
+are those of ``studies/line_choice.py``, ``studies/divided_cells.py`` and
+``studies/division_budget.py``, run on 2026-12-22 (doc/line_synthesis.rst, doc/gain_cell.rst).
+Step 7b is not finished: the p1db bench's steady state of a servo is not built, and no divided
+cell is the default design yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Y1
+     - At Z0 the grid's middle gate section holds at most 0.874 pF and the complementary cell's
+       sections carry 973, 853 and 699 fF, so the only lines at r gave a drain cutoff of
+       3.35 GHz. The 600 fF splits hold still more.
+     - high
+     - The sized design's ``line_choice`` lets a gate section fall below Z0, down to a share of
+       it, where its devices and oxide alone exceed Z0's capacitance, and chooses among the pairs
+       at r by the least gate capacitance or the highest lowest drain cutoff. Down to 0.9 of Z0
+       the cell's lines run at 49.0, 45.7 and 50.0 ohm with a lowest drain cutoff of 4.78 GHz. A
+       taper (``taper``) lets each stage's cell differ. The 600 fF splits are not sized with the
+       divided cell yet; ``study:esd_splits`` stays pending.
+     - ``test_gate_section_below_z0_where_its_devices_exceed_it``,
+       ``test_least_gate_impedance_edges``, ``test_choice_rules_by_hand_in_either_library_order``,
+       ``test_tapered_build_measures_each_stage``; ``studies/line_choice.py``
+   * - Y2
+     - Division at the same density keeps neither the gain nor the supply margin: the wide cell
+       puts more output conductance on the drain line and more Miller term on its gate.
+     - high
+     - The series MIM and the sources' coupling MIM are sized from the wide cell's measured input
+       with the drain line's load, and the division is judged from its measured two-port at
+       every corner. The loss is larger than the width explains (Z1). Cells at L = 0.25 um were
+       compared and lose more S21. k = 0.6 draws 22.95 mA at ff and 125 C.
+     - ``studies/divided_cells.py``, ``studies/division_budget.py``
+   * - Y3
+     - The bias law cannot be built of kit devices.
+     - high
+     - Step 7c, not taken up here.
+     - not covered yet
+   * - Y4
+     - The held P1dB of a servo design is optimistic, and its settled figure needs the servo's
+       steady state, which a short transient does not reach.
+     - high
+     - Not built yet. The comparison's P1dB figures are the 5 ns bench's, said so in its table;
+       on every divided complementary cell that bench left one or two corners unmeasured,
+       because the low step lay more than 0.15 dB from the ac gain.
+     - not covered yet: ``da:spec:p1db/schematic`` says so
+   * - Y5
+     - Under division a buffer that senses the line nodes would move the divided cells by the
+       line's DC load.
+     - high
+     - Under division the buffer senses ``vb``; the cells move by 1.0 to 1.9% for 200 uA at
+       every corner where the operating point is the intended one.
+     - ``test_buffer_senses_vb_under_division``; the bias bench in the comparison
+   * - Y6
+     - The division's corner term was overstated from k at 2 GHz.
+     - low
+     - k is quoted from each corner's own run: for the 15 + 30 cell 0.77 at tt, 0.80 at ss and
+       0.73 at ff at -6 dBm, and at tt the measured k lies within 0.5% of Cs / (Cs + Cin).
+     - ``test_division_against_the_series_capacitance_by_hand``; the k column of the comparison
+   * - Z1
+     - Behind a series MIM the gate no longer sits on the line: the drain's swing reaches it
+       through Cgd, which adds gm Cgd / (Cs + Cgg) of output conductance. The divided 18 + 36
+       cell carries 7.24 mS where the same cell undivided carries 4.17 mS and the 12 + 24 cell
+       2.76 mS, and the lowest S21 at tt falls from 7.23 to 5.03 dB on the same lines.
+     - high
+     - Division is taken at k = 0.75 to 0.86, where the gain still holds; the lowest S21 falls
+       from 4.56 dB at k = 6/7 to 3.99 dB at k = 0.75.
+     - ``test_divided_two_port_from_the_undivided_one``; ``studies/division_budget.py``
+   * - Z2
+     - The bias bench's loaded operating points of every servo design fall, at some corner or
+       Monte Carlo sample, into a state with ``vp`` at VDD, the sources off and the servo's
+       sense node at 99 V (21.6% at ss and 125 C for the 15 + 30 cell); nodesets, gmin steps and
+       a DC sweep of the load reach the same state.
+     - high
+     - No divided cell is built into the default design until the bench, or the servo's sense
+       network, reaches the intended state at every corner and sample.
+     - the load shift column of the comparison; ``da:spec:p1db/schematic``

@@ -4,8 +4,13 @@ Gain cell: the complementary cell against the plain cell
 The default design keeps the plain cell: a 20-finger ``nfet_01v8_lvt`` under a 40-finger
 ``pfet_01v8`` current source whose gate sits on the fixed feed's mirror, with the drain
 termination returned to VDD. The complementary cell is built as a decision of the sized design
-and compared with it below at every corner; no variant of it that the line synthesis accepts
-holds the lowest S21 at ss and 125 C, so it is not the default.
+and compared with it below at every corner; undivided, no variant of it that the line synthesis
+accepts holds the lowest S21 at ss and 125 C. Divided at the same current density and on a line
+whose gate sections may fall below Z0, the complementary cell of 15 or 16 fingers holds S21,
+S11, the supply and the held P1dB at every corner the bench measured (Divided cells at every
+corner, below). It is not the default yet, because the bias bench's loaded operating points of
+every servo design we ran fall into a false state at some corner or sample, and the p1db bench
+does not yet reach the servo's steady state.
 
 The complementary cell as built
 -------------------------------
@@ -46,6 +51,110 @@ source's gate, ``check-lines`` counts in series, and the synthesis names when a 
 hold it. ``test_complementary_cell_transconductance_by_hand`` holds the two-port's y21 at
 0.2 GHz within 5% of gm_n + a gm_p, a = Cc / (Cc + Cgg_p), from each device's own operating
 point.
+
+Division and the taper
+----------------------
+
+A divided cell has a series ``cap_mim_m3_1`` from each gate-line node ``gK`` (bottom plate) to
+its cell's gate ``cgK`` (top plate), and a ``res_xhigh_po`` from ``vb`` holds ``cgK`` at the
+replica's gate. The diodes stay on the line node, so the divided gate carries no diode current.
+Both forms take it, as ``cell_form.division``:
+
+=================================== ================================================ ===================
+Key                                 Meaning                                          Held to
+=================================== ================================================ ===================
+``cell_form.division.series_pf``    the series MIM before each cell's gate           0.1 to 5 pF
+``cell_form.division.bias_ohm``     ``res_xhigh_po`` from ``vb`` to the divided gate 100 kohm to 2 Mohm
+``taper``                           each stage's cell fingers, stage 1 first         whole numbers
+=================================== ================================================ ===================
+
+The series MIM's range takes k = Cs / (Cs + Cin) from 1/2 to 9/10 against cell inputs of 0.1
+to 0.5 pF. Under division the bias cell's buffer senses ``vb`` itself, because the divided
+gates sit exactly at ``vb`` while the line nodes carry the line's DC load across the
+termination and spirals. The sizing measures the divided cell as one two-port from its line
+node, with the MIM and the resistor as drawn, so the linear model, ``railda compare-linear``
+and the section's part ``cell_input`` take the divided input; the ideal netlist draws that part
+as the MIM in series with the gate behind it, and ``check-lines`` counts it so.
+``test_division_against_the_series_capacitance_by_hand`` holds the measured k at 2 GHz and tt
+within 0.5% of Cs / (Cs + Cin), Cin from the plain cell's own y11, and the divided input within
+2% of Cs Cin / (Cs + Cin); the divided gate's resistor adds about 3 fF of its own to Cin.
+
+A taper gives each stage's cell its own fingers. That stage's source, coupling MIM and division
+MIM scale with its cell from the ones recorded for ``cell``, so every stage keeps the sources'
+share of its current and the same k; a source that would not come to a whole number of fingers
+is refused. The sizing then measures one two-port for each distinct stage and the lines take
+each section's own parts. A design without a taper, or with equal cells, builds exactly the
+netlist of equal cells.
+
+Divided cells at every corner
+-----------------------------
+
+``studies/divided_cells.py`` widens the complementary cell from 12 + 24 fingers to 14 to 20
+fingers at the same current density (the replica and its mirror unchanged, so each cell draws
+1/k times the current), and sizes its series MIM and its sources' coupling MIM at tt from the
+wide cell's measured input with the drain line's load, so that its gate section carries what the
+12 + 24 cell's does. Its lines come from the synthesis with gate sections down to 0.9 of Z0 by
+the highest drain cutoff (Line synthesis, Gate line), the same lines for every such cell: gate
+spirals t1p5, t3p5, t1p0, t2p5 at 49.0, 45.7 and 50.0 ohm, drain spirals t2p5, t3p5, t2p5, t2p5,
+lowest drain cutoff 4.78 GHz. Each variant is built and judged as ``studies/cell_forms.py``
+judges its variants. At -6 dBm a held drive of ``railda compare-p1db``'s level deck gives the
+largest line node swing, the largest divided gate swing and their ratio k in cell 1, at every
+corner. The table is the run of 2026-12-22; the P1dB columns are those of today's p1db bench,
+whose 5 ns levels read the servo's held state, and "none" is a corner whose low step lay more
+than 0.15 dB from the ac gain. The last column is the bias bench's largest change of any cell's
+current under the 200 uA load.
+
+.. include:: divided_cell_table.rst
+
+Reading the table:
+
+- Division lifts the held P1dB at every corner and moves the worst corner from ff and -40 C
+  (gate side) to ff and 125 C (the drains). At k = 0.8 (15 + 30) the worst measured figure is
+  -5.47 dBm, and at k = 0.75 with the reference resistor at 2.0 um (16 + 32) -5.30 dBm with
+  every corner measured; undivided, step 7a's best gave -6.85 dBm.
+- Division costs gain, more than the width alone explains (Where the gain goes, below): the
+  lowest S21 falls from 4.56 dB at k = 6/7 to 4.38, 3.99, 3.26 and 2.60 dB at k = 0.8, 0.75,
+  2/3 and 0.6, and now binds at ff and -40 C at the bottom of the band, where the line's low-end
+  deficit (Active core, Flat gain at r = 0.7) adds to it. With 0.53 dB of P1dB and 0.38 dB of
+  S21 margin, 15 + 30 is the balanced point; 16 + 32 with the 2.0 um resistor has 0.70 and
+  0.18 dB.
+- k by corner follows the MIM corner: the 15 + 30 cell runs at 0.77 at tt, 0.80 at ss and 0.73
+  at ff, so division is deepest where the gain is highest.
+- A taper with the middle cell two fingers smaller lifts the worst held P1dB by 0.5 dB and costs
+  1.2 to 1.4 dB of the lowest S21. Cells at L = 0.25 um cost 1.8 dB of S21 or more. The plain
+  cell divided at 27 + 54 draws 29.7 mA at ff and 125 C.
+- The supply stays far inside the row: 17.92 mA at ff and 125 C for 15 + 30, 20.00 mA for 16 +
+  32 with the 2.0 um resistor, 22.95 mA for k = 0.6.
+- The bias bench's loaded operating points of every servo design fell, at some corner or in some
+  Monte Carlo sample, into a state with ``vp`` at VDD, the sources off, the drains near 0.2 V and
+  the servo's sense node at 99 V, which no 1.2 V circuit reaches (for 15 + 30, 21.6% at ss and
+  125 C and two of the 30 samples at tt; for 16 + 32 with the 2.0 um resistor, four of the 30
+  samples, and its sparam bench overflowed a ``res_xhigh_po`` body in one more). Nodesets on the servo's nodes,
+  gmin steps, ``noopiter`` and a DC sweep of the load from zero all reached the same state; a
+  transient ramp of the load stopped on a timestep too small. The plain divided cell has no
+  servo and none of these states.
+
+``railda compare-linear`` on the copies of 15 + 30 and of 16 + 32 with the 2.0 um resistor stayed
+within 0.012 dB of S21 and 0.44 dB of S11 at every corner, and ``railda check-servo`` found the
+sparam bench's operating point within 0.5 mV of a start-up from 0 V at every corner (runs of
+2026-12-22 on those copies).
+
+Where the gain goes
+-------------------
+
+A cell 1/k times wider puts 1/k times its output conductance on the drain line, and behind a
+series MIM its gate no longer sits on the line's low impedance: the drain's swing reaches it
+through Cgd, and gm turns that into more output conductance, gm Cgd / (Cs + Cgg).
+``studies/division_budget.py`` swaps each part of the 12 + 24 cell's two-port for the divided
+18 + 36 cell's on the same lines at tt (run of 2026-12-22):
+
+.. include:: division_budget_table.rst
+
+The input and the transfer change nothing, as the sizing intends; the whole loss is in the
+output admittance, a third of it from the width and two thirds from the divided gates.
+``test_divided_two_port_from_the_undivided_one`` holds the divided two-port to the undivided
+one reduced by the series MIM, within 1%: on an 18-finger plain cell at tt, Cgd of about 45 fF
+behind 0.5 pF lifts the output conductance from 1.9 to 4.7 mS at 2 GHz.
 
 Comparison at every corner
 --------------------------

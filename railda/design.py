@@ -20,8 +20,8 @@ from railda.spiral import SpiralError, load_library, turns_of
 LIMITS = Path("signoff/da.limits.toml")
 LIBRARY = Path("designs/spirals.yaml")
 
-# Core chosen by hand until a search over the corners chooses it
-HAND_CORE = cells.Core(
+# The plain cell of the first core: a 20-finger cell under a 40-finger source on the fixed feed
+PLAIN_CORE = cells.Core(
     cell=Transistor(N_FET, length_um=0.18, finger_width_um=10.0, fingers=20),
     replica_fingers=2,
     reference_current_ua=500.0,
@@ -37,6 +37,11 @@ HAND_CORE = cells.Core(
     termination_kind="generic",
     feed="fixed",
 )
+
+# Core chosen by hand until a search over the corners chooses it. The divided complementary
+# cell of studies/divided_cells.py (comp_15_divided) stays a candidate, because the bias bench's
+# loaded operating points of its servo fall into a false state (doc/gain_cell.rst).
+HAND_CORE = PLAIN_CORE
 
 # Line ends and the rule that chooses the lines, by hand until a search over the corners chooses them
 HAND_LINE_ENDS = {name: synthesis.LineEnd("whole") for name in synthesis.ENDS}

@@ -34,7 +34,7 @@ RETURN_PF = 80.0
 
 
 def complementary(fingers, coupling_pf, target_v, source_fingers=None):
-    base = design.HAND_CORE
+    base = design.PLAIN_CORE
     return dataclasses.replace(
         base, cell=base.cell.with_fingers(fingers), source=base.source.with_fingers(source_fingers or 2 * fingers),
         feed="servo", feed_target_v=target_v, cell_form="complementary", coupling_pf=coupling_pf,
@@ -47,7 +47,7 @@ def reference(length_um):
 
 
 def plain_servo(fingers, target_v):
-    base = design.HAND_CORE
+    base = design.PLAIN_CORE
     return dataclasses.replace(base, cell=base.cell.with_fingers(fingers), feed="servo", feed_target_v=target_v)
 
 

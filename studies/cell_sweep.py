@@ -32,7 +32,7 @@ def main(work="build/study_cell"):
     print(f"{'fingers':>7} {'L (um)':>6} {'I (mA)':>6} {'Cin (fF)':>8} {'gate spirals':>24} "
           f"{'drain spirals':>24} {'S21 min':>7} {'ripple':>6}")
     for fingers, length, reference in CASES:
-        core = dataclasses.replace(design.HAND_CORE, reference_current_ua=reference,
+        core = dataclasses.replace(design.PLAIN_CORE, reference_current_ua=reference,
                                    cell=Transistor(N_FET, length, 10.0, fingers))
         facts = design.measure(core, ideal_bias(reference), corners, specification, f"{work}/{fingers}_{length}")
         sizes, _ = design.size_diodes(specification, facts["coefficients"])

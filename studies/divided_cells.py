@@ -50,12 +50,14 @@ def series_for(target_ff, behind_ff):
     return 1 / (1 / target_ff - 1 / behind_ff)
 
 
-def divided(undivided, fingers, work, plain=False):
+def divided(undivided, fingers, work, plain=False, length_um=None):
     """The cell of `fingers` (sources twice that) at the undivided cell's density, its MIMs sized so
-    that its gate section carries what the undivided one's does."""
+    that its gate section carries what the undivided one's does; `length_um` lengthens the wide
+    cell and so its replica."""
     target = measured(undivided, Path(work) / "narrow")
     share = fingers / undivided.cell.fingers
-    wide = dataclasses.replace(undivided, cell=undivided.cell.with_fingers(fingers),
+    cell = undivided.cell if length_um is None else dataclasses.replace(undivided.cell, length_um=length_um)
+    wide = dataclasses.replace(undivided, cell=cell.with_fingers(fingers),
                                source=undivided.source.with_fingers(round(undivided.source.fingers * share)),
                                coupling_pf=undivided.coupling_pf * share)
     # the wide cell undivided, then once divided, so that the bias resistor's own capacitance counts
@@ -81,14 +83,22 @@ VARIANTS = {
     "comp_16_divided": ("complementary, 16 + 32, k = 0.75", lambda work: divided(NARROW, 16, work), None, LINES),
     "comp_18_divided": ("complementary, 18 + 36, k = 2/3", lambda work: divided(NARROW, 18, work), None, LINES),
     "comp_20_divided": ("complementary, 20 + 40, k = 0.6", lambda work: divided(NARROW, 20, work), None, LINES),
+    "comp_14_divided": ("complementary, 14 + 28, k = 6/7", lambda work: divided(NARROW, 14, work), None, LINES),
+    "comp_15_divided": ("complementary, 15 + 30, k = 0.8", lambda work: divided(NARROW, 15, work), None, LINES),
+    "comp_16_divided_r2.0": ("complementary, 16 + 32, k = 0.75, reference resistor 2.0 um",
+                             lambda work: divided(NARROW, 16, work), reference(2.0), LINES),
     "comp_16_divided_taper": ("complementary, 16 + 32, k = 0.75, middle cell 14 + 28",
                               lambda work: tapered(divided(NARROW, 16, work), 14), None, LINES),
     "comp_18_divided_taper": ("complementary, 18 + 36, k = 2/3, middle cell 16 + 32",
                               lambda work: tapered(divided(NARROW, 18, work), 16), None, LINES),
     "comp_20_divided_taper": ("complementary, 20 + 40, k = 0.6, middle cell 18 + 36",
                               lambda work: tapered(divided(NARROW, 20, work), 18), None, LINES),
+    "comp_16_divided_long": ("complementary, 16 + 32, k = 0.75, cells at L = 0.25 um",
+                             lambda work: divided(NARROW, 16, work, length_um=0.25), None, LINES),
+    "comp_18_divided_long": ("complementary, 18 + 36, k = 2/3, cells at L = 0.25 um",
+                             lambda work: divided(NARROW, 18, work, length_um=0.25), None, LINES),
     "plain_27_divided": ("plain, 27 + 54, k = 0.74, fixed feed",
-                         lambda work: divided(design.HAND_CORE, 27, work, plain=True), None, LINES),
+                         lambda work: divided(design.PLAIN_CORE, 27, work, plain=True), None, LINES),
 }
 
 
@@ -165,24 +175,45 @@ def swing_columns(folder, core, runs):
     return columns
 
 
-def main(work, out, names):
+def today_row(work):
+    """The default design's row from its own sign-off run, kept in WORK/today like a variant's."""
+    kept = Path(work) / "today" / "result.yaml"
+    if kept.is_file():
+        return yaml.safe_load(kept.read_text())
     today = design.read_sized(ROOT / "designs/da.sized.yaml")[1]
-    rows = [("plain, 20 + 40, fixed feed (today)", {**summary(ROOT), **swing_columns(ROOT, today, Path(work) / "today")})]
+    result = {**summary(ROOT), **swing_columns(ROOT, today, kept.parent)}
+    kept.write_text(yaml.safe_dump(result))
+    return result
+
+
+def load_shift(folder):
+    """The bias bench's load shift by corner from a copy's spec run, the bench's own figure."""
+    values = {}
+    path = folder / "build/signoff/da/spec/values.csv"
+    for line in path.read_text().splitlines()[1:] if path.is_file() else []:
+        row, where, value = line.split(",")[:3]
+        if row == "bias_load_shift":
+            values[where] = float(value)
+    return ", ".join(f"{values[name]:.1f}" if name in values else "none" for name in CORNERS)
+
+
+def main(work, out, names):
+    rows = [("plain, 20 + 40, fixed feed (today)", today_row(work), ROOT)]
     for name in names or VARIANTS:
         print(f"{name} ...", flush=True)
-        rows.append((VARIANTS[name][0], evaluate(name, work)))
+        rows.append((VARIANTS[name][0], evaluate(name, work), Path(work) / name))
         print(f"{name}: {rows[-1][1]}", flush=True)
-    header = ("Cell", "Series, coupling MIM (pF)", "Gate sections (ohm)", "Worst P1dB (dBm)", "Binding side",
-              "P1dB by corner (dBm)", "Lowest S21 (dB)", "Ripple (dB)", "S11 (dB)", "S22 (dB)", "Supply (mA)",
-              "Line node swing at -6 dBm (V)", "Divided gate swing (V)", "k at -6 dBm")
+    header = ("Cell", "Series, coupling MIM (pF)", "Gate sections (ohm)", "Worst held P1dB (dBm)", "Binding side",
+              "Held P1dB by corner (dBm)", "Lowest S21 (dB)", "Ripple (dB)", "S11 (dB)", "S22 (dB)", "Supply (mA)",
+              "Line node swing at -6 dBm (V)", "Divided gate swing (V)", "k at -6 dBm", "Load shift by corner (%)")
     body = []
-    for label, row in rows:
+    for label, row, folder in rows:
         if "refused" in row:
-            body.append((label, "refused: " + row["refused"], *[""] * 12))
+            body.append((label, "refused: " + row["refused"], *[""] * 13))
         else:
             body.append((label, row.get("mims", ""), row.get("gate_sections", ""), row["p1db"], row["side"],
                          row["p1db_all"], row["s21"], row["ripple"], row["s11"], row["s22"], row["idd"],
-                         row.get("line_swing", ""), row.get("gate_swing", ""), row.get("k", "")))
+                         row.get("line_swing", ""), row.get("gate_swing", ""), row.get("k", ""), load_shift(folder)))
     lines = [".. Generated by studies/divided_cells.py; do not edit.", ""] + rst_table(header, body)
     Path(out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

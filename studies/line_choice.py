@@ -23,7 +23,7 @@ CHOICES = [("least_capacitance", 1.0), ("highest_cutoff", 1.0), ("least_capacita
 
 def main():
     work = Path(sys.argv[1])
-    core = design.HAND_CORE if sys.argv[2:] == ["plain"] else complementary(12, 1.1, 0.60)
+    core = design.PLAIN_CORE if sys.argv[2:] == ["plain"] else complementary(12, 1.1, 0.60)
     body = []
     for rule, share in CHOICES:
         folder = work / f"{rule}_{share:g}"

@@ -7,7 +7,7 @@ import yaml
 
 from railda import corners, ngspice
 from railda.bias import BiasError, bias_netlist, bias_record, read_bias, replica_mirror_fingers
-from railda.design import HAND_BIAS, HAND_CORE
+from railda.design import HAND_BIAS, PLAIN_CORE
 from railda.kit import read_passive_facts
 from railda.primitives import HIGH_PO_WIDTHS_UM
 
@@ -89,14 +89,14 @@ def test_kit_widths_of_the_resistor_accepted(data):
 
 def test_replica_branch_runs_at_the_reference_density():
     # 4 mirror fingers feed 1 reference finger, so the 2-finger replica takes 8
-    assert replica_mirror_fingers(HAND_BIAS, HAND_CORE) == 8
+    assert replica_mirror_fingers(HAND_BIAS, PLAIN_CORE) == 8
     three = HAND_BIAS.__class__(**{**HAND_BIAS.__dict__, "reference_fingers": 3})
     with pytest.raises(BiasError, match="no whole number of mirror fingers"):
-        replica_mirror_fingers(three, HAND_CORE)
+        replica_mirror_fingers(three, PLAIN_CORE)
 
 
 def test_netlist_of_the_hand_bias():
-    text = bias_netlist(HAND_BIAS, HAND_CORE, read_passive_facts())
+    text = bias_netlist(HAND_BIAS, PLAIN_CORE, read_passive_facts())
     assert re.search(r"^\.subckt bias iref vb g1 g2 g3 VDD VSS$", text, re.M)
     # 250 uA: 500 uA into the 2-finger replica, over 2 fingers to 1
     assert "carries 250 uA at tt by design" in text
@@ -117,7 +117,7 @@ def test_buffer_senses_vb_under_division():
     # divided gates sit at vb, so the buffer holds vb itself rather than the gate nodes' average
     import dataclasses
 
-    core = dataclasses.replace(HAND_CORE, division_pf=1.2, division_bias_ohm=200e3)
+    core = dataclasses.replace(PLAIN_CORE, division_pf=1.2, division_bias_ohm=200e3)
     text = bias_netlist(HAND_BIAS, core, read_passive_facts())
     assert re.search(r"^\.subckt bias iref vb g1 g2 g3 VDD VSS$", text, re.M)
     for index in (1, 2, 3):
@@ -133,9 +133,9 @@ def _tt():
 
 def _reference_at_tt(tmp_path):
     facts = read_passive_facts()
-    text = bias_netlist(HAND_BIAS, HAND_CORE, facts)
+    text = bias_netlist(HAND_BIAS, PLAIN_CORE, facts)
     lines = ["beta multiplier", *ngspice.model_lines("tt"), *text.splitlines(), "vdd VDD 0 1.2",
-             "xbias iref vb vb vb vb VDD 0 bias", HAND_CORE.replica.instance("replica", "iref", "iref", "0", "0"),
+             "xbias iref vb vb vb vb VDD 0 bias", PLAIN_CORE.replica.instance("replica", "iref", "iref", "0", "0"),
              "vohm ohm 0 0.1", "xohm ohm 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.4",
              ".control", "set num_threads=1", "op",
              "let gm_ms = @m.xbias.xreference.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3",

@@ -244,7 +244,7 @@ def test_design_with_half_sections_refused(tmp_path):
 
 def test_parts_deck_sweeps_the_model_s_grid(tmp_path):
     # every part is measured over the linear model's own grid, first to last frequency
-    from railda.design import HAND_CORE
+    from railda.design import PLAIN_CORE
     from railda.ngspice import Corner
 
     bias = {**{f"gate{index}_v": 0.6 for index in (1, 2, 3)}, **{f"drain{index}_v": 0.7 for index in (1, 2, 3)},
@@ -253,7 +253,7 @@ def test_parts_deck_sweeps_the_model_s_grid(tmp_path):
     data = {"gate_spirals": ["spiral_t2p0"] * 4, "drain_spirals": ["spiral_t2p5"] * 4}
     corner = Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
     frequencies = np.linspace(0.2e9, 5e9, 25)
-    deck, _ = corners.parts_deck(corner, tmp_path, HAND_CORE, parts, data, bias, frequencies)
+    deck, _ = corners.parts_deck(corner, tmp_path, PLAIN_CORE, parts, data, bias, frequencies)
     sweeps = [line.split() for line in deck.splitlines() if line.startswith("ac ")]
     assert len(sweeps) == 1 and sweeps[0][:3] == ["ac", "lin", "25"]
     assert [float(word) for word in sweeps[0][3:]] == [0.2e9, 5e9]
@@ -263,10 +263,10 @@ def test_parts_deck_holds_divided_gates_at_vb(tmp_path):
     # the divided cells' gates take the bench's vb through their resistors; without it the deck is refused
     import dataclasses
 
-    from railda.design import HAND_CORE
+    from railda.design import PLAIN_CORE
     from railda.ngspice import Corner
 
-    core = dataclasses.replace(HAND_CORE, division_pf=1.2, division_bias_ohm=200e3)
+    core = dataclasses.replace(PLAIN_CORE, division_pf=1.2, division_bias_ohm=200e3)
     bias = {**{f"gate{index}_v": 0.6 for index in (1, 2, 3)}, **{f"drain{index}_v": 0.7 for index in (1, 2, 3)},
             "mirror_v": 0.5}
     parts = {"padding": []}

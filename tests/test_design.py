@@ -485,11 +485,11 @@ def test_complementary_cell_transconductance_by_hand(tmp_path):
 
     from railda import devices
     from railda.core import mim_plates
-    from railda.design import HAND_CORE
+    from railda.design import PLAIN_CORE
     from railda.kit import read_passive_facts
 
-    core = dataclasses.replace(HAND_CORE, cell=HAND_CORE.cell.with_fingers(12),
-                               source=HAND_CORE.source.with_fingers(24), feed="servo", feed_target_v=0.6,
+    core = dataclasses.replace(PLAIN_CORE, cell=PLAIN_CORE.cell.with_fingers(12),
+                               source=PLAIN_CORE.source.with_fingers(24), feed="servo", feed_target_v=0.6,
                                cell_form="complementary", coupling_pf=1.1, source_bias_ohm=200e3,
                                drain_return="coupled", drain_return_pf=80.0)
     corner = next(corner for corner in ngspice.read_corners(ROOT / "signoff" / "da.limits.toml")
@@ -532,15 +532,15 @@ def test_division_against_the_series_capacitance_by_hand(tmp_path):
 
     from railda import devices
     from railda.core import division_ff
-    from railda.design import HAND_CORE
+    from railda.design import PLAIN_CORE
     from railda.kit import read_passive_facts
 
-    core = dataclasses.replace(HAND_CORE, division_pf=1.2, division_bias_ohm=200e3)
+    core = dataclasses.replace(PLAIN_CORE, division_pf=1.2, division_bias_ohm=200e3)
     corner = next(corner for corner in ngspice.read_corners(ROOT / "signoff" / "da.limits.toml")
                   if corner.name == "tt")
     frequencies = np.linspace(1.8e9, 2.0e9, 3)
     divided, _ = devices.device_admittances(core, corner, frequencies, tmp_path / "divided", 0.748, 0.5, 0.7)
-    plain, _ = devices.device_admittances(HAND_CORE, corner, frequencies, tmp_path / "plain", 0.748, 0.5, 0.7)
+    plain, _ = devices.device_admittances(PLAIN_CORE, corner, frequencies, tmp_path / "plain", 0.748, 0.5, 0.7)
     omega = 2 * np.pi * frequencies[-1]
     series = division_ff(core, read_passive_facts()) * 1e-15
     gate = np.imag(plain[-1, 0, 0]) / omega
@@ -558,7 +558,7 @@ def divided_build(tmp_path_factory):
     from railda import design
 
     folder = tmp_path_factory.mktemp("divided")
-    core = dataclasses.replace(design.HAND_CORE, cell=design.HAND_CORE.cell.with_fingers(27), division_pf=1.2,
+    core = dataclasses.replace(design.PLAIN_CORE, cell=design.PLAIN_CORE.cell.with_fingers(27), division_pf=1.2,
                                division_bias_ohm=200e3)
     design.size(ROOT / "designs" / "da.yaml", folder / "da.sized.yaml", work=folder / "size", core=core)
     data = yaml.safe_load((folder / "da.sized.yaml").read_text())
@@ -607,7 +607,7 @@ def tapered_build(tmp_path_factory):
     from railda import design
 
     folder = tmp_path_factory.mktemp("tapered")
-    core = dataclasses.replace(design.HAND_CORE, taper=(16, 14, 18))
+    core = dataclasses.replace(design.PLAIN_CORE, taper=(16, 14, 18))
     design.size(ROOT / "designs" / "da.yaml", folder / "da.sized.yaml", work=folder / "size", core=core)
     data = yaml.safe_load((folder / "da.sized.yaml").read_text())
     data["specification"] = str(ROOT / "designs" / "da.yaml")
@@ -640,3 +640,29 @@ def test_tapered_build_measures_each_stage(tapered_build, tmp_path):
     for index, fingers in enumerate((16, 14, 18), 1):
         assert re.search(rf"^xcell{index} d{index} g{index} VSS VSS \S+ w={10 * fingers} l=0.18 nf={fingers} ", core,
                          re.M)
+
+
+def test_divided_two_port_from_the_undivided_one(tmp_path):
+    # The series MIM (and the 200 kohm to vb) before the gate reduce the plain cell's two-port:
+    # y22' = y22 - y21 y12 / (y11 + Ys) and y21' = y21 Ys / (y11 + Ys), Ys = jw Cs + 1 / R. On an
+    # 18-finger cell at tt the drain's swing reaches the divided gate through Cgd (about 45 fF),
+    # which lifts the output conductance from 1.9 to 4.7 mS at 2 GHz.
+    import dataclasses
+
+    from railda import devices
+    from railda.core import division_ff
+    from railda.design import PLAIN_CORE
+    from railda.kit import read_passive_facts
+
+    plain = dataclasses.replace(PLAIN_CORE, cell=PLAIN_CORE.cell.with_fingers(18))
+    core = dataclasses.replace(plain, division_pf=0.5, division_bias_ohm=200e3)
+    corner = next(corner for corner in ngspice.read_corners(ROOT / "signoff" / "da.limits.toml")
+                  if corner.name == "tt")
+    frequencies = np.linspace(1.8e9, 2.0e9, 3)
+    undivided, _ = devices.device_admittances(plain, corner, frequencies, tmp_path / "plain", 0.748, 0.5, 0.6)
+    divided, _ = devices.device_admittances(core, corner, frequencies, tmp_path / "divided", 0.748, 0.5, 0.6)
+    series = 1j * 2 * np.pi * frequencies[-1] * division_ff(core, read_passive_facts()) * 1e-15 + 1 / 200e3
+    y = undivided[-1]
+    assert divided[-1, 1, 1] == pytest.approx(y[1, 1] - y[1, 0] * y[0, 1] / (y[0, 0] + series), rel=0.01)
+    assert divided[-1, 1, 0] == pytest.approx(y[1, 0] * series / (y[0, 0] + series), rel=0.01)
+    assert 1.5e-3 < y[1, 1].real < 2.5e-3 and 4.0e-3 < divided[-1, 1, 1].real < 5.5e-3

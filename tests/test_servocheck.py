@@ -242,3 +242,16 @@ def test_start_up_refuses_half_sections():
     data["line_ends"]["gate_port"] = {"kind": "m_derived", "m": 0.6}
     with pytest.raises(ServoError, match="no m-derived half sections, which gate_port carry"):
         servocheck.line_ohms(data, None)
+
+
+def test_sources_off_with_vp_at_vdd_flagged():
+    # a study copy of the complementary cell once settled with vp at VDD and its sources off until
+    # a nodeset moved it: held against a start-up that reached the intended state, both the
+    # node and the share fail; where the start-up lands there too, the share alone still fails
+    false_state = State({**START, "mirror_v": 1.2}, (0.0, 0.0, 0.0))
+    problems, apart = compare(false_state, START, complementary=True)
+    assert apart == pytest.approx(1.08)
+    assert problems[0].startswith("mirror_v is 1.200 V at the operating point")
+    assert problems[1] == "source 1 carries 0.00 of its cell's current, under 0.5"
+    problems, apart = compare(false_state, {**START, "mirror_v": 1.2}, complementary=True)
+    assert apart == 0.0 and problems == ["source 1 carries 0.00 of its cell's current, under 0.5"]

@@ -154,9 +154,9 @@ def test_square_diode_sized_at_weakest_corner():
 
 @pytest.mark.parametrize("frequencies", [[1e9, 1e9, 2e9], [2e9, 1e9], [0.0, 1e9], [1e9]])
 def test_cell_frequencies_that_do_not_rise_refused(tmp_path, frequencies):
-    from railda.design import HAND_CORE
+    from railda.design import PLAIN_CORE
     with pytest.raises(SizingError, match="must rise and be positive"):
-        devices.device_admittances(HAND_CORE, None, frequencies, tmp_path, 0.75, 0.3, 0.7)
+        devices.device_admittances(PLAIN_CORE, None, frequencies, tmp_path, 0.75, 0.3, 0.7)
 
 
 def test_diode_area_and_perimeter_split():

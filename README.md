@@ -30,9 +30,11 @@ in `studies/`. See [doc/core.rst](doc/core.rst).
 The gain cell's form is a decision of the sized design: the plain cell under its current
 source, or the complementary cell, whose source's gate is coupled to the cell's gate node by a
 MIM and set from the servo through a high-poly resistor, with the drain termination returned
-through a MIM. The default design keeps the plain cell; the hand budget of the levers and the
-comparison of both forms at every corner are in [doc/cell_budget.rst](doc/cell_budget.rst) and
-[doc/gain_cell.rst](doc/gain_cell.rst).
+through a MIM. Either form may be divided (a series MIM before each cell's gate, held at `vb`
+through high poly) and tapered (each stage's cell fingers of its own), and the line choice may
+let a gate section fall below Z0 where its devices exceed it. The default design keeps the plain
+cell; the hand budget of the levers and the comparison of the forms at every corner are in
+[doc/cell_budget.rst](doc/cell_budget.rst) and [doc/gain_cell.rst](doc/gain_cell.rst).
 
 `esd_ladder` is drawn: Magic Tcl, rendered from the sized design, places the kit's diode
 generators in their guard rings and wires them for the HBM peak, and `signoff` runs DRC, LVS
