@@ -115,11 +115,12 @@ def evaluate(name, core, work, bias=design.HAND_BIAS):
     return result
 
 
-def run_variant(folder, core, bias):
+def run_variant(folder, core, bias, choice=design.HAND_LINE_CHOICE):
     project_copy(folder)
     sized = folder / "designs/da.sized.yaml"
     try:
-        design.size(ROOT / "designs/da.yaml", sized, work=str(folder / "build/size"), core=core, bias=bias)
+        design.size(ROOT / "designs/da.yaml", sized, work=str(folder / "build/size"), core=core, bias=bias,
+                    choice=choice)
     except (ValueError, RuntimeError) as error:
         return {"refused": str(error)}
     for command, log in (

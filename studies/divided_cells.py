@@ -6,8 +6,8 @@ fingers, whose series MIM (and, in the complementary cell, whose coupling MIM) i
 the wide cell's measured input with the drain line's load, so that its gate section carries what
 the undivided cell's does. Its lines come from railda size's own synthesis with gate sections down
 to 0.9 of Z0 by the highest drain cutoff. Each is built into a copy of the project under
-WORK/NAME and judged by `signoff run signoff/da.toml --only spec` there, as studies/cell_forms.py
-judges its variants. At -6 dBm a held drive of our own (railda compare-p1db's level deck, read
+WORK/NAME and judged by `signoff run signoff/da.toml --only spec` there by studies/cell_forms.py's
+own function. At -6 dBm a held drive of our own (railda compare-p1db's level deck, read
 over its last 30 periods) gives each line node's swing, each divided gate's and their ratio k at
 every corner. The table goes to OUT (doc/divided_cell_table.rst is its output).
 Run from the project's root after a sign-off run of the default design:
@@ -28,7 +28,7 @@ from railda.specification import read_specification
 from railda.tables import rst_table
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cell_forms import ROOT, complementary, project_copy, reference, run, summary  # noqa: E402
+from cell_forms import ROOT, complementary, reference, run_variant, summary  # noqa: E402
 
 CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 LINES = synthesis.LineChoice("highest_cutoff", 0.9)
@@ -129,28 +129,15 @@ def evaluate(name, work):
     if kept.is_file():
         return yaml.safe_load(kept.read_text())
     label, make, bias, choice = VARIANTS[name]
-    project_copy(folder)
     try:
-        core = make(folder / "build/sizing")
-        design.size(ROOT / "designs/da.yaml", folder / "designs/da.sized.yaml", work=str(folder / "build/size"),
-                    core=core, bias=bias or design.HAND_BIAS, choice=choice or design.HAND_LINE_CHOICE)
+        core = make(Path(work) / "sizing" / name)
     except (ValueError, RuntimeError) as error:
         result = {"refused": str(error)}
-        kept.write_text(yaml.safe_dump(result))
-        return result
-    for command, log in (
-            (["python3", "-m", "railda.cli", "spirals", "--library", "designs/spirals.yaml", "--out", "build/spirals"],
-             "spirals.log"),
-            (["python3", "-m", "railda.cli", "build", "designs/da.sized.yaml", "--out", "build/da"], "build.log"),
-            (["python3", "-m", "railda.cli", "draw-ladder", "build/da/esd_ladder.tcl"], "draw.log")):
-        outcome = run(command, folder, log)
-        if outcome.returncode:
-            result = {"refused": (outcome.stdout + outcome.stderr).strip().splitlines()[-1]}
-            kept.write_text(yaml.safe_dump(result))
-            return result
-    run(["signoff", "run", "signoff/da.toml", "--only", "spec"], folder, "signoff.log")
-    result = summary(folder)
-    result.update(swing_columns(folder, core, folder / "swing"))
+    else:
+        result = run_variant(folder, core, bias or design.HAND_BIAS, choice or design.HAND_LINE_CHOICE)
+        if "refused" not in result:
+            result.update(swing_columns(folder, core, folder / "swing"))
+    kept.parent.mkdir(parents=True, exist_ok=True)
     kept.write_text(yaml.safe_dump(result))
     return result
 

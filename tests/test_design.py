@@ -550,16 +550,10 @@ def test_division_against_the_series_capacitance_by_hand(tmp_path):
     assert np.imag(divided[-1, 0, 0]) / omega == pytest.approx(series * gate / (series + gate), rel=0.02)
 
 
-@pytest.fixture(scope="module")
-def divided_build(tmp_path_factory):
-    """The hand core with 27-finger cells behind 1.2 pF, sized and built."""
-    import dataclasses
-
+def sized_and_built(folder, core):
+    """A core sized by railda size's own function and built, its folder in the result."""
     from railda import design
 
-    folder = tmp_path_factory.mktemp("divided")
-    core = dataclasses.replace(design.PLAIN_CORE, cell=design.PLAIN_CORE.cell.with_fingers(27), division_pf=1.2,
-                               division_bias_ohm=200e3)
     design.size(ROOT / "designs" / "da.yaml", folder / "da.sized.yaml", work=folder / "size", core=core)
     data = yaml.safe_load((folder / "da.sized.yaml").read_text())
     data["specification"] = str(ROOT / "designs" / "da.yaml")
@@ -567,6 +561,18 @@ def divided_build(tmp_path_factory):
     result = design.build(folder / "da.sized.yaml", folder / "build")
     result["folder"] = folder / "build"
     return result
+
+
+@pytest.fixture(scope="module")
+def divided_build(tmp_path_factory):
+    """The plain core with 27-finger cells behind 1.2 pF, sized and built."""
+    import dataclasses
+
+    from railda.design import PLAIN_CORE
+
+    core = dataclasses.replace(PLAIN_CORE, cell=PLAIN_CORE.cell.with_fingers(27), division_pf=1.2,
+                               division_bias_ohm=200e3)
+    return sized_and_built(tmp_path_factory.mktemp("divided"), core)
 
 
 def test_divided_ideal_netlist_matches_cascade_and_counts_the_division_in_series(divided_build, tmp_path):
@@ -601,20 +607,12 @@ def test_divided_build_senses_vb_and_draws_the_division(divided_build):
 
 @pytest.fixture(scope="module")
 def tapered_build(tmp_path_factory):
-    """The hand core with cells of 16, 14 and 18 fingers, sized and built."""
+    """The plain core with cells of 16, 14 and 18 fingers, sized and built."""
     import dataclasses
 
-    from railda import design
+    from railda.design import PLAIN_CORE
 
-    folder = tmp_path_factory.mktemp("tapered")
-    core = dataclasses.replace(design.PLAIN_CORE, taper=(16, 14, 18))
-    design.size(ROOT / "designs" / "da.yaml", folder / "da.sized.yaml", work=folder / "size", core=core)
-    data = yaml.safe_load((folder / "da.sized.yaml").read_text())
-    data["specification"] = str(ROOT / "designs" / "da.yaml")
-    (folder / "da.sized.yaml").write_text(yaml.safe_dump(data))
-    result = design.build(folder / "da.sized.yaml", folder / "build")
-    result["folder"] = folder / "build"
-    return result
+    return sized_and_built(tmp_path_factory.mktemp("tapered"), dataclasses.replace(PLAIN_CORE, taper=(16, 14, 18)))
 
 
 def test_tapered_build_measures_each_stage(tapered_build, tmp_path):
