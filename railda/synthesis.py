@@ -112,11 +112,12 @@ def lay_out_lines(z0, r, gate_spirals, drain_spirals, spiral_table, gate_parts, 
     for section in gate + drain:
         if section.padding_ff < 0:
             parts = ", ".join(f"{name} {value:.1f}" for name, value in section.intrinsic_ff.items())
-            floor = f" down to {least_ohm:g} ohm" if section.line == "gate" and least_ohm < z0 else ""
+            below = section.line == "gate" and least_ohm < z0
+            allowed = section.inductance_nh * 1e-9 / least_ohm ** 2 * 1e15 if below else section.capacitance_ff
             raise SynthesisError(
                 f"{section.line} section {section.index}: {sum(section.intrinsic_ff.values()):.1f} fF of "
-                f"devices and spirals ({parts}) exceed the {section.capacitance_ff:.1f} fF "
-                f"that its {section.inductance_nh:.3f} nH allows{floor}")
+                f"devices and spirals ({parts}) exceed the {allowed:.1f} fF "
+                f"that its {section.inductance_nh:.3f} nH allows" + (f" down to {least_ohm:g} ohm" if below else ""))
     return gate, drain
 
 

@@ -308,7 +308,8 @@ def test_least_gate_impedance_edges(devices, fits):
                                 least_gate_ohm=45.0)
         assert gate[0].impedance_ohm >= 45.0
     else:
-        with pytest.raises(SynthesisError, match="gate section 1: .* down to 45 ohm"):
+        with pytest.raises(SynthesisError, match=r"gate section 1: 987.7 fF .* exceed the 987.7 fF that its 2.000 nH "
+                                                 r"allows down to 45 ohm"):
             lay_out_lines(50.0, 0.5, ["a", "a"], ["b", "b"], LIBRARY, parts, [{"cell_output": 500.0}],
                           least_gate_ohm=45.0)
 
