@@ -55,6 +55,11 @@ TARGET_OHM = 100e3
 TRACKING_DIVIDER_OHM = 200e3
 FILTER_FF = 500.0
 HIGH_POLY_WIDTH_UM = 1.0
+# The feed's target divider and sense network are res_high_po, whose model is linear: the
+# voltage coefficient of res_xhigh_po's model takes its resistance to zero some 100 V across it,
+# and the solver found operating points with the sense node there (vp at VDD, the sources off).
+# 0.69 um is the least width without the model's narrow-strip term.
+FEED_RESISTOR_WIDTH_UM = 0.69
 
 
 class CoreError(ValueError):
@@ -509,11 +514,21 @@ def high_poly_length(target_ohm, facts, width=HIGH_POLY_WIDTH_UM, grid_um=0.01):
     return round(round(length / grid_um) * grid_um, 2)
 
 
+def high_po_length(target_ohm, facts, width=FEED_RESISTOR_WIDTH_UM, grid_um=0.01):
+    """Length of a res_high_po of `width` that gives `target_ohm` at the typical corner."""
+    heads = facts.high_po_ohm(width, 0.0)
+    if not target_ohm > heads:
+        raise CoreError(f"{target_ohm!r} ohm is no more than the {heads:.0f} ohm of a high-poly resistor's "
+                        "head and its effective length")
+    per_um = facts.high_po_ohm(width, 1.0) - heads
+    return round(round((target_ohm - heads) / per_um / grid_um) * grid_um, 2)
+
+
 def feed_groups(core, stages, vdd, facts):
     """Netlist lines of the drain feed, in labelled groups."""
     def high(name, first, second, ohm):
-        return (f"x{name} {first} {second} VSS {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
-                f"l={high_poly_length(ohm, facts):g}")
+        return (f"x{name} {first} {second} VSS {HIGH_PO} w={FEED_RESISTOR_WIDTH_UM:g} "
+                f"l={high_po_length(ohm, facts):g}")
 
     def cap(name, node):
         side, count = mim_plates(FILTER_FF, facts)

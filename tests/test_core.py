@@ -353,6 +353,23 @@ def test_high_poly_length_hand_calculation(passive):
         high_poly_length(150.0, passive)
 
 
+def test_feed_resistor_length_against_ngspice(tmp_path, passive):
+    # 60 kohm of res_high_po 0.69 um wide, the servo's sense resistor: head 345.8 / 0.8448 = 409.4 ohm
+    # and body 325.0 ohm/sq over (l + 0.247) / 0.689, so l = 126.09 um; against the kit's model at tt
+    from railda.core import high_po_length
+
+    length = high_po_length(60e3, passive)
+    assert length == pytest.approx(126.09, abs=0.005)
+    assert passive.high_po_ohm(0.69, length) == pytest.approx(60e3, rel=1e-4)
+    deck = "\n".join(["high_po strip", *ngspice.model_lines("tt"), "v1 a 0 1",
+                      f"x1 a 0 0 sky130_fd_pr__res_high_po w=0.69 l={length:g}", ".control", "op",
+                      "let ohm = -1/i(v1)", "print ohm", ".endc", ".end", ""])
+    ohm = ngspice.values(ngspice.run(deck, tmp_path, "strip"), ["ohm"])["ohm"]
+    assert ohm == pytest.approx(60e3, rel=0.01)
+    with pytest.raises(CoreError, match="head and its effective length"):
+        high_po_length(300.0, passive)
+
+
 def test_high_poly_against_ngspice(tmp_path, passive):
     deck = "\n".join(["xhigh_po strip", *ngspice.model_lines("tt"), "v1 a 0 1",
                       "x1 a 0 0 sky130_fd_pr__res_xhigh_po w=1 l=23.58", ".control", "op",
@@ -370,7 +387,7 @@ def _netlist(data, feed, passive):
 def test_servo_feed_senses_every_drain(data, passive):
     text = _netlist(data, {"kind": "servo", "target_v": 0.75}, passive)
     for index in (1, 2, 3):
-        assert re.search(rf"^xsense{index} d{index} sense VSS sky130_fd_pr__res_xhigh_po ", text, re.M)
+        assert re.search(rf"^xsense{index} d{index} sense VSS sky130_fd_pr__res_high_po w=0.69 ", text, re.M)
     assert "xmirror" not in text and "xsink" not in text
     assert re.search(r"^xfeed_target vp target ", text, re.M)
 
@@ -391,9 +408,9 @@ def test_feed_target_divider_gives_half_the_target(data, passive, feed):
     text = _netlist(data, feed, passive)
     ohm = {}
     for name in ("target_top", "target_bottom"):
-        match = re.search(rf"^x{name} \S+ \S+ VSS sky130_fd_pr__res_xhigh_po w=(\S+) l=(\S+)$", text, re.M)
+        match = re.search(rf"^x{name} \S+ \S+ VSS sky130_fd_pr__res_high_po w=(\S+) l=(\S+)$", text, re.M)
         assert match, f"no {name} in the netlist"
-        ohm[name] = passive.high_poly_ohm(float(match.group(1)), float(match.group(2)))
+        ohm[name] = passive.high_po_ohm(float(match.group(1)), float(match.group(2)))
     assert re.search(r"^xtarget_top VDD target ", text, re.M) and re.search(r"^xtarget_bottom target VSS ", text, re.M)
     level = 1.2 * ohm["target_bottom"] / (ohm["target_top"] + ohm["target_bottom"])
     assert level == pytest.approx(feed["target_v"] / 2, abs=1e-3)
