@@ -22,7 +22,7 @@ Key                              Meaning                                        
 ================================ ================================================== ========================
 ``cell_form.kind``               ``plain`` or ``complementary``                     one of the two
 ``cell_form.coupling_pf``        MIM from the cell's gate node to its source's gate 0.2 to 2 pF
-``cell_form.bias_ohm``           ``res_xhigh_po`` from ``vp`` to the source's gate  100 kohm to 2 Mohm
+``cell_form.bias_ohm``           ``res_high_po`` from ``vp`` to the source's gate   100 kohm to 2 Mohm
 ``feed``                         the servo and its target level, which sets ``vp``  ``servo`` required
 ``terminations.drain_return``    ``vdd``, or ``coupled`` through a MIM to VDD       ``coupled`` required
 ``terminations.drain_return_pf`` the return MIM                                     72.3 to 200 pF at 44 ohm
@@ -56,7 +56,7 @@ Division and the taper
 ----------------------
 
 A divided cell has a series ``cap_mim_m3_1`` from each gate-line node ``gK`` (bottom plate) to
-its cell's gate ``cgK`` (top plate), and a ``res_xhigh_po`` from ``vb`` holds ``cgK`` at the
+its cell's gate ``cgK`` (top plate), and a ``res_high_po`` from ``vb`` holds ``cgK`` at the
 replica's gate. The diodes stay on the line node, so the divided gate carries no diode current.
 Both forms take it, as ``cell_form.division``:
 
@@ -64,7 +64,7 @@ Both forms take it, as ``cell_form.division``:
 Key                                 Meaning                                          Held to
 =================================== ================================================ ===================
 ``cell_form.division.series_pf``    the series MIM before each cell's gate           0.1 to 5 pF
-``cell_form.division.bias_ohm``     ``res_xhigh_po`` from ``vb`` to the divided gate 100 kohm to 2 Mohm
+``cell_form.division.bias_ohm``     ``res_high_po`` from ``vb`` to the divided gate  100 kohm to 2 Mohm
 ``taper``                           each stage's cell fingers, stage 1 first         whole numbers
 =================================== ================================================ ===================
 

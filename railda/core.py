@@ -19,7 +19,7 @@ CELL_FORMS = ("plain", "complementary")
 # half against a source's gate, at most what a gate section can hold beside its cell
 COUPLING_RANGE_PF = (0.2, 2.0)
 # The source's gate resistor: at least 100 kohm, so that its noise at 2 GHz is shunted by the
-# coupling MIM; at most 2 Mohm of high poly, 1 um wide
+# coupling MIM; at most 2 Mohm of high poly
 BIAS_RANGE_OHM = (100e3, 2e6)
 # Capacitive division of either form: a series MIM from the gate-line node to each cell's gate
 # (pF), which takes k from 1/2 to 9/10 of the swing against cell inputs of 0.1 to 0.5 pF; the
@@ -55,11 +55,12 @@ TARGET_OHM = 100e3
 TRACKING_DIVIDER_OHM = 200e3
 FILTER_FF = 500.0
 HIGH_POLY_WIDTH_UM = 1.0
-# The feed's target divider and sense network are res_high_po, whose model is linear: the
-# voltage coefficient of res_xhigh_po's model takes its resistance to zero some 100 V across it,
-# and the solver found operating points with the sense node there (vp at VDD, the sources off).
-# 0.69 um is the least width without the model's narrow-strip term.
-FEED_RESISTOR_WIDTH_UM = 0.69
+# The feed's target divider and sense network, and the resistors that set a coupled source's or a
+# divided cell's gate, are res_high_po, whose model is linear: the voltage coefficient of
+# res_xhigh_po's model takes its resistance to zero some 100 V across it, and the solver found
+# operating points with such a node there (a sense node at 99 V, a source's gate at 1e9 V). The
+# kit's narrowest strip keeps the gate nodes' parasitic capacitance small.
+HIGH_PO_WIDTH_UM = 0.35
 
 
 class CoreError(ValueError):
@@ -479,8 +480,7 @@ def coupling_elements(core, name, gate, source_gate, feed, ground, facts):
     side, count = mim_plates(core.coupling_pf * 1e3, facts)
     multiple = f" m={count}" if count > 1 else ""
     return [f"xcoupling{name} {source_gate} {gate} {MIM} w={side:g} l={side:g}{multiple}",
-            f"xsource_bias{name} {feed} {source_gate} {ground} {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
-            f"l={high_poly_length(core.source_bias_ohm, facts):g}"]
+            high_po(f"source_bias{name}", feed, source_gate, ground, core.source_bias_ohm, facts)]
 
 
 def division_elements(core, name, gate, cell_gate, bias, ground, facts):
@@ -489,8 +489,7 @@ def division_elements(core, name, gate, cell_gate, bias, ground, facts):
     side, count = mim_plates(core.division_pf * 1e3, facts)
     multiple = f" m={count}" if count > 1 else ""
     return [f"xdivision{name} {cell_gate} {gate} {MIM} w={side:g} l={side:g}{multiple}",
-            f"xdivision_bias{name} {bias} {cell_gate} {ground} {HIGH_POLY} w={HIGH_POLY_WIDTH_UM:g} "
-            f"l={high_poly_length(core.division_bias_ohm, facts):g}"]
+            high_po(f"division_bias{name}", bias, cell_gate, ground, core.division_bias_ohm, facts)]
 
 
 def division_ff(core, facts):
@@ -514,7 +513,7 @@ def high_poly_length(target_ohm, facts, width=HIGH_POLY_WIDTH_UM, grid_um=0.01):
     return round(round(length / grid_um) * grid_um, 2)
 
 
-def high_po_length(target_ohm, facts, width=FEED_RESISTOR_WIDTH_UM, grid_um=0.01):
+def high_po_length(target_ohm, facts, width=HIGH_PO_WIDTH_UM, grid_um=0.01):
     """Length of a res_high_po of `width` that gives `target_ohm` at the typical corner."""
     heads = facts.high_po_ohm(width, 0.0)
     if not target_ohm > heads:
@@ -524,11 +523,15 @@ def high_po_length(target_ohm, facts, width=FEED_RESISTOR_WIDTH_UM, grid_um=0.01
     return round(round((target_ohm - heads) / per_um / grid_um) * grid_um, 2)
 
 
+def high_po(name, first, second, body, target_ohm, facts):
+    """A res_high_po of `target_ohm` at tt, HIGH_PO_WIDTH_UM wide, as a netlist line."""
+    return f"x{name} {first} {second} {body} {HIGH_PO} w={HIGH_PO_WIDTH_UM:g} l={high_po_length(target_ohm, facts):g}"
+
+
 def feed_groups(core, stages, vdd, facts):
     """Netlist lines of the drain feed, in labelled groups."""
     def high(name, first, second, ohm):
-        return (f"x{name} {first} {second} VSS {HIGH_PO} w={FEED_RESISTOR_WIDTH_UM:g} "
-                f"l={high_po_length(ohm, facts):g}")
+        return high_po(name, first, second, "VSS", ohm, facts)
 
     def cap(name, node):
         side, count = mim_plates(FILTER_FF, facts)

@@ -267,8 +267,9 @@ class PassiveFacts:
                 + 2 * 188.2 / (width_effective + 1.41))
 
     def high_po_ohm(self, width, length):
-        """One strip of res_high_po: its head and its body, each on the model's own effective size."""
-        width_effective = width - 0.001
+        """One strip of res_high_po: its head and its body, each on the model's own effective size,
+        with the model's narrowing of strips under 0.69 um."""
+        width_effective = width - 0.001 - 0.0672 * max(0.69 - width, 0.0)
         return (self.high_po_head_ohm / (width_effective + 0.1558)
                 + self.high_po_ohm_per_square * (length + 0.247) / width_effective)
 

@@ -354,15 +354,16 @@ def test_high_poly_length_hand_calculation(passive):
 
 
 def test_feed_resistor_length_against_ngspice(tmp_path, passive):
-    # 60 kohm of res_high_po 0.69 um wide, the servo's sense resistor: head 345.8 / 0.8448 = 409.4 ohm
-    # and body 325.0 ohm/sq over (l + 0.247) / 0.689, so l = 126.09 um; against the kit's model at tt
+    # 60 kohm of res_high_po 0.35 um wide, the servo's sense resistor. The model narrows a strip
+    # under 0.69 um to 0.35 - 0.001 - 0.0672 x 0.34 = 0.3262 um: head 345.8 / 0.4820 = 717.5 ohm,
+    # body 325.0 ohm/sq over (l + 0.247) / 0.3262, so l = 59.25 um; against the kit's model at tt
     from railda.core import high_po_length
 
     length = high_po_length(60e3, passive)
-    assert length == pytest.approx(126.09, abs=0.005)
-    assert passive.high_po_ohm(0.69, length) == pytest.approx(60e3, rel=1e-4)
+    assert length == pytest.approx(59.25, abs=0.005)
+    assert passive.high_po_ohm(0.35, length) == pytest.approx(60e3, rel=1e-4)
     deck = "\n".join(["high_po strip", *ngspice.model_lines("tt"), "v1 a 0 1",
-                      f"x1 a 0 0 sky130_fd_pr__res_high_po w=0.69 l={length:g}", ".control", "op",
+                      f"x1 a 0 0 sky130_fd_pr__res_high_po w=0.35 l={length:g}", ".control", "op",
                       "let ohm = -1/i(v1)", "print ohm", ".endc", ".end", ""])
     ohm = ngspice.values(ngspice.run(deck, tmp_path, "strip"), ["ohm"])["ohm"]
     assert ohm == pytest.approx(60e3, rel=0.01)
@@ -387,7 +388,7 @@ def _netlist(data, feed, passive):
 def test_servo_feed_senses_every_drain(data, passive):
     text = _netlist(data, {"kind": "servo", "target_v": 0.75}, passive)
     for index in (1, 2, 3):
-        assert re.search(rf"^xsense{index} d{index} sense VSS sky130_fd_pr__res_high_po w=0.69 ", text, re.M)
+        assert re.search(rf"^xsense{index} d{index} sense VSS sky130_fd_pr__res_high_po w=0.35 ", text, re.M)
     assert "xmirror" not in text and "xsink" not in text
     assert re.search(r"^xfeed_target vp target ", text, re.M)
 
@@ -607,14 +608,14 @@ def test_missing_drain_return_named(data):
 
 
 def test_complementary_netlist(data, passive):
-    from railda.core import core_netlist, high_poly_length
+    from railda.core import core_netlist, high_po_length
 
     text = core_netlist(read_core(complementary(data)), [50.0, 40.0, 400.0], [800.0, 600.0, 990.0], passive)[0]
-    length = high_poly_length(200e3, passive)
+    length = high_po_length(200e3, passive)
     for index in (1, 2, 3):
         assert re.search(rf"^xsource{index} d{index} pg{index} VDD VDD sky130_fd_pr__pfet_01v8 ", text, re.M)
         assert re.search(rf"^xcoupling{index} pg{index} g{index} sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
-        assert re.search(rf"^xsource_bias{index} vp pg{index} VSS sky130_fd_pr__res_xhigh_po w=1 l={length:g}$",
+        assert re.search(rf"^xsource_bias{index} vp pg{index} VSS sky130_fd_pr__res_high_po w=0.35 l={length:g}$",
                          text, re.M)
     # the termination returns through the MIM, so it is drawn for no DC current
     assert re.search(r"^xdrain_termination dt_return dt sky130_fd_pr__res_generic_po w=2 ", text, re.M)
@@ -682,18 +683,18 @@ def test_garbled_division_refused(data, division, message):
 
 
 def test_divided_netlist(data, passive):
-    from railda.core import core_netlist, high_poly_length
+    from railda.core import core_netlist, high_po_length
 
     core = read_core(divided(data))
     text = core_netlist(core, [50.0, 40.0, 400.0], [800.0, 600.0, 990.0], passive)[0]
-    length = high_poly_length(200e3, passive)
+    length = high_po_length(200e3, passive)
     for index in (1, 2, 3):
         # the cell's gate behind the series MIM, held at vb; the gate-line node keeps its padding and diodes
         assert re.search(rf"^xcell{index} d{index} cg{index} VSS VSS sky130_fd_pr__nfet_01v8_lvt ", text, re.M)
         plates = re.search(rf"^xdivision{index} cg{index} g{index} sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)$",
                            text, re.M)
         assert passive.mim_ff(float(plates.group(1)), float(plates.group(2))) == pytest.approx(1200.0, rel=0.01)
-        assert re.search(rf"^xdivision_bias{index} vb cg{index} VSS sky130_fd_pr__res_xhigh_po w=1 l={length:g}$",
+        assert re.search(rf"^xdivision_bias{index} vb cg{index} VSS sky130_fd_pr__res_high_po w=0.35 l={length:g}$",
                          text, re.M)
         assert re.search(rf"^xsource{index} d{index} vp VDD VDD ", text, re.M)
     assert not re.search(r"^xcell\d \S+ g\d ", text, re.M)
