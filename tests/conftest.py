@@ -8,6 +8,8 @@ pytest_plugins = ["pytester"]
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+# the plain cell's sized design, which the cases of plain-cell behaviour build and read
+PLAIN_SIZED = CASES / "plain.sized.yaml"
 LIBRARY = ROOT / "designs" / "spirals.yaml"
 
 
@@ -25,11 +27,11 @@ def pending_keys():
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """The default sized design built once into a scratch folder."""
+    """The plain cell's sized design built once into a scratch folder."""
     from railda import design
 
     folder = tmp_path_factory.mktemp("da")
-    result = design.build(ROOT / "designs" / "da.sized.yaml", folder)
+    result = design.build(PLAIN_SIZED, folder)
     result["folder"] = folder
     return result
 

@@ -7,10 +7,10 @@ from railda import corners, ngspice
 from railda.design import read_sized
 from railda.spiral import load_library
 
-from conftest import ROOT
+from conftest import PLAIN_SIZED, ROOT
 
 BENCHES = sorted((ROOT / "benches").glob("*.sp"))
-SIZED = ROOT / "designs" / "da.sized.yaml"
+SIZED = PLAIN_SIZED
 
 
 def test_benches_place_the_bias_cell():

@@ -11,9 +11,9 @@ from railda.design import HAND_BIAS, PLAIN_CORE
 from railda.kit import read_passive_facts
 from railda.primitives import HIGH_PO_WIDTHS_UM
 
-from conftest import ROOT, expect_figure, miss_mark
+from conftest import PLAIN_SIZED, ROOT, expect_figure, miss_mark
 
-SIZED = ROOT / "designs" / "da.sized.yaml"
+SIZED = PLAIN_SIZED
 
 
 @pytest.fixture

@@ -10,12 +10,12 @@ from railda.core import CORE_KEYS, CoreError, core_record, mim_plates, poly_leng
 from railda.kit import KitError, kit_root, read_passive_facts
 from railda.primitives import N_FET, P_FET, Transistor
 
-from conftest import ROOT
+from conftest import PLAIN_SIZED
 
 
 @pytest.fixture
 def data():
-    sized = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())
+    sized = yaml.safe_load(PLAIN_SIZED.read_text())
     return {key: sized[key] for key in CORE_KEYS}
 
 

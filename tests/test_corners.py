@@ -232,8 +232,8 @@ def test_design_with_half_sections_refused(tmp_path):
     # the parts deck measures no half section, so the comparison must not pretend to cover one
     import yaml
 
-    from conftest import ROOT
-    data = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())
+    from conftest import PLAIN_SIZED, ROOT
+    data = yaml.safe_load(PLAIN_SIZED.read_text())
     data["specification"] = str(ROOT / "designs" / "da.yaml")
     data["line_ends"]["drain_port"] = {"kind": "m_derived", "m": 0.6}
     sized = tmp_path / "half.sized.yaml"

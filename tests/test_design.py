@@ -9,9 +9,9 @@ from railda import linear, linecheck, ngspice
 from railda.design import FREQUENCIES_HZ, read_sized
 from railda.spiral import SpiralError, turns_of
 
-from conftest import ROOT
+from conftest import PLAIN_SIZED, ROOT
 
-SIZED = ROOT / "designs" / "da.sized.yaml"
+SIZED = PLAIN_SIZED
 
 
 def test_single_lc_section_hand_calculation():

@@ -8,7 +8,7 @@ from railda.kit import KitError, read_stack_facts
 from railda.layout import ladder
 from railda.tables import TableError
 
-from conftest import CASES, ROOT
+from conftest import CASES, PLAIN_SIZED
 
 
 @pytest.fixture(scope="module")
@@ -296,7 +296,7 @@ def ladder_sections_of(built):
 
     from railda.core import ladder_sections
 
-    diodes = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())["diodes"]
+    diodes = yaml.safe_load(PLAIN_SIZED.read_text())["diodes"]
     return ladder_sections(diodes, 3)
 
 

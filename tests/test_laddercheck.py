@@ -7,7 +7,7 @@ from railda.primitives import N_DIODE, P_DIODE
 from railda.laddercheck import EQUAL_TOLERANCE, check, read_ladder, check_layout
 from railda.linecheck import NetlistError
 
-from conftest import ROOT
+from conftest import PLAIN_SIZED, ROOT
 
 DECREASING_N = [300, 200, 100]
 DECREASING_P = [450, 300, 150]
@@ -170,7 +170,7 @@ def test_title_line_is_no_element(tmp_path):
 
 def test_generated_ladder_passes_the_default_split(tmp_path):
     # the text that railda build writes as esd_ladder.spice, areas to six digits
-    data = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())
+    data = yaml.safe_load(PLAIN_SIZED.read_text())
     path = tmp_path / "esd_ladder.spice"
     path.write_text(ladder_netlist(ladder_sections(data["diodes"], 3)))
     areas = check(path, "decreasing")

@@ -6,7 +6,7 @@ import pytest
 from railda.report import ReportError, read_figures, spiral_table
 from railda.tables import RUN_MARK, TableError, check_generated
 
-from conftest import CASES, LIBRARY
+from conftest import CASES, LIBRARY, PLAIN_SIZED
 
 NAMES = ["spiral_t1p0", "spiral_t1p5", "spiral_t2p0", "spiral_t2p5", "spiral_t3p0", "spiral_t3p5"]
 
@@ -175,7 +175,7 @@ def _tables(tmp_path, **changes):
 
     from conftest import ROOT
     values, figures, parts, p1db = _core_inputs(tmp_path, **changes)
-    return core_tables(ROOT / "designs" / "da.sized.yaml", parts, values, figures, p1db,
+    return core_tables(PLAIN_SIZED, parts, values, figures, p1db,
                        ROOT / "signoff" / "da.limits.toml", "sign-off run 4", "compare run 2")
 
 
@@ -192,8 +192,7 @@ def test_ladder_rows_numbered_from_section_one(tmp_path):
     # section 1 of the decreasing split has the largest diodes; the rows keep the netlist's numbers
     import yaml
 
-    from conftest import ROOT
-    diodes = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())["diodes"]
+    diodes = yaml.safe_load(PLAIN_SIZED.read_text())["diodes"]
     text = _tables(tmp_path)
     for kind in ("n", "p"):
         rows = [line.split() for line in text.splitlines() if line.startswith(f"ladder {kind}")]
@@ -260,7 +259,7 @@ def test_core_tables_refuse_a_missing_post_log(tmp_path):
 
     from conftest import ROOT
     with pytest.raises(ReportError, match="post script output not found: .*ss_cold/post.log"):
-        core_tables(ROOT / "designs" / "da.sized.yaml", parts, values, figures, p1db,
+        core_tables(PLAIN_SIZED, parts, values, figures, p1db,
                     ROOT / "signoff" / "da.limits.toml", "sign-off run 4", "compare run 2")
 
 

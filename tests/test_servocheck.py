@@ -6,7 +6,7 @@ import pytest
 from railda import cli, servocheck
 from railda.servocheck import NODES, ServoError, State, bench_state, compare, end_state
 
-from conftest import ROOT
+from conftest import PLAIN_SIZED, ROOT
 
 
 def state(offset=0.0, shares=(1.0, 1.0, 1.0)):
@@ -161,7 +161,7 @@ def test_bench_log_read(tmp_path):
 
 
 def test_design_without_a_servo_judges_nothing(capsys):
-    assert cli.main(["check-servo", "--sized", str(ROOT / "designs" / "da.sized.yaml")]) == 0
+    assert cli.main(["check-servo", "--sized", str(PLAIN_SIZED)]) == 0
     assert "places no servo" in capsys.readouterr().out
 
 
@@ -172,7 +172,7 @@ def test_servo_operating_point_against_its_start_up(tmp_path):
 
     from railda import corners, design, ngspice
 
-    data = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())
+    data = yaml.safe_load(PLAIN_SIZED.read_text())
     data["feed"] = {"kind": "servo", "target_v": 0.85}
     sized = tmp_path / "servo.sized.yaml"
     sized.write_text(yaml.safe_dump(data))
@@ -201,7 +201,7 @@ def test_start_up_lines_are_the_pi_models_at_dc(tmp_path):
     from railda.pimodel import write_pi_library
     from railda.spiral import load_library
 
-    data = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())
+    data = yaml.safe_load(PLAIN_SIZED.read_text())
     data["specification"] = str(ROOT / "designs" / "da.yaml")
     corner = next(corner for corner in ngspice.read_corners(ROOT / "signoff" / "da.limits.toml")
                   if corner.name == "ss_hot")
@@ -238,7 +238,7 @@ def test_start_up_deck_refuses_another_line(tmp_path):
 def test_start_up_refuses_half_sections():
     import yaml
 
-    data = yaml.safe_load((ROOT / "designs" / "da.sized.yaml").read_text())
+    data = yaml.safe_load(PLAIN_SIZED.read_text())
     data["line_ends"]["gate_port"] = {"kind": "m_derived", "m": 0.6}
     with pytest.raises(ServoError, match="no m-derived half sections, which gate_port carry"):
         servocheck.line_ohms(data, None)
