@@ -495,8 +495,10 @@ Figures
 
 On the placed bias the schematic meets the gain, S11, ESD capacitance, supply and bias rows at
 every corner; the ESD capacitance rows are read on the extracted ladder, which adds 14.5 fF (n)
-and 65.5 fF (p) of wiring to the diodes (doc/esd_ladder.rst). It misses the flatness row at ss and 125 C and ff and -40 C, as "Flat gain at
-r = 0.7" explains, and the P1dB row at every corner. At the hot corners the drains reach
+and 65.5 fF (p) of wiring to the diodes (doc/esd_ladder.rst). It misses the flatness row at ss
+and 125 C and ff and -40 C, and, at the crossings of the passives against the transistors, at
+tt and ss at -40 C with low passives and at tt at 125 C with high passives, as "Flat gain at
+r = 0.7" explains. It misses the P1dB row at every corner. At the hot corners the drains reach
 Vdsat first, because the constant-gm reference raises the cells' current when hot and the
 drains fall with it (doc/bias.rst compares the first core's ideal reference). At the cold
 corners the gate troughs reach the cells' threshold first.
